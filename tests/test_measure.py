@@ -1,0 +1,136 @@
+import importlib.util
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from jordac import dnl_post, floorplan, measure, tran_post
+
+CASES = pathlib.Path(__file__).parent / "cases"
+spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_cases)
+
+LSB = make_cases.LSB
+
+
+# DNL AND INL
+def test_wide_step_is_found_with_its_size_and_sign():
+    levels = np.loadtxt(CASES / "staircase_wide_step.txt")
+    dnl, inl = measure.linearity(levels)
+    value, index = measure.worst(dnl)
+    end_point_lsb = (1023 + 0.6) / 1023
+    assert index == make_cases.WIDE_CODE - 1
+    assert value == pytest.approx(1.6 / end_point_lsb - 1, abs=1e-6)
+    wide = make_cases.WIDE_CODE
+    assert measure.worst(inl)[0] == pytest.approx((wide + 0.6) * 1023 / 1023.6 - wide, rel=1e-6)
+
+
+def test_falling_staircase_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.linearity(-np.loadtxt(CASES / "staircase_wide_step.txt"))
+
+
+def test_heavy_slot_sets_the_carry_where_the_decoder_switches_it():
+    weights = np.loadtxt(CASES / "weights_slot7_heavy.txt")
+    order = floorplan.read_order()
+    levels = measure.code_levels(weights[:31], weights[31:], order)
+    dnl, _ = measure.linearity(levels)
+    carries = measure.major_carries(dnl)
+    value, index = measure.worst(carries)
+    assert index + 1 == order.index(7) + 1
+    assert order.index(7) != 7
+    assert value == pytest.approx(0.5 * 1023 / 1023.5 + (1023 / 1023.5 - 1), abs=1e-6)
+
+    lighter = weights.copy()
+    lighter[7] -= 1.0 * LSB
+    value, _ = measure.worst(measure.major_carries(measure.linearity(measure.code_levels(lighter[:31], lighter[31:], order))[0]))
+    assert value < -0.4
+
+
+@pytest.mark.parametrize("values, expected", [([0.3, -0.7], -0.7), ([-0.7, 0.3], -0.7), ([0.7, -0.3], 0.7), ([-0.3, 0.7], 0.7)])
+def test_worst_takes_the_largest_magnitude_in_either_order(values, expected):
+    assert measure.worst(values)[0] == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([0.1, np.nan])
+
+
+# SETTLING
+def test_exponential_settles_at_its_known_time():
+    tau = 20e-9
+    time = np.linspace(0, 1e-6, 20001)
+    values = 1 - np.exp(-time / tau)
+    assert measure.settling_time(time, values, 0, 1e-6, 1.0, 1e-3) == pytest.approx(tau * np.log(1e3), rel=1e-3)
+    falling = np.exp(-time / tau)
+    assert measure.settling_time(time, falling, 0, 1e-6, 0.0, 1e-3) == pytest.approx(tau * np.log(1e3), rel=1e-3)
+
+
+def test_waveform_that_never_settles_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(time, np.sin(time * 1e8), 0, 1e-6, 0.0, 1e-3)
+
+
+# TRAN FIGURES
+def test_tran_figures_of_a_synthetic_run(tmp_path):
+    make_cases.tran(tmp_path)
+    time, vectors = measure.read_wrdata(tmp_path / "tran.dat", ["vod", "ph2", "ph1"])
+    values = tran_post.figures(time, vectors["vod"], vectors["ph2"], vectors["ph1"])
+    assert values["settle_ns"] == pytest.approx(make_cases.TAU * np.log(1023 / 0.5) * 1e9, rel=0.01)
+    assert values["fs_span_v"] == pytest.approx(1023 * LSB, rel=1e-4)
+    assert values["level_error_lsb"] == pytest.approx(make_cases.LEVEL_ERROR_LSB, abs=0.01)
+    assert values["hold_error_lsb"] == pytest.approx(make_cases.DROOP_LSB, abs=0.01)
+
+
+def test_tran_with_inverted_output_fails(tmp_path):
+    make_cases.tran(tmp_path)
+    time, vectors = measure.read_wrdata(tmp_path / "tran.dat", ["vod", "ph2", "ph1"])
+    with pytest.raises(measure.MeasurementError):
+        tran_post.figures(time, -vectors["vod"], vectors["ph2"], vectors["ph1"])
+
+
+# DNL FIGURES
+def test_dnl_figures_from_a_synthetic_step_record():
+    weights = np.loadtxt(CASES / "weights_slot7_heavy.txt")
+    ends = dnl_post.FIRST_STEP + np.arange(37) * dnl_post.STEP - dnl_post.BEFORE_EDGE
+    levels = -1023 * LSB / 2 + 3e-3 + np.concatenate([[0], np.cumsum(weights)])
+    time = np.sort(np.concatenate([ends, ends - dnl_post.RESIDUAL_WINDOW, [0.0, ends[-1] + 1e-9]]))
+    vod = np.interp(time, ends, levels)
+    values = dnl_post.figures(time, vod, floorplan.read_order())
+    assert values["offset_mv"] == pytest.approx(3.0 + 0.25 * LSB * 1e3, abs=1e-6)
+    assert values["major_carry_dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert values["major_carry_worst_count"] == floorplan.read_order().index(7) + 1
+
+
+# MISSING OR GARBLED INPUT
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "absent.dat", ["vod"])
+
+
+def test_garbled_waveform_fails(tmp_path):
+    (tmp_path / "tran.dat").write_text("0 1.0 0 0.0\nnot a number\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "tran.dat", ["vod", "ph2"])
+
+
+def test_waveform_with_wrong_columns_fails(tmp_path):
+    (tmp_path / "dnl.dat").write_text("0 1.0 0 2.0\n1e-9 1.0 1e-9 2.0\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "dnl.dat", ["vod"])
+
+
+@pytest.mark.parametrize("module", ["jordac.tran_post", "jordac.dnl_post"])
+def test_post_scripts_fail_loudly_without_a_waveform(tmp_path, module):
+    root = pathlib.Path(__file__).parents[1]
+    done = subprocess.run([sys.executable, "-m", module, str(tmp_path)], capture_output=True, text=True,
+                          env={"PYTHONPATH": str(root / "python")})
+    assert done.returncode != 0
+    assert done.stdout.startswith("ERROR:")
