@@ -127,6 +127,7 @@ save outp outn
 tran 1n 10u 0 2n
 let vod = v(outp) - v(outn)
 wrdata dnl.dat vod
+rusage all
 .endc
 
 .end

@@ -111,6 +111,7 @@ print idd_ua
 
 let vod = v(outp) - v(outn)
 wrdata tran.dat vod v(ph2) v(ph1)
+rusage all
 .endc
 
 .end

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from . import floorplan
+from .runtime import run_seconds
 from .measure import LSB_BITS, THERMO, MeasurementError, code_levels, linearity, major_carries, read_wrdata, sample, worst
 
 FIRST_STEP = 1e-6
@@ -53,6 +54,11 @@ def main(argv=None):
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    try:
+        print(f"run_s = {run_seconds(folder / 'run.log'):.4g}")
+    except MeasurementError as error:
+        print(f"ERROR: {error}")
+        return 1
     return 0
 
 

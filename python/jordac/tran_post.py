@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from .runtime import run_seconds
 from .measure import CODES, MeasurementError, crossings, endpoint_errors, read_wrdata, sample, settling_time
 
 FIRST_PERIOD_US = 4.0          # PARK falls and the first code reaches the array
@@ -62,6 +63,11 @@ def main(argv=None):
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    try:
+        print(f"run_s = {run_seconds(folder / 'run.log'):.4g}")
+    except MeasurementError as error:
+        print(f"ERROR: {error}")
+        return 1
     return 0
 
 

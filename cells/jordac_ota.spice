@@ -1,0 +1,102 @@
+.subckt jordac_ota INP INN OUTP OUTN VCM IBN IBP VDD VSS
+
+* BIAS TERMINATIONS
+XMBIASN IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NMOS unit, 10 uA
+XMBIASP1 IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS unit, 5 uA, feeds only VCASN
+XMBIASP2 IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* INPUT PAIR AND SPLIT TAIL
+* The resistor between the two tail sources cuts Gm to a third without a DC
+* drop, so Cc can be small for the GBW and the slew rate per side (I/2Cc)
+* stays above 10 V/us.
+XMTAILP TAILP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMTAILN TAILN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMINP STAGEP INP TAILP VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, leaves the tail 0.22 V at ss_cold
+XMINN STAGEN INN TAILN VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRDEGEN TAILP TAILN VSS sky130_fd_pr__res_high_po W=0.35 L=11.5 $ 12 kohm
+
+* FIRST STAGE LOADS
+* About half of each load is fixed and half follows the CMFB, so the CMFB path
+* transconductance is near a quarter of the input pair's. The fixed half is
+* mirrored from IBN, like the tail, so that a ratio error between IBN and IBP
+* does not move the output common mode.
+XMLOADREF LOADREF IBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLOADCASC LOADBIAS VCASN LOADREF VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds XMLOADREF near the tail's drain voltage at every supply
+XMLOADDIODE LOADBIAS LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLOADP STAGEP LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ trimmed to center the output common mode
+XMLOADN STAGEN LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XMCMLOADP STAGEP CMGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.25 L=1 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ small gate keeps the CMGATE pole above 100 MHz
+XMCMLOADN STAGEN CMGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.25 L=1 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+
+* SECOND STAGE
+XMOUTP OUTP STAGEP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=54 L=1.2 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMOUTN OUTN STAGEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=54 L=1.2 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMSINKP1 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8 units, 80 uA into about 3.5 pF
+XMSINKP2 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKP3 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKP4 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKP5 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKP6 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKP7 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKP8 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN1 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN2 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN3 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN4 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN5 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN6 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN7 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSINKN8 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* SINK CASCODE
+* The sink needs a cascode for DC gain because nfet_01v8 output resistance
+* hardly grows with L. The gain holds with an output at 0.4 V.
+XMCASCP OUTP VCASN CASCP VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCASCN OUTN VCASN CASCN VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCASBIAS VCASN IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCASDIODE VCASN VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.0 V
+
+* MILLER COMPENSATION
+XRZP STAGEP ZEROP VSS sky130_fd_pr__res_high_po W=0.35 L=12 $ 13 kohm, zero near the unity-gain frequency
+XRZN STAGEN ZERON VSS sky130_fd_pr__res_high_po W=0.35 L=12
+XCCP ZEROP OUTP sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ bottom plate on the output
+XCCN ZERON OUTN sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+
+* CMFB SENSE
+XRSP OUTP SENSE VSS sky130_fd_pr__res_high_po W=0.35 L=1000 $ 1 Mohm, over 5 times the 180 kohm of XMOUTP
+XRSN OUTN SENSE VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+XCSP0 SENSE OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 4 units per side swamp the 50 fF of poly and gate on SENSE
+XCSP1 SENSE OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCSP2 SENSE OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCSP3 SENSE OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCSN0 SENSE OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCSN1 SENSE OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCSN2 SENSE OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCSN3 SENSE OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* CMFB ERROR AMPLIFIER
+XMCMTAILS CMTAILS IBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCMTAILR CMTAILR IBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRCMDEGEN CMTAILS CMTAILR VSS sky130_fd_pr__res_high_po W=0.35 L=25 $ 26 kohm, halves the CMFB gain
+XMCMSENSE CMGATE SENSE CMTAILS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCMREF CMREF VCM CMTAILR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCMDIODE CMGATE CMGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMCMREFDIODE CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* START-UP
+* With VG and the outputs near 0 V the input pair is off and the loads hold the
+* first stage at VDD, a stable dead state that the CMFB cannot leave. KICK rises
+* only while the reference side of the CMFB pair carries nearly all its tail,
+* then pulls both first-stage outputs low. Running, KICK sits below 0.1 V.
+XMKICKSRC KICK CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.6 uA running, 1.2 uA with the whole tail
+XMKICKSINK KICK IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 0.9 uA threshold
+XMKICKP STAGEP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKICKN STAGEN KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRING
+CWSTAGEP STAGEP VSS 5f $ wire estimate
+CWSTAGEN STAGEN VSS 5f $ wire estimate
+CWOUTP OUTP VSS 20f $ wire estimate
+CWOUTN OUTN VSS 20f $ wire estimate
+CWSENSE SENSE VSS 5f $ wire estimate
+.ends jordac_ota
