@@ -16,11 +16,23 @@ at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(corner_name) $(at_args) --out build/sim/$(1) -j $(JOBS)
 
 COSIM := build/cosim/jordac_cosim.vvp build/cosim/tran_codes.vvp
+VENV  := build/venv
 
-.PHONY: all cosim tran dnl loop startup noise ota element clkgen test signoff \
+# The testbenches' post scripts call python3, so the project's environment goes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv cosim tran dnl loop startup noise ota element clkgen test signoff \
         layout extract spectrum model datasheet logic flow clean
 
-all: cosim
+all: venv cosim
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # LOGIC FOR D_COSIM
 cosim: $(COSIM)
@@ -37,24 +49,24 @@ rtl/jordac_order.svh: python/jordac/floorplan.py
 	cd python && $(PYTHON) -m jordac.floorplan
 
 # BENCHES
-tran: cosim
+tran: venv cosim
 	$(call sim,tran)
 
-dnl:
+dnl: venv
 ifeq ($(EXTRACTED),1)
 	@echo "dnl: EXTRACTED=1 needs the drawn and extracted array, which is not built yet" >&2; exit 1
 else
 	$(call sim,dnl)
 endif
 
-loop startup noise ota element clkgen:
+loop startup noise ota element clkgen: venv
 	$(call sim,$@)
 
 # TESTS AND SIGN-OFF
-test:
-	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+test: venv cosim
+	PYTHONPATH=python $(VENV)/bin/python -m pytest -q tests
 
-signoff: cosim
+signoff: venv cosim
 	$(SIGNOFF) run $(CONFIG)
 
 # NOT BUILT YET

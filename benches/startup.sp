@@ -1,4 +1,4 @@
-JORDAC bias start-up from 1 us and 100 us supply ramps
+JORDAC start-up of the bias and of a whole core in reset from 1 us and 100 us supply ramps
 
 .include ../cells/jordac.spice
 .include ../cells/jordac_element.spice

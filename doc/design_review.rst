@@ -35,7 +35,8 @@ and 14 come from a second reading of the plan. A run named here that is not buil
      - The first plan's CI needed 240 to 263 CPU minutes, over the limit on two cores.
      - serious
      - A job table of at most 180 CPU minutes, faults on short benches only.
-     - Each bench prints ``cpu_s``; the README records the whole CI time.
+     - Each bench prints ``run_s``, the time of its one-thread ngspice run; the README records the
+       whole CI time.
    * - 4
      - The first dnl step after PARK falls is a half-scale kick, and 150 ns steps left the LSB
        section light.
@@ -46,8 +47,9 @@ and 14 come from a second reading of the plan. A run named here that is not buil
      - With RSTA low, VG is set only by GMIN, which starves the tail, so loop and noise measure a
        dead amplifier.
      - serious
-     - A 1 TOhm bench path from VG to VCM, and a bench that fails unless VG is within 10 mV of VCM
-       and the tail carries 80% of its design current.
+     - A bench path from VG to VCM, and a bench that fails unless VG is within 10 mV of VCM and the
+       tail carries 80% of its design current. The path is 1 GOhm, because through 1 TOhm junction
+       leakage at ff_hot pulled VG 0.45 V low.
      - ``loop`` and ``noise`` at every corner.
    * - 6
      - A strong reset switch across CF left about 30 degrees of margin in reset.
@@ -94,8 +96,8 @@ and 14 come from a second reading of the plan. A run named here that is not buil
      - serious
      - A start-up path in the OTA pulls the first-stage outputs low while the output common mode is
        far below VCM, and is off in normal operation.
-     - ``ota`` starts the reset configuration from 0 V and fails unless VG and both outputs reach
-       VCM.
+     - ``startup`` powers a whole core in reset on each ramp and fails unless VG and both outputs
+       end within 50 mV of VCM. ``ota`` does the same for the amplifier and its feedback alone.
    * - 14
      - If the layout placed slots by the order file and the decoder switched by it too, the
        switched sequence would be the order applied twice and lose its symmetry.

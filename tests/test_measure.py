@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from jordac import dnl_post, floorplan, measure, tran_post
+from jordac import dnl_post, floorplan, measure, runtime, tran_post
 
 CASES = pathlib.Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
@@ -134,3 +134,15 @@ def test_post_scripts_fail_loudly_without_a_waveform(tmp_path, module):
                           env={"PYTHONPATH": str(root / "python")})
     assert done.returncode != 0
     assert done.stdout.startswith("ERROR:")
+
+
+# RUN TIME
+def test_run_time_is_the_last_rusage_report(tmp_path):
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 1.5 \nop\nTotal elapsed time (seconds) = 12.25 \n")
+    assert runtime.run_seconds(tmp_path / "run.log") == 12.25
+
+
+def test_log_without_rusage_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 3\n")
+    with pytest.raises(measure.MeasurementError):
+        runtime.run_seconds(tmp_path / "run.log")

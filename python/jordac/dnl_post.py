@@ -1,14 +1,12 @@
 """Element weights, DNL, INL and offset of the dnl testbench from its waveform file."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from . import floorplan
-from .runtime import run_seconds
-from .measure import LSB_BITS, THERMO, MeasurementError, code_levels, linearity, major_carries, read_wrdata, sample, worst
+from .measure import LSB_BITS, THERMO, code_levels, linearity, major_carries, sample, worst
+from .runtime import post
 
 FIRST_STEP = 1e-6
 STEP = 250e-9
@@ -45,21 +43,7 @@ def figures(time, vod, order):
 
 
 def main(argv=None):
-    folder = pathlib.Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", ".")])[0])
-    try:
-        time, vectors = read_wrdata(folder / "dnl.dat", ["vod"])
-        values = figures(time, vectors["vod"], floorplan.read_order())
-    except (MeasurementError, ValueError) as error:
-        print(f"ERROR: dnl: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    try:
-        print(f"run_s = {run_seconds(folder / 'run.log'):.4g}")
-    except MeasurementError as error:
-        print(f"ERROR: {error}")
-        return 1
-    return 0
+    return post("dnl", argv, ["vod"], lambda time, waves: figures(time, waves["vod"], floorplan.read_order()))
 
 
 if __name__ == "__main__":

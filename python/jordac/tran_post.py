@@ -1,13 +1,11 @@
 """Figures of the tran testbench from its waveform file."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from .runtime import run_seconds
-from .measure import CODES, MeasurementError, crossings, endpoint_errors, read_wrdata, sample, settling_time
+from .measure import CODES, MeasurementError, crossings, endpoint_errors, sample, settling_time
+from .runtime import post
 
 FIRST_PERIOD_US = 4.0          # PARK falls and the first code reaches the array
 PERIOD_CODES = [0, 1023, 1023, 0, 0, *range(508, 516)]
@@ -54,21 +52,7 @@ def figures(time, vod, ph2, ph1):
 
 
 def main(argv=None):
-    folder = pathlib.Path((argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", ".")])[0])
-    try:
-        time, vectors = read_wrdata(folder / "tran.dat", ["vod", "ph2", "ph1"])
-        values = figures(time, vectors["vod"], vectors["ph2"], vectors["ph1"])
-    except MeasurementError as error:
-        print(f"ERROR: tran: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    try:
-        print(f"run_s = {run_seconds(folder / 'run.log'):.4g}")
-    except MeasurementError as error:
-        print(f"ERROR: {error}")
-        return 1
-    return 0
+    return post("tran", argv, ["vod", "ph2", "ph1"], lambda time, waves: figures(time, waves["vod"], waves["ph2"], waves["ph1"]))
 
 
 if __name__ == "__main__":

@@ -18,3 +18,82 @@ Figures are from schematic runs at the corner named.
   restore them, so the low default reads as reset. tran fails unless RSTA is high at t = 0.
 - **Order file syntax.** Icarus does not take packed array parameters, so the order file holds the
   floorplan and the switching order as flat vectors with fixed fields.
+
+## OTA and feedback network
+
+- **PMOS headroom.** A standard pfet_01v8 needs about 1.1 V of Vsg for 10 uA at L = 0.5, which left
+  the input pair in triode at ss_cold and 1.62 V. Every PMOS of the OTA is pfet_01v8_lvt.
+- **DC gain.** The first cut gave 58 dB, and longer nfet_01v8 sinks hardly raised their output
+  resistance. The sink is cascoded and the second stage has L = 1.2, for 67.6 to 70.4 dB.
+- **Slew rate.** With plain current-source loads each first-stage output slewed with half the tail,
+  6.7 V/us. The tail is split into two 15 uA sources with 12 kOhm between them, which cuts Gm to about
+  a third with no DC drop, so Cc could shrink to 0.73 pF. Slew is now 12.6 to 17.3 V/us with bench
+  bias and 10.0 V/us at ss_cold with jordac_bias.
+- **CMFB loop gain.** With the whole load under CMFB the path transconductance was near half of gm1.
+  Half of each load is fixed and the CMFB pair is degenerated with 26 kOhm, for 0.27 of the
+  degenerated input pair.
+- **Sense divider.** The 1 MOhm sense resistors put about 35 fF of poly capacitance on the sense
+  node, and one 53 fF bypass unit per side let the divider fall to 0.69 at high frequency, with 13%
+  CM overshoot. Four units per side bring it to 4% to 7%.
+- **CMFB gate pole.** The CMFB diode and load gates put the pole at 87 MHz at ff_hot. Smaller gates
+  moved it to 113 MHz.
+- **Output common mode.** While the fixed load was mirrored from IBP, the ratio error between IBN
+  and IBP of jordac_bias moved the output common mode by 50 mV at ff_hot. The fixed load is mirrored
+  from IBN through a cascoded reference, and the error is 22 mV or less at every corner.
+- **Start-up dead state.** The case of a power-up in reset with the outputs and VG at 0 V was
+  reproduced: on a 100 us ramp every corner stayed dead, and ss_cold stuck on a 1 us ramp too. Two
+  small NMOS devices now pull the first-stage outputs low while the reference side of the CMFB pair
+  carries nearly its whole tail. Running, their gate sits below 0.1 V.
+- **Reset gate at ss_cold.** A minimum standard-Vt transmission gate at 0.8 V and 1.62 V measured
+  1.6 MOhm. The gate uses lvt devices with W = 1 and an 85 um resistor, which give 88, 108 and 79 kOhm
+  (tt, ss_cold, ff_hot), and CF clears from full scale to 0.01 LSB in 1.95, 2.82 and 1.51 us.
+- **VG bench path.** With 1 TOhm from VG to VCM, about 0.5 pA of gate and junction leakage at ff_hot
+  pulled VG 0.45 V below VCM and starved the tail, the failure that the path was meant to prevent.
+  The loop, ota and noise testbenches use 1 GOhm, whose pole near 40 Hz lies far below the 11 MHz
+  crossover. In the real circuit VG is set by the reset and drifts slowly, so a DC path that ignores
+  leakage does not stand for it.
+- **Operating point of the ota testbench.** Open-loop copies closed at DC through 1 GH converged
+  only through the transient fallback while they shared one VCM source. Each copy has its own.
+- **Loop gain error.** Voltage injection alone reads the phase margin 1.7 to 2.1 degrees high,
+  because the OTA input capacitance is about 4% of the VG node. The loop testbench also injects
+  current and reports the double-injection figure.
+- **Tail check with the real bias.** jordac_bias gives about 7.3 uA at ss_cold, so a fixed 24 uA
+  limit voided a healthy loop run. The check compares the tail with three times the IBN current.
+
+## Bias and clock generator
+
+- **Long devices without a model.** A 40 um pull-up had no model, because pfet_01v8 bins stop at
+  L = 20 um, and W = 0.42, L = 20 stopped a DC sweep at ss with "Pclm is not positive". Long start-up
+  devices are stacked L = 10 pairs.
+- **Supply sensitivity.** With L = 2 the current moved 1.35% per 100 mV of supply at tt and 2% at
+  ss_cold. L = 4 gives 0.8% and 1.3%. L = 8 falls in the next model bin and was worse.
+- **Start-up leakage.** A pull-up with its gate on VSS would draw 0.3 to 0.6 uA for the life of the
+  chip. Its gate is on VN, which cuts that to tens of nA once the core runs.
+- **Current over corners.** The beta multiplier holds gm, not current, so its output moves by -26%
+  at ss_cold and +41% at ff_hot. The OTA is sized for the low end.
+- **Clock gap at ff_hot.** With L = 10 in the delay NMOS the gap at ff_hot was 2.9 ns, close to the
+  2 ns floor. L = 12 gives 3.6 to 6.5 ns. NMOS delay tracks the corners better than PMOS delay here
+  because the PMOS threshold is near 1 V.
+- **Edge accuracy.** A 50 ps maximum step overstated the clock edges by 10%. The clkgen testbench
+  uses trtol = 1 with a 200 ps step, within 1% of a 20 ps run.
+
+## Element
+
+- **Slow 16-unit plate.** With a 4 um PMOS on VREFP the 16-unit plate took 26 ns at ss_cold to reach
+  0.1 mV, because the PMOS has only 1.3 V of Vsg. It is 16 um wide.
+- **VCM gate at ss_cold.** With 3 um and 6 um halves a plate coming down from VREFP was still 0.3 mV
+  off VCM after 300 ns, since both halves sit near threshold at 0.8 V, 1.62 V and -20 C. The gate is
+  4 um and 8 um.
+- **Break too short.** Minimum stacks gave a 0.09 ns break at tt. The wait devices are longer
+  (L = 0.6 in the NMOS stack, 0.25 to 0.35 in the PMOS stacks).
+- **Charge sharing caused an overlap.** When D fell, internal nodes of the zero stack at VDD lifted
+  the floating zero_n to 1 V before the one gate was off (0.37 ns of overlap). The stacks are
+  ordered so that the device next to a waiting output is a wait device. An off gate now moves at
+  most 0.07 V towards on.
+- **Injection into park_n.** When PARK rose with D high, the one stack drove park_n to 0.57 V
+  before the one gate was off. A PARKB device now cuts that stack, at the same device count.
+- **Leakage at ff_hot.** A pfet_01v8 at L = 0.15 leaks 57 nA/um at ff_hot, so the inverters drew
+  170 nA per cell. At L = 0.25 the leakage is 1.8 pA/um for the same drive.
+- **Testbench tolerances.** With default tolerances the end-of-interval error showed 5 to 9 uV of
+  numerical noise against a 0.1 mV criterion. The element testbench sets reltol = 1e-5 and
+  vntol = 1e-7.
