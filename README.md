@@ -24,8 +24,9 @@ ground.
 
 ## Results
 
-All figures below come from one `signoff run signoff/jordac.toml` on commit 42235f1, and every one
-is from the schematic: each block is a hand-written transistor netlist with junction areas and
+All figures below come from `signoff run signoff/jordac.toml` in a clean clone's `.ci/run` on commit
+74a8a94 (an earlier run on commit 42235f1, with the same circuits, gave the same figures). Every one is
+from the schematic: each block is a hand-written transistor netlist with junction areas and
 estimated wire loads, and no layout is extracted yet. The worst corner is given; tt is 1.8 V and
 27 C, ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The run's verdict was SIGNOFF OPEN.
 
@@ -49,7 +50,8 @@ estimated wire loads, and no layout is extracted yet. The worst corner is given;
 The same run gives, at tt: settling of 150 ns (92 ns at ff_hot), a hold error of 0.0003 LSB between
 the end of PH2 and the end of PH1, major-carry DNL of 0.10 LSB with no mismatch (the 5 fF wire
 estimate on each LSB node predicts 0.09 LSB), OTA unity-gain frequency of 11.5 MHz in the loop, and a
-core that comes out of a power-up in reset with VG and both outputs within 4 mV of VCM. The step
+core that comes out of a power-up in reset with VG and both outputs within 4 mV of VCM (22 mV at
+ss_cold, the CMFB's common-mode error there). The step
 response and the DNL at tt are below (`python -m jordac.plots build/signoff/jordac/spec doc` writes
 both from a run).
 
@@ -109,7 +111,8 @@ each configuration in `signoff/`.
 
 Every testbench prints `run_s`, the time of its one-thread ngspice run. In the run above a tran run
 took 770 s to 815 s, a dnl run 220 s to 295 s, and the whole `signoff run` 19 min 42 s on 8 cores
-(147 CPU minutes). CI_TIME
+(147 CPU minutes). The clean clone's `.ci/run` took 21 min 5 s on 8 cores and 155 CPU minutes,
+which on a 2-core machine comes to roughly 80 minutes (an estimate, not a run).
 
 Design failures met on the way are in `doc/notes.md`, and the design review table is in
 `doc/design_review.rst`.
