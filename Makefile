@@ -63,7 +63,7 @@ loop startup noise ota element clkgen: venv
 	$(call sim,$@)
 
 # TESTS AND SIGN-OFF
-test: venv cosim
+test: venv
 	PYTHONPATH=python $(VENV)/bin/python -m pytest -q tests
 
 signoff: venv cosim

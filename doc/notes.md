@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while building the first-cut circuit, with its cause and the fix.
-Figures are from schematic runs at the corner named.
+Figures are from schematic runs of the block testbenches (ota, loop, element, clkgen, startup) with
+`signoff sim` at the corner named, made while each block was designed.
 
 ## Logic and d_cosim
 
