@@ -13,7 +13,7 @@ corner_ff := ff_hot
 corner_name = $(or $(corner_$(CORNER)),$(error CORNER is tt, ss or ff))
 
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
-sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(corner_name) $(at_args) --out build/sim/$(1) -j $(JOBS)
+sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(corner_name) $(at_args) --samples $(or $(SAMPLES),0) --out build/sim/$(1) -j $(JOBS)
 
 COSIM := build/cosim/jordac_cosim.vvp build/cosim/tran_codes.vvp
 VENV  := build/venv
@@ -21,10 +21,10 @@ VENV  := build/venv
 # The testbenches' post scripts call python3, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim tran dnl loop startup noise ota element clkgen test signoff \
-        layout extract spectrum model datasheet logic flow clean
+.PHONY: all venv cosim tran dnl loop startup noise ota element clkgen array test signoff \
+        layout extract spectrum model datasheet logic flow clean crossings
 
-all: venv cosim
+all: venv cosim layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -49,29 +49,75 @@ rtl/jordac_order.svh: python/jordac/floorplan.py
 	cd python && $(PYTHON) -m jordac.floorplan
 
 # BENCHES
-tran: venv cosim
-	$(call sim,tran)
+tran: venv cosim $(LAYOUT)
+	$(call sim,tran) $(if $(filter 0,$(EXTRACTED)),--schematic)
 
-dnl: venv
-ifeq ($(EXTRACTED),1)
-	@echo "dnl: EXTRACTED=1 needs the drawn and extracted array, which is not built yet" >&2; exit 1
-else
-	$(call sim,dnl)
-endif
+# tran and dnl simulate the extracted array; EXTRACTED=0 holds them to the schematic.
+dnl: venv $(LAYOUT)
+	$(call sim,dnl) $(if $(filter 0,$(EXTRACTED)),--schematic)
 
 loop startup noise ota element clkgen: venv
 	$(call sim,$@)
 
 # TESTS AND SIGN-OFF
-test: venv
+test: venv $(LAYOUT)
 	PYTHONPATH=python $(VENV)/bin/python -m pytest -q tests
 
-signoff: venv cosim
+signoff: venv cosim $(LAYOUT)
 	$(SIGNOFF) run $(CONFIG)
 
+# CROSSED CORNERS
+# Each block bench once at every crossing of benches/crossings.toml, outside CI. Every run
+# leaves a log with its date, CPU time and exit code, and the table counts a run without
+# them as failed. The deck is copied beside its log, so the table names the version that ran.
+# The log takes the time of that copy, so an input edited during a run leaves the run stale.
+CROSSINGS        := ss_high_vdd ff_low_vdd ss_rc_low ff_rc_high sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := ota element clkgen startup loop
+CROSSING_JOBS    ?= 2
+crossing_logs    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(corner)/$(bench).log))
+space            := $(subst ,, )
+comma            := ,
+
+crossings: venv
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(crossing_logs)
+	PYTHONPATH=python $(PYTHON) -m jordac.crossings build/crossings \
+	  --corners $(subst $(space),$(comma),$(CROSSINGS)) --benches $(subst $(space),$(comma),$(CROSSING_BENCHES))
+
+define crossing_run
+build/crossings/$(1)/$(2).log: benches/$(2).sp benches/crossings.toml signoff/jordac.toml signoff/jordac.limits.toml \
+                               $(wildcard cells/*.spice build/layout/jordac_array.gds) | venv
+	@mkdir -p $$(@D)
+	cp benches/$(2).sp $$(@D)/$(2).sp
+	{ date -u +'date %Y-%m-%d %H:%M'; \
+	  /usr/bin/time -f 'cpu_s %U %S' $(SIGNOFF) sim benches/crossings.toml $(2) --corner $(1) \
+	    --out $$(@D)/$(2) -j 1 2>&1; echo "exit $$$$?"; } > $$@.part
+	mv $$@.part $$@
+	touch -r $$(@D)/$(2).sp $$@
+endef
+$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,$(corner),$(bench)))))
+
+# DRAWN ARRAY
+# Magic draws the array from the kit's generators and the floorplan, checks its own DRC, and extracts
+# a lone unit for the own-plate figure. Capacitance only is extracted, through signoff.
+PDK_ROOT ?= /opt/pdk
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/jordac_array.gds build/layout/jordac_unit.spice
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/jordac_array.tcl rtl/jordac_order.svh
+	@mkdir -p build/layout
+	$(MAGIC) layout/jordac_array.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^DRC errors: 0$$" build/layout/magic.log || { grep "^DRC" build/layout/magic.log; exit 1; }
+
+extract: venv $(LAYOUT)
+	$(SIGNOFF) extract signoff/jordac_array.toml jordac_array
+	PYTHONPATH=python $(PYTHON) -m jordac.extraction build/extracted/jordac_array.spice build/layout/jordac_unit.spice
+
+array: venv $(LAYOUT)
+	$(SIGNOFF) sim signoff/jordac_array.toml array --corner $(corner_name) --out build/sim/array -j $(JOBS)
+
 # NOT BUILT YET
-layout extract:
-	@echo "$@: the drawn array is not built yet" >&2; exit 1
 
 spectrum model:
 	@echo "$@: the real-number model is not built yet" >&2; exit 1

@@ -1,394 +1,378 @@
-JORDAC loop gain of the OTA with feedback network, array and load
+JORDAC loop gain of the OTA with feedback network, array, element cells and load
 
 .include ../cells/jordac_ota.spice
 .include ../cells/jordac_fb.spice
 .include ../cells/jordac_array.spice
 .include ../cells/jordac_bias.spice
+.include ../cells/jordac_element.spice
 
-* Two copies of the core: RUN with RSTA low and RST with RSTA high. Each has
-* its own supply, reference and OTA VCM source so that the copies do not
-* couple through a shared source impedance.
+* One core is measured in both configurations. RSTA is low for the running loop
+* and its transient cross-check, then its source is raised and the ac analyses
+* are repeated in reset. This keeps the transient to one core.
 
-* SUPPLIES AND REFERENCES
-VDDRUN vddsrc_run 0 {vdd}
-RDDRUN vddsrc_run vdd_run 1
-VDDRST vddsrc_rst 0 {vdd}
-RDDRST vddsrc_rst vdd_rst 1
-VCMRUN vcmsrc_run 0 {vcm}
-RCMRUN vcmsrc_run vcmr_run 50
-LCMRUN vcmr_run vcm_run 1n
-VCMRST vcmsrc_rst 0 {vcm}
-RCMRST vcmsrc_rst vcmr_rst 50
-LCMRST vcmr_rst vcm_rst 1n
+.param t_dm=100n t_cm=1u t_edge=1n
 
-* BIAS
-XBIASRUN ibn_run ibp_run vdd_run 0 jordac_bias
-XBIASRST ibn_rst ibp_rst vdd_rst 0 jordac_bias
+* SUPPLY AND REFERENCES
+VDD vdd_source 0 {vdd}
+RDD vdd_source vdd 1
+VREFP vrefp_source 0 {vrefp}
+RREFP vrefp_source vrefp_r 50
+LREFP vrefp_r vrefp 1n
+VREFN vrefn_source 0 {vrefn}
+RREFN vrefn_source vrefn_r 50
+LREFN vrefn_r vrefn 1n
+VCM vcm_source 0 {vcm}
+RCM vcm_source vcm_r 50
+LCM vcm_r vcm 1n
 
 * OTA COMMON-MODE REFERENCE
-* The VCM pin of each OTA has its own source, which carries the AC drive of the
-* common-mode loop measurement and a small step for its transient cross-check.
-VCMPINRUN vcmpinsrc_run 0 dc {vcm} ac 0 pwl(0 {vcm} 1u {vcm} 1.001u {vcm+0.01})
-RCMPINRUN vcmpinsrc_run vcmpin_run 50
-VCMPINRST vcmpinsrc_rst 0 dc {vcm} ac 0
-RCMPINRST vcmpinsrc_rst vcmpin_rst 50
+* The OTA VCM pin has its own source, which carries the ac drive of the
+* common-mode loop measurement and a 10 mV step for its transient cross-check.
+VCMPIN vcmpin_source 0 dc {vcm} ac 0 pwl(0 {vcm} {t_cm} {vcm} {t_cm + t_edge} {vcm + 0.01})
+RCMPIN vcmpin_source vcmpin_r 50
+LCMPIN vcmpin_r vcmpin 1n
 
-* RESET CONTROL
-VRSTARUN rsta_run 0 0
-VRSTABRUN rstab_run vdd_run 0
-VRSTARST rsta_rst vdd_rst 0
-VRSTABRST rstab_rst 0 0
+* BIAS
+XBIAS ibn ibp vdd 0 jordac_bias
 
-* RUNNING COPY
-XOTARUN inp_run inn_run outp_run outn_run vcmpin_run ibn_run ibp_run vdd_run 0 jordac_ota
-XFBRUN vgp_run vgn_run outp_run outn_run rsta_run rstab_run vdd_run 0 jordac_fb
-XARRAYRUN
-+ botp35_run botp34_run botp33_run botp32_run botp31_run botp30_run botp29_run botp28_run botp27_run botp26_run botp25_run botp24_run botp23_run botp22_run botp21_run botp20_run botp19_run botp18_run botp17_run botp16_run botp15_run botp14_run botp13_run botp12_run botp11_run botp10_run botp9_run botp8_run botp7_run botp6_run botp5_run botp4_run botp3_run botp2_run botp1_run botp0_run
-+ botn35_run botn34_run botn33_run botn32_run botn31_run botn30_run botn29_run botn28_run botn27_run botn26_run botn25_run botn24_run botn23_run botn22_run botn21_run botn20_run botn19_run botn18_run botn17_run botn16_run botn15_run botn14_run botn13_run botn12_run botn11_run botn10_run botn9_run botn8_run botn7_run botn6_run botn5_run botn4_run botn3_run botn2_run botn1_run botn0_run
-+ vgp_run vgn_run vcm_run rsta_run 0 jordac_array
+* RESET AND PARK THROUGH LOGIC OUTPUT CELLS
+VRSTA rsta_in 0 dc 0
+XBRSTA rsta_in 0 0 vdd vdd rsta sky130_fd_sc_hd__buf_2
+XRSTAB rsta 0 0 vdd vdd rstab sky130_fd_sc_hd__inv_1
+VPARK park_in 0 0
+XBPARK park_in 0 0 vdd vdd park sky130_fd_sc_hd__buf_4
+XPARKB park 0 0 vdd vdd parkb sky130_fd_sc_hd__inv_4
+CWPARK park 0 60f $ wire estimate
+CWPARKB parkb 0 60f $ wire estimate
 
-* Middlebrook injection between the array's VG node and the OTA input, anti-phase on the two sides
-VINJPRUN inp_run vgp_run dc 0 ac 0.5
-VINJNRUN inn_run vgn_run dc 0 ac -0.5
-* The current sources carry the second injection of the exact loop gain.
-IINJPRUN 0 vgp_run dc 0 ac 0
-IINJNRUN 0 vgn_run dc 0 ac 0
+* ELEMENT INPUTS THROUGH LOGIC OUTPUT CELLS
+* Midscale code 512 holds the first 16 slots of the switching order high
+* (slots 5, 6, 8 to 10, 12, 14 to 18, 20 to 22, 24 and 25) and the LSB bits
+* low. Slot 19, seventeenth in the order, rises at t_dm for a 32 LSB
+* differential step.
+VHIGH high_in 0 {vdd}
+VLOW low_in 0 0
+VSTEP step_in 0 pwl(0 0 {t_dm} 0 {t_dm + t_edge} {vdd})
+XBTH0 low_in 0 0 vdd vdd th0 sky130_fd_sc_hd__buf_2
+XBTH1 low_in 0 0 vdd vdd th1 sky130_fd_sc_hd__buf_2
+XBTH2 low_in 0 0 vdd vdd th2 sky130_fd_sc_hd__buf_2
+XBTH3 low_in 0 0 vdd vdd th3 sky130_fd_sc_hd__buf_2
+XBTH4 low_in 0 0 vdd vdd th4 sky130_fd_sc_hd__buf_2
+XBTH5 high_in 0 0 vdd vdd th5 sky130_fd_sc_hd__buf_2
+XBTH6 high_in 0 0 vdd vdd th6 sky130_fd_sc_hd__buf_2
+XBTH7 low_in 0 0 vdd vdd th7 sky130_fd_sc_hd__buf_2
+XBTH8 high_in 0 0 vdd vdd th8 sky130_fd_sc_hd__buf_2
+XBTH9 high_in 0 0 vdd vdd th9 sky130_fd_sc_hd__buf_2
+XBTH10 high_in 0 0 vdd vdd th10 sky130_fd_sc_hd__buf_2
+XBTH11 low_in 0 0 vdd vdd th11 sky130_fd_sc_hd__buf_2
+XBTH12 high_in 0 0 vdd vdd th12 sky130_fd_sc_hd__buf_2
+XBTH13 low_in 0 0 vdd vdd th13 sky130_fd_sc_hd__buf_2
+XBTH14 high_in 0 0 vdd vdd th14 sky130_fd_sc_hd__buf_2
+XBTH15 high_in 0 0 vdd vdd th15 sky130_fd_sc_hd__buf_2
+XBTH16 high_in 0 0 vdd vdd th16 sky130_fd_sc_hd__buf_2
+XBTH17 high_in 0 0 vdd vdd th17 sky130_fd_sc_hd__buf_2
+XBTH18 high_in 0 0 vdd vdd th18 sky130_fd_sc_hd__buf_2
+XBTH19 step_in 0 0 vdd vdd th19 sky130_fd_sc_hd__buf_2
+XBTH20 high_in 0 0 vdd vdd th20 sky130_fd_sc_hd__buf_2
+XBTH21 high_in 0 0 vdd vdd th21 sky130_fd_sc_hd__buf_2
+XBTH22 high_in 0 0 vdd vdd th22 sky130_fd_sc_hd__buf_2
+XBTH23 low_in 0 0 vdd vdd th23 sky130_fd_sc_hd__buf_2
+XBTH24 high_in 0 0 vdd vdd th24 sky130_fd_sc_hd__buf_2
+XBTH25 high_in 0 0 vdd vdd th25 sky130_fd_sc_hd__buf_2
+XBTH26 low_in 0 0 vdd vdd th26 sky130_fd_sc_hd__buf_2
+XBTH27 low_in 0 0 vdd vdd th27 sky130_fd_sc_hd__buf_2
+XBTH28 low_in 0 0 vdd vdd th28 sky130_fd_sc_hd__buf_2
+XBTH29 low_in 0 0 vdd vdd th29 sky130_fd_sc_hd__buf_2
+XBTH30 low_in 0 0 vdd vdd th30 sky130_fd_sc_hd__buf_2
+XBLB0 low_in 0 0 vdd vdd lb0 sky130_fd_sc_hd__buf_2
+XBLB1 low_in 0 0 vdd vdd lb1 sky130_fd_sc_hd__buf_2
+XBLB2 low_in 0 0 vdd vdd lb2 sky130_fd_sc_hd__buf_2
+XBLB3 low_in 0 0 vdd vdd lb3 sky130_fd_sc_hd__buf_2
+XBLB4 low_in 0 0 vdd vdd lb4 sky130_fd_sc_hd__buf_2
+
+XTH0 th0 park parkb vrefp vrefn vcm botp0 botn0 vdd 0 jordac_element
+XTH1 th1 park parkb vrefp vrefn vcm botp1 botn1 vdd 0 jordac_element
+XTH2 th2 park parkb vrefp vrefn vcm botp2 botn2 vdd 0 jordac_element
+XTH3 th3 park parkb vrefp vrefn vcm botp3 botn3 vdd 0 jordac_element
+XTH4 th4 park parkb vrefp vrefn vcm botp4 botn4 vdd 0 jordac_element
+XTH5 th5 park parkb vrefp vrefn vcm botp5 botn5 vdd 0 jordac_element
+XTH6 th6 park parkb vrefp vrefn vcm botp6 botn6 vdd 0 jordac_element
+XTH7 th7 park parkb vrefp vrefn vcm botp7 botn7 vdd 0 jordac_element
+XTH8 th8 park parkb vrefp vrefn vcm botp8 botn8 vdd 0 jordac_element
+XTH9 th9 park parkb vrefp vrefn vcm botp9 botn9 vdd 0 jordac_element
+XTH10 th10 park parkb vrefp vrefn vcm botp10 botn10 vdd 0 jordac_element
+XTH11 th11 park parkb vrefp vrefn vcm botp11 botn11 vdd 0 jordac_element
+XTH12 th12 park parkb vrefp vrefn vcm botp12 botn12 vdd 0 jordac_element
+XTH13 th13 park parkb vrefp vrefn vcm botp13 botn13 vdd 0 jordac_element
+XTH14 th14 park parkb vrefp vrefn vcm botp14 botn14 vdd 0 jordac_element
+XTH15 th15 park parkb vrefp vrefn vcm botp15 botn15 vdd 0 jordac_element
+XTH16 th16 park parkb vrefp vrefn vcm botp16 botn16 vdd 0 jordac_element
+XTH17 th17 park parkb vrefp vrefn vcm botp17 botn17 vdd 0 jordac_element
+XTH18 th18 park parkb vrefp vrefn vcm botp18 botn18 vdd 0 jordac_element
+XTH19 th19 park parkb vrefp vrefn vcm botp19 botn19 vdd 0 jordac_element
+XTH20 th20 park parkb vrefp vrefn vcm botp20 botn20 vdd 0 jordac_element
+XTH21 th21 park parkb vrefp vrefn vcm botp21 botn21 vdd 0 jordac_element
+XTH22 th22 park parkb vrefp vrefn vcm botp22 botn22 vdd 0 jordac_element
+XTH23 th23 park parkb vrefp vrefn vcm botp23 botn23 vdd 0 jordac_element
+XTH24 th24 park parkb vrefp vrefn vcm botp24 botn24 vdd 0 jordac_element
+XTH25 th25 park parkb vrefp vrefn vcm botp25 botn25 vdd 0 jordac_element
+XTH26 th26 park parkb vrefp vrefn vcm botp26 botn26 vdd 0 jordac_element
+XTH27 th27 park parkb vrefp vrefn vcm botp27 botn27 vdd 0 jordac_element
+XTH28 th28 park parkb vrefp vrefn vcm botp28 botn28 vdd 0 jordac_element
+XTH29 th29 park parkb vrefp vrefn vcm botp29 botn29 vdd 0 jordac_element
+XTH30 th30 park parkb vrefp vrefn vcm botp30 botn30 vdd 0 jordac_element
+XLB0 lb0 park parkb vrefp vrefn vcm botp31 botn31 vdd 0 jordac_element
+XLB1 lb1 park parkb vrefp vrefn vcm botp32 botn32 vdd 0 jordac_element
+XLB2 lb2 park parkb vrefp vrefn vcm botp33 botn33 vdd 0 jordac_element
+XLB3 lb3 park parkb vrefp vrefn vcm botp34 botn34 vdd 0 jordac_element
+XLB4 lb4 park parkb vrefp vrefn vcm botp35 botn35 vdd 0 jordac_element
+
+* CORE
+XOTA inp inn outp outn vcmpin ibn ibp vdd 0 jordac_ota
+XFB vgp vgn outp outn rsta rstab vdd 0 jordac_fb
+XARRAY
++ botp35 botp34 botp33 botp32 botp31 botp30 botp29 botp28 botp27 botp26 botp25 botp24 botp23 botp22 botp21 botp20 botp19 botp18 botp17 botp16 botp15 botp14 botp13 botp12 botp11 botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn35 botn34 botn33 botn32 botn31 botn30 botn29 botn28 botn27 botn26 botn25 botn24 botn23 botn22 botn21 botn20 botn19 botn18 botn17 botn16 botn15 botn14 botn13 botn12 botn11 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0
++ vgp vgn vcm rsta 0 jordac_array
+
+* INJECTION
+* Middlebrook injection between the array's VG node and the OTA input, anti-phase
+* on the two sides. The current sources carry the second injection of the exact loop gain.
+VINJP inp vgp dc 0 ac 0.5
+VINJN inn vgn dc 0 ac -0.5
+IINJP 0 vgp dc 0 ac 0
+IINJN 0 vgn dc 0 ac 0
 
 * VG has no DC path with RSTA low, so a bench resistor sets its operating point.
 * It is 1 Gohm rather than 1 Tohm because about 0.5 pA of junction and gate
 * leakage at ff_hot pulls VG 0.45 V low through 1 Tohm. Its pole sits near 40 Hz.
-RVGPRUN vgp_run vcm_run 1G
-RVGNRUN vgn_run vcm_run 1G
+RVGP vgp vcm 1G
+RVGN vgn vcm 1G
 
 * INJECTION CAPACITORS INTO THE TIA INPUT MODEL
-CINJPRUN outp_run tiap_run 2p
-CINJNRUN outn_run tian_run 2p
-RTIAPRUN tiap_run tia_run 300
-RTIANRUN tian_run tia_run 300
-CTIAPRUN tiap_run 0 2p
-CTIANRUN tian_run 0 2p
-VTIARUN tia_run 0 0.9
+CINJP outp tiap 2p
+CINJN outn tian 2p
+RTIAP tiap tia 300
+RTIAN tian tia 300
+CTIAP tiap 0 2p
+CTIAN tian 0 2p
+VTIA tia 0 0.9
 
-* Plates at VCM through the switch on-resistance. Thermometer slot 0 steps from
-* VCM to the references for the transient cross-check.
-VSTEPP stepp 0 pwl(0 {vcm} 100n {vcm} 101n {vrefp})
-VSTEPN stepn 0 pwl(0 {vcm} 100n {vcm} 101n {vrefn})
-RPLP0RUN botp0_run stepp 300
-RPLP1RUN botp1_run vcm_run 300
-RPLP2RUN botp2_run vcm_run 300
-RPLP3RUN botp3_run vcm_run 300
-RPLP4RUN botp4_run vcm_run 300
-RPLP5RUN botp5_run vcm_run 300
-RPLP6RUN botp6_run vcm_run 300
-RPLP7RUN botp7_run vcm_run 300
-RPLP8RUN botp8_run vcm_run 300
-RPLP9RUN botp9_run vcm_run 300
-RPLP10RUN botp10_run vcm_run 300
-RPLP11RUN botp11_run vcm_run 300
-RPLP12RUN botp12_run vcm_run 300
-RPLP13RUN botp13_run vcm_run 300
-RPLP14RUN botp14_run vcm_run 300
-RPLP15RUN botp15_run vcm_run 300
-RPLP16RUN botp16_run vcm_run 300
-RPLP17RUN botp17_run vcm_run 300
-RPLP18RUN botp18_run vcm_run 300
-RPLP19RUN botp19_run vcm_run 300
-RPLP20RUN botp20_run vcm_run 300
-RPLP21RUN botp21_run vcm_run 300
-RPLP22RUN botp22_run vcm_run 300
-RPLP23RUN botp23_run vcm_run 300
-RPLP24RUN botp24_run vcm_run 300
-RPLP25RUN botp25_run vcm_run 300
-RPLP26RUN botp26_run vcm_run 300
-RPLP27RUN botp27_run vcm_run 300
-RPLP28RUN botp28_run vcm_run 300
-RPLP29RUN botp29_run vcm_run 300
-RPLP30RUN botp30_run vcm_run 300
-RPLP31RUN botp31_run vcm_run 300
-RPLP32RUN botp32_run vcm_run 300
-RPLP33RUN botp33_run vcm_run 300
-RPLP34RUN botp34_run vcm_run 300
-RPLP35RUN botp35_run vcm_run 300
-RPLN0RUN botn0_run stepn 300
-RPLN1RUN botn1_run vcm_run 300
-RPLN2RUN botn2_run vcm_run 300
-RPLN3RUN botn3_run vcm_run 300
-RPLN4RUN botn4_run vcm_run 300
-RPLN5RUN botn5_run vcm_run 300
-RPLN6RUN botn6_run vcm_run 300
-RPLN7RUN botn7_run vcm_run 300
-RPLN8RUN botn8_run vcm_run 300
-RPLN9RUN botn9_run vcm_run 300
-RPLN10RUN botn10_run vcm_run 300
-RPLN11RUN botn11_run vcm_run 300
-RPLN12RUN botn12_run vcm_run 300
-RPLN13RUN botn13_run vcm_run 300
-RPLN14RUN botn14_run vcm_run 300
-RPLN15RUN botn15_run vcm_run 300
-RPLN16RUN botn16_run vcm_run 300
-RPLN17RUN botn17_run vcm_run 300
-RPLN18RUN botn18_run vcm_run 300
-RPLN19RUN botn19_run vcm_run 300
-RPLN20RUN botn20_run vcm_run 300
-RPLN21RUN botn21_run vcm_run 300
-RPLN22RUN botn22_run vcm_run 300
-RPLN23RUN botn23_run vcm_run 300
-RPLN24RUN botn24_run vcm_run 300
-RPLN25RUN botn25_run vcm_run 300
-RPLN26RUN botn26_run vcm_run 300
-RPLN27RUN botn27_run vcm_run 300
-RPLN28RUN botn28_run vcm_run 300
-RPLN29RUN botn29_run vcm_run 300
-RPLN30RUN botn30_run vcm_run 300
-RPLN31RUN botn31_run vcm_run 300
-RPLN32RUN botn32_run vcm_run 300
-RPLN33RUN botn33_run vcm_run 300
-RPLN34RUN botn34_run vcm_run 300
-RPLN35RUN botn35_run vcm_run 300
-
-* RESET COPY
-XOTARST inp_rst inn_rst outp_rst outn_rst vcmpin_rst ibn_rst ibp_rst vdd_rst 0 jordac_ota
-XFBRST vgp_rst vgn_rst outp_rst outn_rst rsta_rst rstab_rst vdd_rst 0 jordac_fb
-XARRAYRST
-+ botp35_rst botp34_rst botp33_rst botp32_rst botp31_rst botp30_rst botp29_rst botp28_rst botp27_rst botp26_rst botp25_rst botp24_rst botp23_rst botp22_rst botp21_rst botp20_rst botp19_rst botp18_rst botp17_rst botp16_rst botp15_rst botp14_rst botp13_rst botp12_rst botp11_rst botp10_rst botp9_rst botp8_rst botp7_rst botp6_rst botp5_rst botp4_rst botp3_rst botp2_rst botp1_rst botp0_rst
-+ botn35_rst botn34_rst botn33_rst botn32_rst botn31_rst botn30_rst botn29_rst botn28_rst botn27_rst botn26_rst botn25_rst botn24_rst botn23_rst botn22_rst botn21_rst botn20_rst botn19_rst botn18_rst botn17_rst botn16_rst botn15_rst botn14_rst botn13_rst botn12_rst botn11_rst botn10_rst botn9_rst botn8_rst botn7_rst botn6_rst botn5_rst botn4_rst botn3_rst botn2_rst botn1_rst botn0_rst
-+ vgp_rst vgn_rst vcm_rst rsta_rst 0 jordac_array
-
-VINJPRST inp_rst vgp_rst dc 0 ac 0.5
-VINJNRST inn_rst vgn_rst dc 0 ac -0.5
-IINJPRST 0 vgp_rst dc 0 ac 0
-IINJNRST 0 vgn_rst dc 0 ac 0
-
-* INJECTION CAPACITORS INTO THE TIA INPUT MODEL
-CINJPRST outp_rst tiap_rst 2p
-CINJNRST outn_rst tian_rst 2p
-RTIAPRST tiap_rst tia_rst 300
-RTIANRST tian_rst tia_rst 300
-CTIAPRST tiap_rst 0 2p
-CTIANRST tian_rst 0 2p
-VTIARST tia_rst 0 0.9
-
-RPLP0RST botp0_rst vcm_rst 300
-RPLP1RST botp1_rst vcm_rst 300
-RPLP2RST botp2_rst vcm_rst 300
-RPLP3RST botp3_rst vcm_rst 300
-RPLP4RST botp4_rst vcm_rst 300
-RPLP5RST botp5_rst vcm_rst 300
-RPLP6RST botp6_rst vcm_rst 300
-RPLP7RST botp7_rst vcm_rst 300
-RPLP8RST botp8_rst vcm_rst 300
-RPLP9RST botp9_rst vcm_rst 300
-RPLP10RST botp10_rst vcm_rst 300
-RPLP11RST botp11_rst vcm_rst 300
-RPLP12RST botp12_rst vcm_rst 300
-RPLP13RST botp13_rst vcm_rst 300
-RPLP14RST botp14_rst vcm_rst 300
-RPLP15RST botp15_rst vcm_rst 300
-RPLP16RST botp16_rst vcm_rst 300
-RPLP17RST botp17_rst vcm_rst 300
-RPLP18RST botp18_rst vcm_rst 300
-RPLP19RST botp19_rst vcm_rst 300
-RPLP20RST botp20_rst vcm_rst 300
-RPLP21RST botp21_rst vcm_rst 300
-RPLP22RST botp22_rst vcm_rst 300
-RPLP23RST botp23_rst vcm_rst 300
-RPLP24RST botp24_rst vcm_rst 300
-RPLP25RST botp25_rst vcm_rst 300
-RPLP26RST botp26_rst vcm_rst 300
-RPLP27RST botp27_rst vcm_rst 300
-RPLP28RST botp28_rst vcm_rst 300
-RPLP29RST botp29_rst vcm_rst 300
-RPLP30RST botp30_rst vcm_rst 300
-RPLP31RST botp31_rst vcm_rst 300
-RPLP32RST botp32_rst vcm_rst 300
-RPLP33RST botp33_rst vcm_rst 300
-RPLP34RST botp34_rst vcm_rst 300
-RPLP35RST botp35_rst vcm_rst 300
-RPLN0RST botn0_rst vcm_rst 300
-RPLN1RST botn1_rst vcm_rst 300
-RPLN2RST botn2_rst vcm_rst 300
-RPLN3RST botn3_rst vcm_rst 300
-RPLN4RST botn4_rst vcm_rst 300
-RPLN5RST botn5_rst vcm_rst 300
-RPLN6RST botn6_rst vcm_rst 300
-RPLN7RST botn7_rst vcm_rst 300
-RPLN8RST botn8_rst vcm_rst 300
-RPLN9RST botn9_rst vcm_rst 300
-RPLN10RST botn10_rst vcm_rst 300
-RPLN11RST botn11_rst vcm_rst 300
-RPLN12RST botn12_rst vcm_rst 300
-RPLN13RST botn13_rst vcm_rst 300
-RPLN14RST botn14_rst vcm_rst 300
-RPLN15RST botn15_rst vcm_rst 300
-RPLN16RST botn16_rst vcm_rst 300
-RPLN17RST botn17_rst vcm_rst 300
-RPLN18RST botn18_rst vcm_rst 300
-RPLN19RST botn19_rst vcm_rst 300
-RPLN20RST botn20_rst vcm_rst 300
-RPLN21RST botn21_rst vcm_rst 300
-RPLN22RST botn22_rst vcm_rst 300
-RPLN23RST botn23_rst vcm_rst 300
-RPLN24RST botn24_rst vcm_rst 300
-RPLN25RST botn25_rst vcm_rst 300
-RPLN26RST botn26_rst vcm_rst 300
-RPLN27RST botn27_rst vcm_rst 300
-RPLN28RST botn28_rst vcm_rst 300
-RPLN29RST botn29_rst vcm_rst 300
-RPLN30RST botn30_rst vcm_rst 300
-RPLN31RST botn31_rst vcm_rst 300
-RPLN32RST botn32_rst vcm_rst 300
-RPLN33RST botn33_rst vcm_rst 300
-RPLN34RST botn34_rst vcm_rst 300
-RPLN35RST botn35_rst vcm_rst 300
+* SOLVER
+* Every ac analysis solves the operating point again. From a cold start each
+* solve fell back to gmin stepping, about 11 s with the element cells in place.
+* The nodesets start the bias and OTA nodes near their solution, so Newton
+* converges directly. The PMOS-side guesses are fitted to the three corners,
+* where the supply and the PMOS threshold move together. At ff_hot the
+* break-before-make loops of the element cells also need a start, which
+* their code gives.
+* KLU factors this matrix faster than the default solver, and the deck has no
+* noise analysis, which KLU breaks.
+.nodeset v(vgp)={vcm} v(vgn)={vcm} v(inp)={vcm} v(inn)={vcm} v(outp)={vcm} v(outn)={vcm}
+.nodeset v(ibn)=0.63 v(ibp)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xota.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xota.sense)={vcm}
+.nodeset v(xota.tailp)=0.27 v(xota.tailn)=0.27 v(xota.vcasn)=0.99 v(xota.kick)=0.07
+.nodeset v(xth5.one_p)=0 v(xth6.one_p)=0 v(xth8.one_p)=0 v(xth9.one_p)=0 v(xth10.one_p)=0 v(xth12.one_p)=0 v(xth14.one_p)=0 v(xth15.one_p)=0
+.nodeset v(xth16.one_p)=0 v(xth17.one_p)=0 v(xth18.one_p)=0 v(xth20.one_p)=0 v(xth21.one_p)=0 v(xth22.one_p)=0 v(xth24.one_p)=0 v(xth25.one_p)=0
+.nodeset v(xth0.one_p)={vdd} v(xth1.one_p)={vdd} v(xth2.one_p)={vdd} v(xth3.one_p)={vdd} v(xth4.one_p)={vdd} v(xth7.one_p)={vdd} v(xth11.one_p)={vdd} v(xth13.one_p)={vdd}
+.nodeset v(xth19.one_p)={vdd} v(xth23.one_p)={vdd} v(xth26.one_p)={vdd} v(xth27.one_p)={vdd} v(xth28.one_p)={vdd} v(xth29.one_p)={vdd} v(xth30.one_p)={vdd} v(xlb0.one_p)={vdd}
+.nodeset v(xlb1.one_p)={vdd} v(xlb2.one_p)={vdd} v(xlb3.one_p)={vdd} v(xlb4.one_p)={vdd}
+.options klu
 
 .control
 set num_threads=1
 
-* OPERATING POINT CHECKS
+* RUNNING CONFIGURATION, OPERATING POINT
 op
-let vg_offset_mv = 1000*max(abs(v(vgp_run)-v(vcm_run)), abs(v(vgn_run)-v(vcm_run)))
-let vg_reset_offset_mv = 1000*max(abs(v(vgp_rst)-v(vcm_rst)), abs(v(vgn_rst)-v(vcm_rst)))
-let tail_run = 1e6*(@m.xotarun.xmtailp.msky130_fd_pr__nfet_01v8[id] + @m.xotarun.xmtailn.msky130_fd_pr__nfet_01v8[id])
-let tail_rst = 1e6*(@m.xotarst.xmtailp.msky130_fd_pr__nfet_01v8[id] + @m.xotarst.xmtailn.msky130_fd_pr__nfet_01v8[id])
-let tail_ua = min(tail_run, tail_rst)
+let supply = v(vdd)
+set supply_keep = "$&supply"
+let vg_offset_mv = 1000*max(abs(v(vgp)-v(vcm)), abs(v(vgn)-v(vcm)))
+let tail_run = 1e6*(@m.xota.xmtailp.msky130_fd_pr__nfet_01v8[id] + @m.xota.xmtailn.msky130_fd_pr__nfet_01v8[id])
 * The tail mirrors 3 times the IBN current, so the check also holds with jordac_bias in place.
-let tail_design_run = 3e6*@m.xotarun.xmbiasn.msky130_fd_pr__nfet_01v8[id]
-let tail_design_rst = 3e6*@m.xotarst.xmbiasn.msky130_fd_pr__nfet_01v8[id]
-let tail_ratio = min(tail_run/tail_design_run, tail_rst/tail_design_rst)
-print vg_offset_mv vg_reset_offset_mv tail_ua tail_ratio
-if vg_offset_mv > 10
-  echo "ERROR: VG of the running copy sits $&vg_offset_mv mV from VCM, the loop is measured off its operating point"
-end
-if tail_ratio < 0.8
-  echo "ERROR: OTA tail current is $&tail_ua uA, below 80% of three times its IBN current"
-end
+let tail_ratio_run = tail_run/(3e6*@m.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id])
+set vg_offset_keep = "$&vg_offset_mv"
+set tail_run_keep = "$&tail_run"
+set tail_ratio_run_keep = "$&tail_ratio_run"
+let plate_error_mv = 1000*max(abs(v(botp5)-v(botn5)-v(vrefp)+v(vrefn)), abs(v(botp0)-v(botn0)+v(vrefp)-v(vrefn)))
+set plate_error_keep = "$&plate_error_mv"
 
-* DIFFERENTIAL LOOP, VOLTAGE INJECTION
-ac dec 50 100 1G
-let tv_run = -(v(vgp_run)-v(vgn_run))/(v(inp_run)-v(inn_run))
-let tv_rst = -(v(vgp_rst)-v(vgn_rst))/(v(inp_rst)-v(inn_rst))
-let tvmag_run = mag(tv_run)
-let tvmag_rst = mag(tv_rst)
-let tvph_run = 180/pi*cph(tv_run)
-let tvph_rst = 180/pi*cph(tv_rst)
-meas ac dm_ugf_run when tvmag_run=1 fall=1
-meas ac dm_ph_run find tvph_run when tvmag_run=1 fall=1
-meas ac dm_ugf_rst when tvmag_rst=1 fall=1
-meas ac dm_ph_rst find tvph_rst when tvmag_rst=1 fall=1
+* RUNNING CONFIGURATION, DIFFERENTIAL LOOP, VOLTAGE INJECTION
+ac dec 20 100 1G
+set dm_run_plot = $curplot
+let tv = -(v(vgp)-v(vgn))/(v(inp)-v(inn))
+let tvmag = mag(tv)
+let tvph = 180/pi*cph(tv)
+meas ac dm_ugf_run when tvmag=1 fall=1
+meas ac dm_ph_run find tvph when tvmag=1 fall=1
 * The VG bench path removes the loop gain below about 40 Hz, so the low-frequency
 * figure is the largest loop gain between 100 Hz and 100 kHz.
-meas ac dm_lf_run max tvmag_run from=100 to=100k
-set dm_ugf_keep = "$&dm_ugf_run"
+meas ac dm_lf_run max tvmag from=100 to=100k
 set dm_pm_run_keep = "$&dm_ph_run"
-set dm_pm_rst_keep = "$&dm_ph_rst"
 set dm_lf_keep = "$&dm_lf_run"
-let tv_keep_run = tv_run
-let tv_keep_rst = tv_rst
 
-* DIFFERENTIAL LOOP, CURRENT INJECTION
-alter @vinjprun[acmag] = 0
-alter @vinjnrun[acmag] = 0
-alter @vinjprst[acmag] = 0
-alter @vinjnrst[acmag] = 0
-alter @iinjprun[acmag] = 1
-alter @iinjnrun[acmag] = -1
-alter @iinjprst[acmag] = 1
-alter @iinjnrst[acmag] = -1
-ac dec 50 100 1G
-let iy_run = -(i(vinjprun)-i(vinjnrun))
-let ix_run = 2 + (i(vinjprun)-i(vinjnrun))
-let iy_rst = -(i(vinjprst)-i(vinjnrst))
-let ix_rst = 2 + (i(vinjprst)-i(vinjnrst))
-let ti_run = ix_run/iy_run
-let ti_rst = ix_rst/iy_rst
-let tv_run = ac1.tv_keep_run
-let tv_rst = ac1.tv_keep_rst
-let t_run = (tv_run*ti_run - 1)/(tv_run + ti_run + 2)
-let t_rst = (tv_rst*ti_rst - 1)/(tv_rst + ti_rst + 2)
-let tmag_run = mag(t_run)
-let tmag_rst = mag(t_rst)
-let tph_run = 180/pi*cph(t_run)
-let tph_rst = 180/pi*cph(t_rst)
-meas ac exact_ugf_run when tmag_run=1 fall=1
-meas ac exact_ph_run find tph_run when tmag_run=1 fall=1
-meas ac exact_ph_rst find tph_rst when tmag_rst=1 fall=1
+* RUNNING CONFIGURATION, DIFFERENTIAL LOOP, CURRENT INJECTION
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = -1
+ac dec 20 100 1G
+let iy = -(i(vinjp)-i(vinjn))
+let ix = 2 + (i(vinjp)-i(vinjn))
+let ti = ix/iy
+let tv = {$dm_run_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac exact_ugf_run when tmag=1 fall=1
+meas ac exact_ph_run find tph when tmag=1 fall=1
 set exact_ugf_keep = "$&exact_ugf_run"
 set exact_run_keep = "$&exact_ph_run"
-set exact_rst_keep = "$&exact_ph_rst"
 
-* COMMON-MODE LOOP
+* RUNNING CONFIGURATION, COMMON-MODE LOOP
 * H is the closed-loop gain from the OTA VCM pin to the output common mode.
 * The sense divider has unity gain and the error pair has equal and opposite
 * input gains, so the CMFB loop gain is H/(1-H).
-alter @iinjprun[acmag] = 0
-alter @iinjnrun[acmag] = 0
-alter @iinjprst[acmag] = 0
-alter @iinjnrst[acmag] = 0
-alter @vcmpinrun[acmag] = 1
-alter @vcmpinrst[acmag] = 1
-ac dec 50 100 1G
-let h_run = 0.5*(v(outp_run)+v(outn_run))/v(vcmpin_run)
-let h_rst = 0.5*(v(outp_rst)+v(outn_rst))/v(vcmpin_rst)
-let tc_run = h_run/(1-h_run)
-let tc_rst = h_rst/(1-h_rst)
-let tcmag_run = mag(tc_run)
-let tcmag_rst = mag(tc_rst)
-let tcph_run = 180/pi*cph(tc_run)
-let tcph_rst = 180/pi*cph(tc_rst)
-meas ac cm_ugf_run when tcmag_run=1 fall=1
-meas ac cm_ph_run find tcph_run when tcmag_run=1 fall=1
-meas ac cm_ph_rst find tcph_rst when tcmag_rst=1 fall=1
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vcmpin[acmag] = 1
+ac dec 20 100 1G
+let h = 0.5*(v(outp)+v(outn))/v(vcmpin)
+let tc = h/(1-h)
+let tcmag = mag(tc)
+let tcph = 180/pi*cph(tc)
+meas ac cm_ugf_run when tcmag=1 fall=1
+meas ac cm_ph_run find tcph when tcmag=1 fall=1
 set cm_ugf_keep = "$&cm_ugf_run"
 set cm_run_keep = "$&cm_ph_run"
-set cm_rst_keep = "$&cm_ph_rst"
 
 * TRANSIENT CROSS-CHECKS
-* A 32 LSB differential step at 100 ns and a 10 mV step of the OTA VCM pin at
-* 1 us. The common-mode overshoot also carries the slow settling of the sense
+* The 32 LSB differential step at t_dm and the 10 mV step of the OTA VCM pin at
+* t_cm. The common-mode overshoot also carries the slow settling of the sense
 * divider, whose poly capacitance makes it a little less than unity at high
 * frequency, so it reads a few percent above a second-order loop of the same margin.
-tran 0.2n 2u
-let vdiff = v(outp_run)-v(outn_run)
-let vocm = 0.5*(v(outp_run)+v(outn_run))
+* A 2 ns step limit gave the same overshoots to within 0.01 percentage points at
+* twice the run time, so the limit is 5 ns.
+save outp outn
+tran 1n 2u 0 5n
+let vdiff = v(outp)-v(outn)
+let vocm = 0.5*(v(outp)+v(outn))
 meas tran dm_start find vdiff at=95n
 meas tran dm_final find vdiff at=950n
 meas tran dm_peak max vdiff from=100n to=600n
 meas tran cm_start find vocm at=995n
 meas tran cm_final find vocm at=1.95u
 meas tran cm_peak max vocm from=1u to=1.6u
+set dm_start_keep = "$&dm_start"
+set dm_final_keep = "$&dm_final"
+set dm_peak_keep = "$&dm_peak"
+set cm_start_keep = "$&cm_start"
+set cm_final_keep = "$&cm_final"
+set cm_peak_keep = "$&cm_peak"
+save all
+
+* RESET CONFIGURATION, OPERATING POINT
+alter @vcmpin[acmag] = 0
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = -0.5
+alter @vrsta[dc] = $supply_keep
+op
+let vg_reset_offset_mv = 1000*max(abs(v(vgp)-v(vcm)), abs(v(vgn)-v(vcm)))
+let tail_rst = 1e6*(@m.xota.xmtailp.msky130_fd_pr__nfet_01v8[id] + @m.xota.xmtailn.msky130_fd_pr__nfet_01v8[id])
+let tail_ratio_rst = tail_rst/(3e6*@m.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id])
+let rsta_v = v(rsta)
+set vg_reset_offset_keep = "$&vg_reset_offset_mv"
+set tail_rst_keep = "$&tail_rst"
+set tail_ratio_rst_keep = "$&tail_ratio_rst"
+set rsta_keep = "$&rsta_v"
+
+* RESET CONFIGURATION, DIFFERENTIAL LOOP, VOLTAGE INJECTION
+ac dec 20 100 1G
+set dm_rst_plot = $curplot
+let tv = -(v(vgp)-v(vgn))/(v(inp)-v(inn))
+let tvmag = mag(tv)
+let tvph = 180/pi*cph(tv)
+meas ac dm_ph_rst find tvph when tvmag=1 fall=1
+set dm_pm_rst_keep = "$&dm_ph_rst"
+
+* RESET CONFIGURATION, DIFFERENTIAL LOOP, CURRENT INJECTION
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = -1
+ac dec 20 100 1G
+let iy = -(i(vinjp)-i(vinjn))
+let ix = 2 + (i(vinjp)-i(vinjn))
+let ti = ix/iy
+let tv = {$dm_rst_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac exact_ph_rst find tph when tmag=1 fall=1
+set exact_rst_keep = "$&exact_ph_rst"
+
+* RESET CONFIGURATION, COMMON-MODE LOOP
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vcmpin[acmag] = 1
+ac dec 20 100 1G
+let h = 0.5*(v(outp)+v(outn))/v(vcmpin)
+let tc = h/(1-h)
+let tcmag = mag(tc)
+let tcph = 180/pi*cph(tc)
+meas ac cm_ph_rst find tcph when tcmag=1 fall=1
+set cm_rst_keep = "$&cm_ph_rst"
+
+* OPERATING POINT CHECKS
+let vg_offset_mv = $vg_offset_keep
+let vg_reset_offset_mv = $vg_reset_offset_keep
+let tail_ua = min($tail_run_keep, $tail_rst_keep)
+let tail_ratio = min($tail_ratio_run_keep, $tail_ratio_rst_keep)
+let plate_error_mv = $plate_error_keep
+print vg_offset_mv vg_reset_offset_mv tail_ua tail_ratio plate_error_mv
+if vg_offset_mv > 10
+  echo "ERROR: VG of the running configuration sits $&vg_offset_mv mV from VCM, the loop is measured off its operating point"
+end
+if tail_ratio < 0.8
+  echo "ERROR: OTA tail current is $&tail_ua uA, below 80% of three times its IBN current"
+end
+if $rsta_keep < 0.9*$supply_keep
+  echo "ERROR: RSTA did not rise for the reset configuration"
+end
+if $plate_error_keep > 10
+  echo "ERROR: the element cells hold the plates $plate_error_keep mV off their references"
+end
 
 * FIGURES
 * The double-injection loop gain is exact. The voltage-injection figure is kept
 * to show its error, which the OTA input capacitance causes.
+* cph runs on past +-180 degrees in an unstable loop, so every margin is
+* brought back into -180 to 180 degrees before the minimum is taken.
 let dm_pm_run_deg = 180 + $exact_run_keep
+let dm_pm_run_deg = dm_pm_run_deg - 360*floor((dm_pm_run_deg + 180)/360)
 let dm_pm_reset_deg = 180 + $exact_rst_keep
-let dm_pm_deg = dm_pm_run_deg
-if dm_pm_reset_deg < dm_pm_run_deg
-  let dm_pm_deg = dm_pm_reset_deg
-end
+let dm_pm_reset_deg = dm_pm_reset_deg - 360*floor((dm_pm_reset_deg + 180)/360)
+let dm_pm_deg = min(dm_pm_run_deg, dm_pm_reset_deg)
 let voltage_pm_run_deg = 180 + $dm_pm_run_keep
+let voltage_pm_run_deg = voltage_pm_run_deg - 360*floor((voltage_pm_run_deg + 180)/360)
 let voltage_pm_reset_deg = 180 + $dm_pm_rst_keep
+let voltage_pm_reset_deg = voltage_pm_reset_deg - 360*floor((voltage_pm_reset_deg + 180)/360)
 let injection_error_deg = max(abs(voltage_pm_run_deg - dm_pm_run_deg), abs(voltage_pm_reset_deg - dm_pm_reset_deg))
 let cm_pm_run_deg = 180 + $cm_run_keep
+let cm_pm_run_deg = cm_pm_run_deg - 360*floor((cm_pm_run_deg + 180)/360)
 let cm_pm_reset_deg = 180 + $cm_rst_keep
-let cm_pm_deg = cm_pm_run_deg
-if cm_pm_reset_deg < cm_pm_run_deg
-  let cm_pm_deg = cm_pm_reset_deg
-end
+let cm_pm_reset_deg = cm_pm_reset_deg - 360*floor((cm_pm_reset_deg + 180)/360)
+let cm_pm_deg = min(cm_pm_run_deg, cm_pm_reset_deg)
 let ugf_mhz = $exact_ugf_keep/1e6
 let cm_ugf_mhz = $cm_ugf_keep/1e6
 let dc_gain_db = db($dm_lf_keep)
-let step_overshoot_pct = 100*(dm_peak - dm_final)/(dm_final - dm_start)
-if step_overshoot_pct < 0
-  let step_overshoot_pct = 0
-end
-let cm_step_overshoot_pct = 100*(cm_peak - cm_final)/(cm_final - cm_start)
-if cm_step_overshoot_pct < 0
-  let cm_step_overshoot_pct = 0
-end
+let dm_step_mv = 1e3*($dm_final_keep - $dm_start_keep)
+let step_overshoot_pct = max(100*($dm_peak_keep - $dm_final_keep)/($dm_final_keep - $dm_start_keep), 0)
+let cm_step_overshoot_pct = max(100*($cm_peak_keep - $cm_final_keep)/($cm_final_keep - $cm_start_keep), 0)
 print dm_pm_deg cm_pm_deg ugf_mhz dc_gain_db step_overshoot_pct
 print dm_pm_run_deg dm_pm_reset_deg voltage_pm_run_deg voltage_pm_reset_deg injection_error_deg
-print cm_pm_run_deg cm_pm_reset_deg cm_ugf_mhz cm_step_overshoot_pct
+print cm_pm_run_deg cm_pm_reset_deg cm_ugf_mhz cm_step_overshoot_pct dm_step_mv
 rusage all
 .endc
 .end

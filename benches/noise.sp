@@ -8,7 +8,7 @@ JORDAC output noise estimate in the running state
 
 * ngspice has no periodic noise analysis. This is the small-signal noise of
 * the held midscale code with the real switch cells on the plates, so it is an
-* estimate. The bias currents are noiseless bench sources.
+* estimate. The OTA runs from jordac_bias, so the bias noise is included.
 
 * SUPPLIES AND REFERENCES
 VSUP vddsrc 0 {vdd}
@@ -28,7 +28,8 @@ VTIA tia 0 0.9
 XBIAS ibn ibp vdd 0 jordac_bias
 
 * CONTROLS
-* Midscale code 512: thermometer elements 0 to 15 on, LSB elements off, PARK low.
+* Midscale code 512: the first 16 slots of the switching order on, LSB elements
+* off, PARK low.
 VDHIGH dhigh 0 {vdd}
 VDLOW dlow 0 0
 VPARK park 0 0
@@ -43,32 +44,32 @@ XARRAY
 + botp35 botp34 botp33 botp32 botp31 botp30 botp29 botp28 botp27 botp26 botp25 botp24 botp23 botp22 botp21 botp20 botp19 botp18 botp17 botp16 botp15 botp14 botp13 botp12 botp11 botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
 + botn35 botn34 botn33 botn32 botn31 botn30 botn29 botn28 botn27 botn26 botn25 botn24 botn23 botn22 botn21 botn20 botn19 botn18 botn17 botn16 botn15 botn14 botn13 botn12 botn11 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0
 + vgp vgn vcm rsta 0 jordac_array
-XTH0 dhigh park parkb vrefp vrefn vcm botp0 botn0 vdd 0 jordac_element
-XTH1 dhigh park parkb vrefp vrefn vcm botp1 botn1 vdd 0 jordac_element
-XTH2 dhigh park parkb vrefp vrefn vcm botp2 botn2 vdd 0 jordac_element
-XTH3 dhigh park parkb vrefp vrefn vcm botp3 botn3 vdd 0 jordac_element
-XTH4 dhigh park parkb vrefp vrefn vcm botp4 botn4 vdd 0 jordac_element
+XTH0 dlow park parkb vrefp vrefn vcm botp0 botn0 vdd 0 jordac_element
+XTH1 dlow park parkb vrefp vrefn vcm botp1 botn1 vdd 0 jordac_element
+XTH2 dlow park parkb vrefp vrefn vcm botp2 botn2 vdd 0 jordac_element
+XTH3 dlow park parkb vrefp vrefn vcm botp3 botn3 vdd 0 jordac_element
+XTH4 dlow park parkb vrefp vrefn vcm botp4 botn4 vdd 0 jordac_element
 XTH5 dhigh park parkb vrefp vrefn vcm botp5 botn5 vdd 0 jordac_element
 XTH6 dhigh park parkb vrefp vrefn vcm botp6 botn6 vdd 0 jordac_element
-XTH7 dhigh park parkb vrefp vrefn vcm botp7 botn7 vdd 0 jordac_element
+XTH7 dlow park parkb vrefp vrefn vcm botp7 botn7 vdd 0 jordac_element
 XTH8 dhigh park parkb vrefp vrefn vcm botp8 botn8 vdd 0 jordac_element
 XTH9 dhigh park parkb vrefp vrefn vcm botp9 botn9 vdd 0 jordac_element
 XTH10 dhigh park parkb vrefp vrefn vcm botp10 botn10 vdd 0 jordac_element
-XTH11 dhigh park parkb vrefp vrefn vcm botp11 botn11 vdd 0 jordac_element
+XTH11 dlow park parkb vrefp vrefn vcm botp11 botn11 vdd 0 jordac_element
 XTH12 dhigh park parkb vrefp vrefn vcm botp12 botn12 vdd 0 jordac_element
-XTH13 dhigh park parkb vrefp vrefn vcm botp13 botn13 vdd 0 jordac_element
+XTH13 dlow park parkb vrefp vrefn vcm botp13 botn13 vdd 0 jordac_element
 XTH14 dhigh park parkb vrefp vrefn vcm botp14 botn14 vdd 0 jordac_element
 XTH15 dhigh park parkb vrefp vrefn vcm botp15 botn15 vdd 0 jordac_element
-XTH16 dlow park parkb vrefp vrefn vcm botp16 botn16 vdd 0 jordac_element
-XTH17 dlow park parkb vrefp vrefn vcm botp17 botn17 vdd 0 jordac_element
-XTH18 dlow park parkb vrefp vrefn vcm botp18 botn18 vdd 0 jordac_element
+XTH16 dhigh park parkb vrefp vrefn vcm botp16 botn16 vdd 0 jordac_element
+XTH17 dhigh park parkb vrefp vrefn vcm botp17 botn17 vdd 0 jordac_element
+XTH18 dhigh park parkb vrefp vrefn vcm botp18 botn18 vdd 0 jordac_element
 XTH19 dlow park parkb vrefp vrefn vcm botp19 botn19 vdd 0 jordac_element
-XTH20 dlow park parkb vrefp vrefn vcm botp20 botn20 vdd 0 jordac_element
-XTH21 dlow park parkb vrefp vrefn vcm botp21 botn21 vdd 0 jordac_element
-XTH22 dlow park parkb vrefp vrefn vcm botp22 botn22 vdd 0 jordac_element
+XTH20 dhigh park parkb vrefp vrefn vcm botp20 botn20 vdd 0 jordac_element
+XTH21 dhigh park parkb vrefp vrefn vcm botp21 botn21 vdd 0 jordac_element
+XTH22 dhigh park parkb vrefp vrefn vcm botp22 botn22 vdd 0 jordac_element
 XTH23 dlow park parkb vrefp vrefn vcm botp23 botn23 vdd 0 jordac_element
-XTH24 dlow park parkb vrefp vrefn vcm botp24 botn24 vdd 0 jordac_element
-XTH25 dlow park parkb vrefp vrefn vcm botp25 botn25 vdd 0 jordac_element
+XTH24 dhigh park parkb vrefp vrefn vcm botp24 botn24 vdd 0 jordac_element
+XTH25 dhigh park parkb vrefp vrefn vcm botp25 botn25 vdd 0 jordac_element
 XTH26 dlow park parkb vrefp vrefn vcm botp26 botn26 vdd 0 jordac_element
 XTH27 dlow park parkb vrefp vrefn vcm botp27 botn27 vdd 0 jordac_element
 XTH28 dlow park parkb vrefp vrefn vcm botp28 botn28 vdd 0 jordac_element

@@ -1,4 +1,4 @@
-JORDAC start-up of the bias and of a whole core in reset from 1 us and 100 us supply ramps
+JORDAC start-up of a whole core in reset from 1 us and 100 us supply ramps
 
 .include ../cells/jordac.spice
 .include ../cells/jordac_element.spice
@@ -14,23 +14,10 @@ RFAST sfast vddf 1
 VSLOW sslow 0 PWL(0 0 100u {vdd})
 RSLOW sslow vdds 1
 
-* BIAS COPIES
-XFAST ibnf ibpf vddf 0 jordac_bias
-XSLOW ibns ibps vdds 0 jordac_bias
-
-* OTA INPUT MIRROR STAND-INS
-VINF ibnf tnf 0
-XTNF tnf tnf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VIPF tpf ibpf 0
-XTPF tpf tpf vddf vddf sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VINS ibns tns 0
-XTNS tns tns 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VIPS tps ibps 0
-XTPS tps tps vdds vdds sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * WHOLE CORES IN RESET
-* Each ramp also powers a whole core with PARK and RSTA tied to its supply and the clock held low.
-* With the outputs and VG starting at 0 V the OTA must still reach VCM.
+* Each ramp powers a whole core with PARK and RSTA tied to its supply and the clock held low.
+* The bias currents are read in the OTA terminations of each core's own jordac_bias. With the
+* outputs and VG starting at 0 V the OTA must still reach VCM.
 VREFP refp_source 0 {vrefp}
 RREFP refp_source refp_r 50
 LREFP refp_r refp 1n
@@ -64,16 +51,29 @@ CINJNS outns tians 2p
 RTIANS tians tia_bias 300
 CTIANS tians 0 2p
 
+* SOLVER
+* KLU factors the two cores several times faster than Sparse 1.3, with the same figures.
+.option klu
+
 .control
 set num_threads=1
-save v(vddf) v(vdds) i(vinf) i(vipf) i(vins) i(vips) v(cm) v(outpf) v(outnf) v(outps) v(outns) v(xcoref.vgp) v(xcoref.vgn) v(xcores.vgp) v(xcores.vgn)
+save v(vddf) v(vdds) v(cm) v(outpf) v(outnf) v(outps) v(outns) v(xcoref.vgp) v(xcoref.vgn) v(xcores.vgp) v(xcores.vgn)
+save @m.xcoref.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id] @m.xcores.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xcoref.xota.xmbiasp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcoref.xota.xmbiasp2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcores.xota.xmbiasp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcores.xota.xmbiasp2.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n 125u 0 50n
 
+* BIAS CURRENTS IN THE OTA TERMINATIONS
+let ibn_fast_i = @m.xcoref.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id]
+let ibn_slow_i = @m.xcores.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id]
+let ibp_fast_i = @m.xcoref.xota.xmbiasp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcoref.xota.xmbiasp2.msky130_fd_pr__pfet_01v8_lvt[id]
+let ibp_slow_i = @m.xcores.xota.xmbiasp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcores.xota.xmbiasp2.msky130_fd_pr__pfet_01v8_lvt[id]
+
 * FINAL CURRENTS
-meas tran ibn_fast avg i(vinf) from=120u to=125u
-meas tran ibp_fast avg i(vipf) from=120u to=125u
-meas tran ibn_slow avg i(vins) from=120u to=125u
-meas tran ibp_slow avg i(vips) from=120u to=125u
+meas tran ibn_fast avg ibn_fast_i from=120u to=125u
+meas tran ibp_fast avg ibp_fast_i from=120u to=125u
+meas tran ibn_slow avg ibn_slow_i from=120u to=125u
+meas tran ibp_slow avg ibp_slow_i from=120u to=125u
 
 * SUPPLY CROSSINGS
 * Timed from 1.618 V, 2 mV short of 1.62 V, because at ss_cold the ramp ends
@@ -82,21 +82,21 @@ meas tran supply_fast when v(vddf)=1.618 rise=1
 meas tran supply_slow when v(vdds)=1.618 rise=1
 
 * SETTLING TO 95 PERCENT
-let error_ibn_fast = abs(i(vinf)/ibn_fast - 1)
-let error_ibp_fast = abs(i(vipf)/ibp_fast - 1)
-let error_ibn_slow = abs(i(vins)/ibn_slow - 1)
-let error_ibp_slow = abs(i(vips)/ibp_slow - 1)
+let error_ibn_fast = abs(ibn_fast_i/ibn_fast - 1)
+let error_ibp_fast = abs(ibp_fast_i/ibp_fast - 1)
+let error_ibn_slow = abs(ibn_slow_i/ibn_slow - 1)
+let error_ibp_slow = abs(ibp_slow_i/ibp_slow - 1)
 meas tran settle_ibn_fast when error_ibn_fast=0.05 cross=last
 meas tran settle_ibp_fast when error_ibp_fast=0.05 cross=last
 meas tran settle_ibn_slow when error_ibn_slow=0.05 cross=last
 meas tran settle_ibp_slow when error_ibp_slow=0.05 cross=last
 
 * HALF CURRENT ON THE SLOW RAMP
-meas tran half_ibn_slow when i(vins)=0.5*ibn_slow rise=1
-meas tran half_ibp_slow when i(vips)=0.5*ibp_slow rise=1
+meas tran half_ibn_slow when ibn_slow_i=0.5*ibn_slow rise=1
+meas tran half_ibp_slow when ibp_slow_i=0.5*ibp_slow rise=1
 
 * FIGURES
-* A copy that settles before its supply crossing scores zero.
+* A current that settles before its supply crossing scores zero.
 let start_fast_us = max((max(settle_ibn_fast, settle_ibp_fast) - supply_fast)*1e6, 0)
 let start_slow_us = max((max(settle_ibn_slow, settle_ibp_slow) - supply_slow)*1e6, 0)
 let bias_start_us = max(start_fast_us, start_slow_us)

@@ -93,10 +93,15 @@ CINJN outn tian 2p
 RTIAN tian tia_bias 300
 CTIAN tian 0 2p
 
+* SOLVER
+* KLU factors this matrix several times faster than Sparse 1.3. Most time points fall in the 25 ns
+* after each clock edge, so the 10 ns step limit only thins the flat stretches between edges.
+.option klu
+
 .control
 set num_threads=1
 save outp outn ph1 ph2 rsta park vdd vdd#branch
-tran 1n 17u 0 2n
+tran 5n 17u 0 10n
 
 * RESET STATE AT THE OPERATING POINT
 meas tran rsta_start FIND v(rsta) AT=0

@@ -74,8 +74,6 @@ XLP4_15 LSBP BOTP35 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * P SIDE BRIDGE AND LSB NODE RESET
 XBP LSBP VGP sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ bottom plate on VG, its substrate cap sees virtual ground
 XRP LSBP RSTA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its overlap only adds to Cp
-CWPLSB LSBP VSS 5f $ wire estimate, Cp budget 9 fF
-CWPVG VGP VSS 20f $ wire estimate
 
 * N SIDE THERMOMETER UNITS, SLOT k ON BOTNk
 XTN0 VGN BOTN0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
@@ -146,6 +144,4 @@ XLN4_15 LSBN BOTN35 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * N SIDE BRIDGE AND LSB NODE RESET
 XBN LSBN VGN sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ bottom plate on VG, its substrate cap sees virtual ground
 XRN LSBN RSTA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its overlap only adds to Cp
-CWNLSB LSBN VSS 5f $ wire estimate, Cp budget 9 fF
-CWNVG VGN VSS 20f $ wire estimate
 .ends jordac_array

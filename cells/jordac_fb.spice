@@ -95,6 +95,10 @@ XMRSTPN VGN RSTAB RESETN VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29
 XRRSTN RESETN OUTP VSS sky130_fd_pr__res_high_po W=0.35 L=85
 
 * WIRING
+* Each unit of the drawn array carries about 2.8 fF between its plates besides the MIM itself, and CF
+* will be drawn from the same unit, so each CF carries 40 times that here to keep the span.
+CWCFP VGP OUTN 112f $ estimate, 40 units of 2.8 fF
+CWCFN VGN OUTP 112f $ estimate, 40 units of 2.8 fF
 CWVGP VGP VSS 10f $ wire estimate
 CWVGN VGN VSS 10f $ wire estimate
 CWOUTP OUTP VSS 20f $ wire estimate

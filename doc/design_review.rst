@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. Each row gives the
-failing case they showed, its severity, the fix that was taken and the run that covers it. Rows 13
-and 14 come from a second reading of the plan. A run named here that is not built yet is listed in
+failing case they showed, its severity, the fix that was taken and the run that covers it. Rows S1
+and S2 come from a second reading of the plan. A run named here that is not built yet is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -29,8 +29,9 @@ and 14 come from a second reading of the plan. A run named here that is not buil
      - serious
      - Separate budgets for Cp, Cc and each thermometer feed. The LSB reset switch goes to VCM.
        Grounded metal between LSB-node and VG metal.
-     - ``dnl`` at every corner, with an estimated Cp of 5 fF in the schematic. The extracted array
-       and its own row wait for the layout.
+     - ``dnl`` at every corner on the extracted array, the array's own row
+       (``array_major_carry_dnl``), and the parasitic figures that ``make extract`` prints (rows 13
+       and 14 below).
    * - 3
      - The first plan's CI needed 240 to 263 CPU minutes, over the limit on two cores.
      - serious
@@ -90,7 +91,7 @@ and 14 come from a second reading of the plan. A run named here that is not buil
      - minor
      - Note corrected.
      - ``dnl`` over 20 mismatch samples.
-   * - 13
+   * - S1
      - A power-up in reset with the outputs and VG near 0 V leaves the input pair off, the second
        stage off and the outputs held at 0 V, and no bench started there.
      - serious
@@ -98,7 +99,7 @@ and 14 come from a second reading of the plan. A run named here that is not buil
        far below VCM, and is off in normal operation.
      - ``startup`` powers a whole core in reset on each ramp and fails unless VG and both outputs
        end within 50 mV of VCM. ``ota`` does the same for the amplifier and its feedback alone.
-   * - 14
+   * - S2
      - If the layout placed slots by the order file and the decoder switched by it too, the
        switched sequence would be the order applied twice and lose its symmetry.
      - serious
@@ -107,3 +108,138 @@ and 14 come from a second reading of the plan. A run named here that is not buil
      - ``tests/test_floorplan.py`` checks the centroid after every pair and that the order applied
        twice fails; ``tests/test_measure.py`` places a heavy slot's carry where the decoder
        switches it.
+       ``tests/test_drawn.py`` repeats the centroid check on the plates traced through the drawn
+       layout.
+
+Review of the layout, model and budget plan
+-------------------------------------------
+
+After the first circuit landed, the changed Layout and Model sections, the CPU budget and the next
+work were read again by a reviewer with no part in them. The rows keep that review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With the bridge at the centre of a compact LSB block, four LSB bottom plates face its VG plate
+       (about 1 fF), which skips the bridge's division by 32 and moves every carry by -0.73 LSB at
+       ff_hot.
+     - serious
+     - The bridge sits above the block behind a row of dummies, ringed by dummies, and VG reaches its
+       bottom plate on met2 under the guard dummy above it. The five LSB feeds to VG have a summed
+       budget of 0.15 fF; the extracted array reads 0 fF to the printed digits.
+     - ``make extract`` prints ``lsb_feeds_ff`` and ``lsb_cc_ff`` (``tests/test_extraction.py``
+       checks the measurement); ``array_major_carry_dnl`` and ``major_carry_dnl`` at every corner on
+       the extracted array.
+   * - 14
+     - The generator's met4 pad over the plate puts about 2 fF between the plates of every unit, and
+       in the bridge this would read as 14 times the Cc budget.
+     - moderate
+     - Cc and the thermometer feeds are read against the own-plate figure of a lone drawn unit, which
+       ``make layout`` extracts flattened, as sign-off extracts the array. The bridge is drawn
+       exactly like the units.
+     - ``tests/test_extraction.py`` holds the own-plate capacitance in every unit of its known
+       netlists.
+   * - 15
+     - Element cells in both loop copies would make the loop testbench cost about 11.5 CPU minutes
+       a corner, and the loop fault reruns it at every corner.
+     - serious
+     - One core is measured running and then in reset, driven through the element cells; only the
+       running configuration gets the transient, at a 5 ns step limit, and nodesets let every
+       operating point converge without gmin stepping.
+     - ``loop`` prints ``run_s`` (42 to 46 s a corner); the CI total is in the README.
+   * - 16
+     - The example model faults (a halved slew rate, a change to the array's schematic) move no
+       model figure.
+     - moderate
+     - The model fault will leave a settled error in the core that the array alone does not show.
+     - Not built yet: the model and its fault stand in ``signoff/pending``.
+   * - 17
+     - Each drawn unit gains about 2.8 fF while CF stays schematic, so the span rises about 4%,
+       towards the 1.68 V limit at tt.
+     - minor
+     - Until CF is drawn from the same unit, jordac_fb carries an estimate of the same own-plate
+       capacitance across each CF (112 fF, 40 units).
+     - ``function_span`` at tt on the extracted array.
+
+Repairs of the first cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop testbench tied the 72 bottom plates to VCM through 300 Ohm, so resistors stood in
+       for the element cells.
+     - moderate
+     - The plates are driven through jordac_element cells at code 512 with PARK low, running and in
+       reset, with double injection. The margins moved by 0.03 degrees or less.
+     - ``loop`` at every corner; the loop fault (a Miller capacitor drawn at unit size) fails
+       ``ota_phase_margin`` at every corner.
+   * - R2
+     - The noise testbench said that the bias currents were noiseless bench sources while it used
+       jordac_bias.
+     - minor
+     - The comment now says that the OTA runs from jordac_bias, so the bias noise is in the estimate.
+     - ``noise`` at every corner.
+   * - R3
+     - offset_mv was the mean of the two end levels, not the midscale output.
+     - moderate
+     - offset_mv is the level midway between codes 511 and 512, from the measured weights.
+     - ``tests/test_measure.py`` (ideal weights and one heavy element in each position around
+       midscale, with known offsets); ``midscale_offset`` over 20 samples.
+   * - R4
+     - bias_startup was timed on a separate bias copy loaded by stand-in mirrors.
+     - moderate
+     - IBN and IBP are read in the OTA terminations of each core's own jordac_bias, and must settle
+       to 95% of their final values.
+     - ``startup`` at every corner, both ramps.
+   * - R5
+     - A clean clone's CI took 155 CPU minutes on a quiet machine and 242 on a loaded one.
+     - serious
+     - tran and dnl solve with KLU and a 10 ns step limit: 3.4 and 4.6 times faster in side-by-side
+       runs at tt, every figure within 0.006 of its margin of the earlier decks.
+     - Each testbench prints ``run_s`` and ``.ci/run`` prints the total; the README records it.
+
+Crossed corners
+---------------
+
+Each block's testbench ran once at eight crossings of process, supply, temperature and passives
+(``doc/crossings.md``). One block missed its own budget; no row of the specification failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At fs, 1.62 V and 85 C the OTA gives 64.4 dB against its 66 dB budget, and 6 dB less at
+       VCM ± 0.4 V, because its CMFB loads and second-stage PMOS run short of headroom.
+     - moderate
+     - None yet. Longer CMFB loads recover the gain but cost 7 to 8 degrees of CM margin, and the
+       swing needs a wider second-stage PMOS. The loop margins hold there (79.8 and 79.4 degrees).
+     - ``make crossings`` (ota and loop at fs_hot); listed in ``signoff/pending``.
+   * - C2
+     - bias_startup read its PMOS current with the wrong sign in the OTA terminations, so the
+       half-current crossing was never found and the row gave no value, at the crossings and at the
+       locked corners alike.
+     - serious
+     - The PMOS currents are summed as ngspice reports them.
+     - ``startup`` at every corner and at the eight crossings (0.23 to 0.46 us).
+

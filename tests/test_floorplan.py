@@ -2,11 +2,11 @@ import numpy as np
 
 from jordac import floorplan
 
-CENTRE = (floorplan.SIDE - 1) / 2
+CENTRE = np.array(floorplan.CENTRE)
 
 
 def centroid_offsets(order, sites):
-    """Distance of the switched units' centroid from the array centre after each step."""
+    """Distance of the switched units' centroid from the block centre after each step."""
     position = {element: site for site, element in sites.items() if element < floorplan.THERMO}
     offsets = []
     for count in range(1, len(order) + 1):
@@ -15,15 +15,18 @@ def centroid_offsets(order, sites):
     return np.array(offsets)
 
 
+def neighbours(site):
+    column, row = site
+    return [(column + dx, row + dy) for dx in (-1, 0, 1) for dy in (-1, 0, 1) if (dx, dy) != (0, 0)]
+
+
 def test_order_file_is_the_generators():
     sites = floorplan.allocate()
     assert floorplan.ORDER_FILE.read_text() == floorplan.render(sites, floorplan.thermo_order(sites))
 
 
 def test_every_element_has_its_units():
-    units = sorted(floorplan.read_sites().values())
-    expected = sorted([*range(31)] + [31 + bit for bit in range(5) for _ in range(2 ** bit)] + [36, 37])
-    assert units == expected
+    assert sorted(floorplan.read_sites().values()) == floorplan.expected_units()
 
 
 def test_switched_units_keep_the_centroid_after_every_pair():
@@ -40,7 +43,28 @@ def test_order_applied_twice_loses_the_centroid():
 
 def test_lsb_bits_sit_about_the_centre():
     sites = floorplan.read_sites()
-    for element in range(31, 36):
+    for element in range(32, 36):
         points = np.array([site for site, value in sites.items() if value == element], float)
-        if len(points) > 1:
-            assert np.allclose(points.mean(axis=0), CENTRE)
+        assert np.allclose(points.mean(axis=0), CENTRE)
+
+
+def test_lsb_block_is_guarded_from_the_thermometer_units():
+    sites = floorplan.read_sites()
+    for site, element in sites.items():
+        if floorplan.THERMO <= element < floorplan.BRIDGE:
+            assert all(sites.get(other, floorplan.DUMMY) >= floorplan.THERMO for other in neighbours(site))
+
+
+def test_bridge_is_ringed_by_dummies():
+    sites = floorplan.read_sites()
+    bridges = [site for site, element in sites.items() if element == floorplan.BRIDGE]
+    assert len(bridges) == 1
+    assert all(sites[other] == floorplan.DUMMY for other in neighbours(bridges[0]))
+
+
+def test_ring_of_dummies_around_the_half():
+    sites = floorplan.read_sites()
+    ring = [(column, row) for (column, row) in sites
+            if column in (0, floorplan.COLUMNS - 1) or row in (0, floorplan.ROWS - 1)]
+    assert len(ring) == 2 * (floorplan.COLUMNS + floorplan.ROWS) - 4
+    assert all(sites[site] == floorplan.DUMMY for site in ring)

@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -72,6 +73,14 @@ def test_exponential_settles_at_its_known_time():
     assert measure.settling_time(time, falling, 0, 1e-6, 0.0, 1e-3) == pytest.approx(tau * np.log(1e3), rel=1e-3)
 
 
+def test_settling_read_on_the_10_ns_grid_of_a_flat_stretch():
+    # The tran testbench limits its step to 10 ns, so the tail is read between points that far apart.
+    tau = 20e-9
+    time = np.arange(0, 1e-6 + 1e-12, 10e-9)
+    values = 1 - np.exp(-time / tau)
+    assert measure.settling_time(time, values, 0, 1e-6, 1.0, 1e-3) == pytest.approx(tau * np.log(1e3), abs=1e-9)
+
+
 def test_waveform_that_never_settles_fails():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(measure.MeasurementError):
@@ -98,15 +107,55 @@ def test_tran_with_inverted_output_fails(tmp_path):
 
 # DNL FIGURES
 def test_dnl_figures_from_a_synthetic_step_record():
-    weights = np.loadtxt(CASES / "weights_slot7_heavy.txt")
-    ends = dnl_post.FIRST_STEP + np.arange(37) * dnl_post.STEP - dnl_post.BEFORE_EDGE
-    levels = -1023 * LSB / 2 + 3e-3 + np.concatenate([[0], np.cumsum(weights)])
-    time = np.sort(np.concatenate([ends, ends - dnl_post.RESIDUAL_WINDOW, [0.0, ends[-1] + 1e-9]]))
-    vod = np.interp(time, ends, levels)
+    time, vod = make_cases.dnl_record(np.loadtxt(CASES / "weights_slot7_heavy.txt"), -1023 * LSB / 2 + 3e-3)
     values = dnl_post.figures(time, vod, floorplan.read_order())
-    assert values["offset_mv"] == pytest.approx(3.0 + 0.25 * LSB * 1e3, abs=1e-6)
     assert values["major_carry_dnl_lsb"] == pytest.approx(0.5, abs=0.01)
     assert values["major_carry_worst_count"] == floorplan.read_order().index(7) + 1
+
+
+# MIDSCALE OFFSET
+# The baseline is 3 mV above -511.5 LSB, so ideal weights put the mean of codes 511 and 512 at 3 mV.
+# Code 511 holds 15 slots and every LSB bit, code 512 holds 16 slots and no LSB bit.
+def midscale_offset_mv(weights):
+    time, vod = make_cases.dnl_record(weights, -511.5 * LSB + 3e-3)
+    return dnl_post.figures(time, vod, floorplan.read_order())["offset_mv"]
+
+
+def test_ideal_weights_give_the_baseline_offset():
+    assert midscale_offset_mv(np.loadtxt(CASES / "weights_ideal.txt")) == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind, position, heavy_lsb, offset_mv", [
+    ("slot", 0, 1.0, 4.5625),      # on at both codes
+    ("slot", 15, 1.0, 3.78125),    # on at code 512 only
+    ("slot", 16, 1.0, 3.0),        # off at both codes
+    ("bit", 4, 1.0, 3.78125),      # on at code 511 only
+    ("bit", 0, -1.0, 2.21875),
+])
+def test_heavy_element_moves_the_midscale_offset(kind, position, heavy_lsb, offset_mv):
+    weights = np.loadtxt(CASES / "weights_ideal.txt")
+    index = floorplan.read_order()[position] if kind == "slot" else measure.THERMO + position
+    weights[index] += heavy_lsb * LSB
+    assert midscale_offset_mv(weights) == pytest.approx(offset_mv, abs=1e-6)
+
+
+def test_midscale_of_garbled_levels_fails():
+    levels = (np.arange(1024) - 511.5) * LSB
+    with pytest.raises(measure.MeasurementError):
+        measure.midscale_level(levels[:1000])
+    levels[512] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.midscale_level(levels)
+
+
+def test_dnl_record_cut_short_fails(tmp_path):
+    root = pathlib.Path(__file__).parents[1]
+    shutil.copy(CASES / "dnl_cut_short.dat", tmp_path / "dnl.dat")
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 240.5 \n")
+    done = subprocess.run([sys.executable, "-m", "jordac.dnl_post", str(tmp_path)], capture_output=True, text=True,
+                          env={"PYTHONPATH": str(root / "python")})
+    assert done.returncode != 0
+    assert done.stdout.startswith("ERROR:")
 
 
 # MISSING OR GARBLED INPUT

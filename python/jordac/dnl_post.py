@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import floorplan
-from .measure import LSB_BITS, THERMO, code_levels, linearity, major_carries, sample, worst
+from .measure import LSB_BITS, THERMO, code_levels, linearity, major_carries, midscale_level, sample, worst
 from .runtime import post
 
 FIRST_STEP = 1e-6
@@ -24,7 +24,7 @@ def weights_from_steps(time, vod):
 
 
 def figures(time, vod, order):
-    baseline, weights, levels, residuals = weights_from_steps(time, vod)
+    baseline, weights, _, residuals = weights_from_steps(time, vod)
     dac = baseline + code_levels(weights[:THERMO], weights[THERMO:], order)
     dnl, inl = linearity(dac)
     lsb = (dac[-1] - dac[0]) / (len(dac) - 1)
@@ -36,7 +36,7 @@ def figures(time, vod, order):
         "major_carry_worst_count": carry_index + 1,
         "worst_dnl_lsb": abs(worst_dnl),
         "worst_inl_lsb": abs(worst_inl),
-        "offset_mv": (levels[0] + levels[-1]) / 2 * 1e3,
+        "offset_mv": midscale_level(dac) * 1e3,
         "span_v": dac[-1] - dac[0],
         "step_residual_lsb": residuals.max() / lsb,
     }

@@ -89,6 +89,14 @@ def code_levels(thermo_weights, lsb_weights, order):
     return thermo + bits @ lsb_weights
 
 
+def midscale_level(levels):
+    """Mean of the code 511 and code 512 levels."""
+    levels = np.asarray(levels, float)
+    if len(levels) != CODES or not np.all(np.isfinite(levels)):
+        raise MeasurementError(f"need finite levels of all {CODES} codes")
+    return (levels[CODES // 2 - 1] + levels[CODES // 2]) / 2
+
+
 def linearity(levels):
     """DNL and INL in LSB of an end-point fit. dnl[k] is the step into code k + 1."""
     levels = np.asarray(levels, float)

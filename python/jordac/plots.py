@@ -1,6 +1,7 @@
-"""Plots of a sign-off run for the README: `python -m jordac.plots RUN_FOLDER DOC_FOLDER`.
+"""Plots of a sign-off run for the README: `python -m jordac.plots RUN_FOLDER DOC_FOLDER [GDS]`.
 
-RUN_FOLDER is the spec folder of a signoff run, such as build/signoff/jordac/spec.
+RUN_FOLDER is the spec folder of a signoff run, such as build/signoff/jordac/spec. With GDS, the
+drawn array is drawn too.
 """
 
 import pathlib
@@ -47,10 +48,36 @@ def dnl_curve(run, out):
     figure.savefig(out / "dnl_tt.png", dpi=80)
 
 
+# Metal and MIM layers of the array, bottom to top
+LAYERS = [((68, 20), "#d04040"), ((69, 20), "#909090"), ((70, 20), "#3060ff"), ((89, 44), "#c000c0"),
+          ((71, 20), "#30a030"), ((72, 20), "#ff9000")]
+
+
+def array_layout(gds, out):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(str(gds))
+    view.max_hier()
+    view.clear_layers()
+    for (layer, datatype), colour in LAYERS:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{layer}/{datatype}@1"
+        node.fill_color = node.frame_color = int(colour[1:], 16)
+        node.dither_pattern = 5 if layer == 72 else 1
+        view.insert_layer(view.end_layers(), node)
+    view.zoom_fit()
+    view.save_image(str(out / "array_layout.png"), 1000, 420)
+
+
 def main(argv=None):
-    run, out = map(pathlib.Path, argv or sys.argv[1:3])
+    args = list(map(pathlib.Path, argv or sys.argv[1:]))
+    run, out = args[:2]
     tran_steps(run, out)
     dnl_curve(run, out)
+    if len(args) > 2:
+        array_layout(args[2], out)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Writes the synthetic measurement cases. The two small ones are kept in this folder (run from the
+"""Writes the synthetic measurement cases. The small ones are kept in this folder (run from the
 project root: PYTHONPATH=python python3 tests/cases/make_cases.py); the tran waveform is written by
 the tests into a temporary folder, as it is several megabytes.
 """
@@ -28,6 +28,30 @@ def weights():
     lsb = np.array([1.0, 2.0, 4.0, 8.0, 16.0])
     np.savetxt(HERE / "weights_slot7_heavy.txt", np.concatenate([thermo, lsb]) * LSB, fmt="%.9e",
                header="element weights in V: slots 0..30 (slot 7 is 0.5 LSB heavy), then LSB bits 0..4")
+
+
+def ideal_weights():
+    thermo = np.full(31, 32.0)
+    lsb = 2.0 ** np.arange(5)
+    np.savetxt(HERE / "weights_ideal.txt", np.concatenate([thermo, lsb]) * LSB, fmt="%.9e",
+               header="element weights in V: slots 0..30 at 32 LSB, then LSB bits 0..4 at 1, 2, 4, 8, 16 LSB")
+
+
+def dnl_record(weights, baseline):
+    """Step record of the dnl testbench: the baseline, then one element on per step, held flat."""
+    from jordac.dnl_post import BEFORE_EDGE, FIRST_STEP, RESIDUAL_WINDOW, STEP
+
+    ends = FIRST_STEP + np.arange(len(weights) + 1) * STEP - BEFORE_EDGE
+    levels = baseline + np.concatenate([[0.0], np.cumsum(weights)])
+    time = np.sort(np.concatenate([ends, ends - RESIDUAL_WINDOW, [0.0, ends[-1] + 1e-9]]))
+    return time, np.interp(time, ends, levels)
+
+
+def dnl_cut_short():
+    """Ideal record of a run that stopped at 6 us, before the last slots and LSB bits switched."""
+    time, vod = dnl_record(np.loadtxt(HERE / "weights_ideal.txt"), -511.5 * LSB)
+    kept = time < 6e-6
+    np.savetxt(HERE / "dnl_cut_short.dat", np.column_stack([time[kept], vod[kept]]), fmt="%.9e")
 
 
 def tran(folder):
@@ -60,3 +84,5 @@ def tran(folder):
 if __name__ == "__main__":
     staircase()
     weights()
+    ideal_weights()
+    dnl_cut_short()

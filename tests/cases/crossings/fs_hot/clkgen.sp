@@ -1,0 +1,2 @@
+JORDAC two-phase clock generator at 1 MHz
+.end

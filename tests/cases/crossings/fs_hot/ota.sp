@@ -1,0 +1,2 @@
+JORDAC OTA block bench
+.end

@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from jordac import array_post, floorplan
+from jordac.measure import MeasurementError
+
+UNIT = 0.1  # pC of one LSB on one side
+
+
+def ideal_weights():
+    return np.concatenate([np.full(31, 32.0), 2.0 ** np.arange(5)])
+
+
+def record(weights_p, weights_n):
+    """Charge into VGP and VGN, each element stepping at its edge, P gaining and N losing charge."""
+    edges = array_post.FIRST_STEP + np.arange(len(weights_p)) * array_post.STEP
+    time = np.sort(np.concatenate([[0.0], edges, edges + 1e-9, [edges[-1] + array_post.STEP]]))
+    done = time[:, None] >= edges[None, :] + 1e-9
+    return time, 0.3 + done @ weights_p * UNIT, -0.2 - done @ weights_n * UNIT
+
+
+def array_figures(weights_p, weights_n=None):
+    weights_n = weights_p if weights_n is None else weights_n
+    time, charge_p, charge_n = record(weights_p, weights_n)
+    return array_post.figures(time, charge_p, charge_n, floorplan.read_order())
+
+
+def test_ideal_array_has_no_dnl():
+    values = array_figures(ideal_weights())
+    assert values["major_carry_dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert values["lsb_section_lsb"] == pytest.approx(31)
+
+
+def test_light_lsb_section_reads_at_every_carry():
+    # An LSB section 1% light is 0.31 LSB short, and the end-point LSB shrinks with it.
+    weights = ideal_weights()
+    weights[31:] *= 0.99
+    lsb = (31 * 32 + 31 * 0.99) / 1023
+    values = array_figures(weights)
+    assert values["major_carry_dnl_lsb"] == pytest.approx(abs((32 - 31 * 0.99) / lsb - 1), rel=1e-6)
+    assert values["lsb_section_lsb"] == pytest.approx(31 * 0.99 / lsb, rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [3, 20])
+def test_heavy_slot_reads_at_its_own_carry(step):
+    weights = ideal_weights()
+    slot = floorplan.read_order()[step - 1]
+    weights[slot] += 0.5
+    values = array_figures(weights)
+    assert values["major_carry_worst_count"] == step
+    assert values["major_carry_dnl_lsb"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_sides_add():
+    weights_p, weights_n = ideal_weights(), ideal_weights()
+    slot = floorplan.read_order()[4]
+    weights_p[slot] += 0.6
+    weights_n[slot] += 0.4
+    values = array_figures(weights_p, weights_n)
+    assert values["major_carry_worst_count"] == 5
+    assert values["major_carry_dnl_lsb"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_inverted_charge_gives_the_same_figures():
+    weights = ideal_weights()
+    weights[floorplan.read_order()[9]] += 0.5
+    time, charge_p, charge_n = record(weights, weights)
+    direct = array_post.figures(time, charge_p, charge_n, floorplan.read_order())
+    inverted = array_post.figures(time, -charge_p, -charge_n, floorplan.read_order())
+    assert inverted == pytest.approx(direct)
+
+
+def test_element_moving_the_wrong_way_fails():
+    weights = ideal_weights()
+    weights[33] = -4.0
+    with pytest.raises(MeasurementError):
+        array_figures(weights)
+
+
+def test_record_cut_short_fails():
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights())
+    kept = time < array_post.FIRST_STEP + 20 * array_post.STEP
+    with pytest.raises(MeasurementError):
+        array_post.figures(time[kept], charge_p[kept], charge_n[kept], floorplan.read_order())
+
+
+def test_flat_record_fails():
+    time = np.linspace(0, 2e-6, 100)
+    with pytest.raises(MeasurementError):
+        array_post.figures(time, np.zeros_like(time), np.zeros_like(time), floorplan.read_order())

@@ -24,36 +24,24 @@ ground.
 
 ## Results
 
-All figures below come from `signoff run signoff/jordac.toml` in a clean clone's `.ci/run` on commit
-74a8a94 (an earlier run on commit 42235f1, with the same circuits, gave the same figures). Every one is
-from the schematic: each block is a hand-written transistor netlist with junction areas and
-estimated wire loads, and no layout is extracted yet. The worst corner is given; tt is 1.8 V and
-27 C, ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The run's verdict was SIGNOFF OPEN.
+All figures below come from the clean clone's `.ci/run` on commit COMMIT (CI_DATE): `signoff run
+signoff/jordac.toml` and `signoff run signoff/jordac_array.toml`. The capacitor array is drawn and
+simulated from its extracted netlist (capacitance only) in every testbench. Every other block is a
+hand-written transistor netlist with junction areas and estimated wire loads. signoff labels the rows
+of the models configuration "on the schematic" because the blocks around the array are not drawn; the
+column "netlist" below says what was simulated. The worst corner is given; tt is 1.8 V and 27 C,
+ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The verdicts were VERDICTS.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| supply_current (tran.idd_ua) | ≤ 470 uA | 224.7 uA | tt | met |
-| fs_settling (tran.settle_ns) | ≤ 400 ns | 218.0 ns | ss_cold | met on the schematic; the extracted array is pending |
-| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.058 LSB | ff_hot | met |
-| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.597 V | tt | met |
-| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.125 LSB | ff_hot | met on the schematic; the extracted array is pending |
-| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.208 LSB | tt, sample 10 of 20 | met |
-| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.5 mV | tt, 20 samples | met |
-| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 77.4 deg | ff_hot, reset configuration | met |
-| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 78.0 deg | ff_hot | met |
-| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.43 us | ss_cold, 1 us ramp | met |
-| output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.055 LSB rms, a .noise estimate | ff_hot | met |
-| model_sfdr, model_sfdr_stretch, model_agreement | | not measured | | pending: the model is not built |
-| logic_bench, logic_reset | | not measured | | pending: the logic testbench is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not measured | | pending: the flow script is not built |
+| row | limit | figure | where | netlist | status |
+|---|---|---|---|---|---|
+ROWS
 
-The same run gives, at tt: settling of 150 ns (92 ns at ff_hot), a hold error of 0.0003 LSB between
-the end of PH2 and the end of PH1, major-carry DNL of 0.10 LSB with no mismatch (the 5 fF wire
-estimate on each LSB node predicts 0.09 LSB), OTA unity-gain frequency of 11.5 MHz in the loop, and a
-core that comes out of a power-up in reset with VG and both outputs within 4 mV of VCM (22 mV at
-ss_cold, the CMFB's common-mode error there). The step
-response and the DNL at tt are below (`python -m jordac.plots build/signoff/jordac/spec doc` writes
-both from a run).
+The same run gives, at tt: settling of SETTLE_TT ns, a hold error of HOLD_TT LSB between the end of PH2
+and the end of PH1, and major-carry DNL of CARRY_TT LSB with no mismatch. Most of the major-carry
+error is the LSB section coming out 0.25 to 0.3 LSB light, the effect of the 11.9 fF of parasitic
+capacitance on each LSB node (see Drawn array). The step response and the DNL at tt are below
+(`python -m jordac.plots build/signoff/jordac/spec doc build/layout/jordac_array.gds` writes them
+from a run).
 
 ![tran at tt](doc/tran_tt.png)
 
@@ -66,7 +54,7 @@ Everything not yet met or not yet built is listed in `signoff/pending`, which CI
 | block | file | what it contains |
 |---|---|---|
 | jordac_element | cells/jordac_element.spice | six transmission gates and a 20-device break-before-make driver, one per element |
-| jordac_array | cells/jordac_array.spice | 2 × 63 cap_mim_m3_1 units, the bridges and the LSB-node reset switches to VCM |
+| jordac_array | cells/jordac_array.spice, layout/jordac_array.tcl | 2 × 63 cap_mim_m3_1 units, the bridges and the LSB-node reset switches to VCM; drawn |
 | jordac_fb | cells/jordac_fb.spice | 2 × 40 feedback units and the reset paths (res_high_po and an lvt gate) |
 | jordac_ota | cells/jordac_ota.spice | lvt input pair with split tail, lvt PMOS second stage, cascoded sink, CMFB, start-up path |
 | jordac_bias | cells/jordac_bias.spice | beta multiplier on res_high_po with its start-up, 10 uA into each OTA termination |
@@ -78,25 +66,69 @@ Thermometer slot k of the array is the element on TH[k], BOTP[k] and BOTN[k]. Th
 the switching order are in `rtl/jordac_order.svh`, written by `python -m jordac.floorplan`. Only the
 decoder applies the order: after every pair of steps the switched units have the array's centroid.
 
+## Drawn array
+
+`make layout` runs layout/jordac_array.tcl in Magic, which builds jordac_array from the kit's
+cap_mim_m3_1 and nfet_01v8 generators, places every slot at its site in `rtl/jordac_order.svh`,
+mirrors the P half into the N half and labels every port on metal in the top cell.
+
+![drawn array, P half on the left](doc/array_layout.png)
+
+- Each half is a 12 × 12 grid at 8.0 × 6.6 um, the closest pitch that capm.11 allows, with a ring
+  of dummy units. The 31 thermometer units fill two column pairs at the sides and the 31 LSB units
+  a compact 4 × 8 block in the middle, 1 um further from their guard columns of dummies. Both blocks
+  are point-symmetric about one centre, so the thermometer pairs and every LSB bit from 1 to 4 share
+  its centroid.
+- The bridge sits above the block behind a row of dummies and is ringed by dummies. VG reaches its
+  bottom plate on met2 under the ring dummy above it.
+- The LSB units join on met4 alone: each unit's tab runs on into the pad of the unit above it, and
+  one link in a row gap joins the columns. Met5 crosses only the guard dummy to the bridge. The LSB
+  node's reset switch lies under an empty site inside the block, so the node never leaves it.
+- Thermometer top plates reach VG through met5 straps over their columns to a bus above the ring.
+  A grounded met4 line runs in the gap between the two columns of each pair.
+- Every bottom plate leaves on its own met2 track under its column, down past the ring to a port.
+
+`make extract` extracts the array through signoff (capacitance only) and prints the LSB node and
+feed figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF), which the
+layout script extracts in the same flat way.
+
+| figure (per side, worse side) | budget | extracted |
+|---|---|---|
+| Cp of the LSB node (lsb_cp_ff) | ≤ 9 fF | 11.9 fF, unmet |
+| Cc from the LSB node to VG beyond a unit's own plates (lsb_cc_ff) | ≤ 0.15 fF | 0.048 fF |
+| worst thermometer feed to VG outside its own unit (thermo_feed_ff) | ≤ 0.15 fF | 0.25 fF, unmet |
+| five LSB feeds to VG, summed (lsb_feeds_ff) | ≤ 0.15 fF | 0 fF |
+
+The two unmet budgets are in `signoff/pending`; the rows that they protect, major_carry_dnl and
+array_major_carry_dnl, are met. The array's own configuration (signoff/jordac_array.toml, kind
+analog) requires a clean DRC and an LVS match, and holds array_major_carry_dnl on the array alone:
+the array testbench steps each element's plates through 500 Ohm with VG held at VCM and reads the
+charge into VG.
+
 ## Set-up
 
 The project needs the machine's tools: ngspice 45 with d_cosim and the Icarus link, Icarus Verilog,
-the sky130A PDK under `$PDK_ROOT`, GNU make and `signoff`. `signoff` is the project's sign-off tool.
-It runs the testbenches at the corners of the specification, holds each figure to its limit and
-prints a verdict as its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item is listed in `signoff/pending`. Python 3.11 with the packages in `requirements.txt`
-runs the measurements and the tests.
+Magic with the sky130A PDK under `$PDK_ROOT`, GNU make and `signoff`. `signoff` is the project's
+sign-off tool. It runs the testbenches at the corners of the specification, extracts the drawn
+array, checks its DRC and LVS, holds each figure to its limit and prints a verdict as its last
+line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`. Python 3.11 with the packages in `requirements.txt` (KLayout's Python module
+among them, to trace the drawn layout in the tests) runs the measurements and the tests.
 
 ```
 make tran       # whole circuit at tt; CORNER=ss VDD=1.62 TEMP=-20 selects another corner
-make test       # measurement and floorplan tests
+make test       # measurement, floorplan and drawn-layout tests
+make layout     # the drawn array, build/layout/jordac_array.gds
+make extract    # its extracted netlist and parasitic figures
 ```
 
-Other targets: `make dnl loop startup noise ota element clkgen`, `make signoff`. `make dnl
-EXTRACTED=1`, `make layout`, `make extract`, `make spectrum` and `make datasheet` stop with a
-message, because the drawn array and the model are not built yet. `.ci/run` installs the Python
-packages in `build/venv`, builds the logic for d_cosim, runs `make test` and then `signoff run` on
-each configuration in `signoff/`.
+Other targets: `make dnl loop startup noise ota element clkgen array`, `make signoff` and `make
+crossings`. tran and dnl simulate the extracted array, and `EXTRACTED=0` holds them to the
+schematic; `make dnl CORNER=ff EXTRACTED=1` is the specification's run. `make spectrum` and `make
+datasheet` stop with a message, because the model is not built yet. `.ci/run` installs the Python
+packages in `build/venv`, builds the logic for d_cosim and the layout, runs `make test` and `make
+extract`, then `signoff run` on each configuration in `signoff/`, and prints the CPU time of every
+testbench run.
 
 ## Testbenches
 
@@ -104,15 +136,17 @@ each configuration in `signoff/`.
 |---|---|---|
 | tran | whole circuit, logic in d_cosim: reset, full-scale step up and down held two periods each, codes 508 to 515 | settle_ns, level_error_lsb, fs_span_v, idd_ua, hold_error_lsb |
 | dnl | core without logic: 500 ns baseline after PARK falls, then each element switched on, 250 ns a step | major_carry_dnl_lsb, worst_dnl_lsb, worst_inl_lsb, offset_mv, step_residual_lsb |
-| loop | OTA, feedback and array in running and reset configurations, double injection | dm_pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db, step_overshoot_pct |
-| startup | bias on 1 us and 100 us ramps, and a whole core in reset on each ramp | bias_start_us, core_error_mv |
+| loop | OTA, feedback, array and element cells at code 512, running and then in reset, double injection | dm_pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db, step_overshoot_pct |
+| startup | a whole core in reset on 1 us and 100 us ramps, its bias currents read in the OTA terminations | bias_start_us, core_error_mv |
+| array | the extracted array alone, each element stepped through 500 Ohm, charge into VG held at VCM | major_carry_dnl_lsb, lsb_section_lsb, thermo_spread_lsb |
 | noise | .noise of the running core, 100 Hz to 500 kHz (an estimate) | out_noise_lsb |
 | ota, element, clkgen | block testbenches | gain, GBW, slew, start-up; break and settling; non-overlap gap |
 
-Every testbench prints `run_s`, the time of its one-thread ngspice run. In the run above a tran run
-took 770 s to 815 s, a dnl run 220 s to 295 s, and the whole `signoff run` 19 min 42 s on 8 cores
-(147 CPU minutes). The clean clone's `.ci/run` took 21 min 5 s on 8 cores and 155 CPU minutes,
-which on a 2-core machine comes to roughly 80 minutes (an estimate, not a run).
+Every testbench prints `run_s`, the time of its one-thread ngspice run, and `.ci/run` prints them
+all and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
+runs. CPU_TEXT
+
+Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 
 Design failures met on the way are in `doc/notes.md`, and the design review table is in
 `doc/design_review.rst`.

@@ -58,11 +58,39 @@ Figures are from schematic runs of the block testbenches (ota, loop, element, cl
 - **Loop gain error.** Voltage injection alone reads the phase margin 1.7 to 2.1 degrees high,
   because the OTA input capacitance is about 4% of the VG node. The loop testbench also injects
   current and reports the double-injection figure.
+- **Gain at 85 C and 1.62 V.** At fs, 1.62 V and 85 C the OTA gives 64.4 dB, and 6.0 dB less with
+  the outputs at VCM ± 0.4 V (ota at the crossing fs_hot, schematic, 2026-12-20). The first-stage
+  loads have only one second-stage Vsg of room, so the gds of the L = 1 CMFB loads nearly triples,
+  and the second-stage PMOS at 1.2 V keeps 0.42 V against a 0.29 V saturation voltage. Longer CMFB
+  loads (W = 4.5, L = 2) give 66.4 dB but cost 7 to 8 degrees of CM margin in the ota testbench, and
+  the swing would need a wider second-stage PMOS. Not mended yet; it stands in signoff/pending.
+- **Loop testbench with the element cells.** The loop testbench drives the 72 plates through
+  jordac_element cells at code 512 with PARK low, and measures one core running and then in reset.
+  The margins moved by 0.03 degrees or less from the testbench with 300 Ohm plate resistors (loop,
+  schematic, 2026-12-20): ota_phase_margin reads 82.4, 87.6 and 77.4 degrees at tt, ss_cold and
+  ff_hot, with reset 1.6 to 1.8 degrees below running. Every ac analysis solves the operating point
+  again, and with the element cells in place each fallback to gmin stepping cost about 11 s.
+  Nodesets on the bias, the OTA and each element's one_p node let Newton converge directly, and the
+  run takes 42 s at tt against 22 s before. The transient cross-check runs on the running
+  configuration only.
+- **Margin past 180 degrees.** cph runs on past 180 degrees, so an undercompensated common-mode loop
+  read 369 degrees and passed. The loop testbench wraps every margin into the range of plus or minus
+  180 degrees before it takes the worse one.
+- **Nulling resistor.** With the Miller capacitors tied straight to the first-stage outputs, the
+  margin at tt fell from 82.4 to 55.9 degrees (loop, tt, schematic, 2026-12-20). The resistors are
+  worth about 26 degrees, but their loss alone does not fail the row at every corner, so the planted
+  loop fault is a Miller capacitor drawn at the array's unit size, which leaves 11 to 13 degrees.
 - **Tail check with the real bias.** jordac_bias gives about 7.3 uA at ss_cold, so a fixed 24 uA
   limit voided a healthy loop run. The check compares the tail with three times the IBN current.
 
 ## Bias and clock generator
 
+- **Start-up current of the wrong sign.** Read in the OTA's own terminations, the PMOS drain current
+  came out negative, so the half-current crossing on the slow ramp was never found and bias_startup
+  gave no value at any corner. The PMOS currents are summed as ngspice reports them.
+- **Start-up run time.** The startup testbench solves two whole cores for 125 us. With KLU it took
+  147 s at ss_cold against 410 s, with every figure the same to the printed digits (startup,
+  ss_cold, schematic, 2026-12-20, run side by side).
 - **Long devices without a model.** A 40 um pull-up had no model, because pfet_01v8 bins stop at
   L = 20 um, and W = 0.42, L = 20 stopped a DC sweep at ss with "Pclm is not positive". Long start-up
   devices are stacked L = 10 pairs.
@@ -98,3 +126,51 @@ Figures are from schematic runs of the block testbenches (ota, loop, element, cl
 - **Testbench tolerances.** With default tolerances the end-of-interval error showed 5 to 9 uV of
   numerical noise against a 0.1 mV criterion. The element testbench sets reltol = 1e-5 and
   vntol = 1e-7.
+
+## Drawn array
+
+Figures in this section are from `signoff extract signoff/jordac_array.toml jordac_array` and
+`python -m jordac.extraction` on the layout named, and from the array testbench on that extracted
+netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
+
+- **Via4 on the top-plate pad.** The generator fills the whole met4 pad with the capm contact, so a
+  via4 placed on the pad is a DRC error. Each unit has a small met4 tab above its pad, in the row
+  gap, and the via4 sits on the tab. Magic draws via4 with its metal enclosure, so the smallest via4
+  it takes is 1.18 um square.
+- **Mirrored half.** `sideways` on a new generator cell flipped the whole edit cell. The N half
+  selects each instance by name before it flips it.
+- **Ideal elements refused by LVS.** The first-cut schematic carried estimated wire capacitors on the
+  LSB and VG nodes, which LVS cannot match. They are gone from cells/jordac_array.spice, since the
+  array is simulated extracted.
+- **LSB node parasitic, four layouts.** The budget is 9 fF a side. A first layout strapped the LSB
+  units on met5 over each column, down across the dummy ring to a met5 bus: 29.2 fF. Magic extracts
+  met5 over the array with a strong fringe to the substrate, and the straps crossed dummy pads.
+  Straps that stopped inside the block with two links over its end rows gave 24 fF. Joining the LSB
+  units on met4 alone (each tab runs on into the pad above, and one link in a row gap joins the
+  columns) with a met5 drop to a reset switch below the ring gave 18.1 fF. The reset switch now sits
+  under an empty site inside the block, the guard columns stand 1 um further off, and the pitch is the
+  closest that capm.11 allows (8.0 by 6.6 um): 11.9 fF, still over budget. What is left is mostly
+  the fringe of the unit pads themselves, about 0.3 fF a unit at the block's edge, and the met5 that
+  crosses the guard dummy to the bridge. The row stays in signoff/pending with this figure.
+- **Thermometer feed beside a VG pad.** In a pair of thermometer columns the bottom-plate strip of the
+  left unit faced the VG pad and strap of the right one, 0.44 fF outside the unit. A grounded met4
+  line in that column gap brings the worst feed to 0.25 fF, against 0.15 fF. The remainder grows by
+  about 0.01 fF for each row gap that a feed track crosses under the VG pads, and most in the top row.
+- **Reference for the own-plate figure.** A lone unit extracted hierarchically read 0.1% off the
+  flattened array's own figure, so the lone unit is flattened before extraction, as sign-off does to
+  the array.
+- **Integrator of the array testbench.** The first charge integrator, a 1e12 current gain into 1 F,
+  had no DC solution and ran from ngspice's transient fallback; its charges were 3% off a fine-step
+  run. A unity copy of the VG current into 1 pF converges at DC and agrees with a four-times finer
+  step to all printed digits.
+
+## Run time
+
+- **Sparse solver.** tran and dnl ran with ngspice's Sparse 1.3 at a 2 ns step limit. With KLU a
+  matrix factor took 1.2 ms against 8.7 ms, and with a 10 ns step limit (most time points fall in
+  the 25 ns after each clock edge anyway) a dnl run at tt took 2,782 time points against 6,606. Run
+  side by side on one machine, a tran run at tt took 541 s against 1,855 s (schematic array) and a
+  dnl run at tt 148 s against 688 s (extracted array). No figure moved by more than 0.6% of its
+  margin: settle_ns by 0.8 ns at tt and 1.0 ns at ss_cold, major_carry_dnl_lsb by 0.0007 LSB at tt,
+  the rest less. step_residual_lsb rose from about 0.01 to 0.017 LSB, because the flat part of each
+  step is now read between points 10 ns apart.
