@@ -7,8 +7,7 @@ JORDAC array: charge weights of the extracted capacitor array
 * slots 0 to 30 and then LSB bits 0 to 4, one every 40 ns.
 .param t_rsta=0.1u t_first=0.3u t_step=40n t_edge=1n r_plate=500
 
-* SUPPLY AND REFERENCES
-VDD vdd 0 {vdd}
+* REFERENCE AND RESET
 VCM vcm_source 0 {vcm}
 RCM vcm_source vcm 50
 VRSTA rsta_source 0 PWL(0 {vdd} {t_rsta} {vdd} {t_rsta + t_edge} 0)

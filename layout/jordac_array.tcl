@@ -55,9 +55,10 @@ set pitch_x 8.0
 set guard_gap 1.0
 set pitch_y 6.6
 
-# Met5 strap over the left of each active column. The capm contact fills the whole pad, so each pad
-# reaches the strap through a met4 tab and a minimum via4 (Magic draws via4 with its metal enclosure)
-# in the row gap above it. The tab is kept small because its fringe adds to the LSB node.
+# Met5 straps over the left of the thermometer columns carry VG. The capm contact fills the whole
+# pad, so each pad reaches its strap through a met4 tab and a minimum via4 (Magic draws via4 with its
+# metal enclosure) in the row gap above it. Every unit has the same tab, and it is kept small because
+# its fringe adds to the LSB node.
 set strap_low 0.45
 set strap_high 2.05
 set tab_low 0.66
@@ -243,12 +244,12 @@ proc draw_half {half} {
             } elseif {$element < $::BRIDGE} {
                 if {[lsearch $lsb_columns $column] < 0} { lappend lsb_columns $column }
             }
-            if {$element != $::DUMMY && $element != $::RESET} {
+            if {$element == $::DUMMY} {
+                draw_dummy $column $row
+            } elseif {$element != $::RESET} {
                 # only the bridge and the LSB unit below it meet met5
                 set strapped [expr {![is_lsb $column $row] || [is_bridge $column [expr {$row + 2}]]}]
                 draw_tab $x $y $strapped
-            } else {
-                draw_dummy $column $row
             }
         }
     }
