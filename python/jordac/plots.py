@@ -24,7 +24,7 @@ def tran_steps(run, out):
     figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.2))
     shown = time > (FIRST_PERIOD_US - 1) * 1e-6
     whole.plot(time[shown] * 1e6, vod[shown], lw=0.8)
-    whole.set(xlabel="time (us)", ylabel="OUTP - OUTN (V)", title="tran at tt, schematic")
+    whole.set(xlabel="time (us)", ylabel="OUTP - OUTN (V)", title="tran at tt, extracted array")
     step = (time > (FIRST_PERIOD_US + 1) * 1e-6) & (time < (FIRST_PERIOD_US + 1.6) * 1e-6)
     final = np.interp((FIRST_PERIOD_US + 3) * 1e-6 - 10e-9, time, vod)
     lsb = 1.6 / 1024
@@ -42,7 +42,7 @@ def dnl_curve(run, out):
     figure, axis = plt.subplots(figsize=(9, 3.2))
     axis.plot(np.arange(1, 1024), dnl, lw=0.6, label="DNL")
     axis.plot(np.arange(1024), inl, lw=0.8, label="INL")
-    axis.set(xlabel="code", ylabel="LSB", title="dnl at tt, schematic, from element weights")
+    axis.set(xlabel="code", ylabel="LSB", title="dnl at tt, extracted array, from element weights")
     axis.legend()
     figure.tight_layout()
     figure.savefig(out / "dnl_tt.png", dpi=80)
