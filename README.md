@@ -24,22 +24,38 @@ ground.
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit COMMIT (CI_DATE): `signoff run
+All figures below come from the clean clone's `.ci/run` on commit b928ca0 (2026-12-20): `signoff run
 signoff/jordac.toml` and `signoff run signoff/jordac_array.toml`. The capacitor array is drawn and
 simulated from its extracted netlist (capacitance only) in every testbench. Every other block is a
 hand-written transistor netlist with junction areas and estimated wire loads. signoff labels the rows
 of the models configuration "on the schematic" because the blocks around the array are not drawn; the
 column "netlist" below says what was simulated. The worst corner is given; tt is 1.8 V and 27 C,
-ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The verdicts were VERDICTS.
+ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The verdicts were SIGNOFF OPEN for signoff/jordac.toml, where only the rows of the model, the logic testbench and the flow fail, and SIGNOFF PASS for signoff/jordac_array.toml.
 
 | row | limit | figure | where | netlist | status |
 |---|---|---|---|---|---|
-ROWS
+| supply_current (tran.idd_ua) | ≤ 470 uA | 224.7 uA | tt | extracted array | met |
+| fs_settling (tran.settle_ns) | ≤ 400 ns | 222.1 ns | ss_cold | extracted array | met |
+| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.155 LSB | ff_hot | extracted array | met |
+| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.601 V | tt | extracted array | met |
+| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.375 LSB | ff_hot | extracted array | met |
+| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.388 LSB | tt, sample 14 of 20 | extracted array, kit mismatch on every device | met |
+| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.5 mV | tt, 20 samples | extracted array, kit mismatch on every device | met |
+| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 77.0 deg | ff_hot, reset configuration | extracted array | met |
+| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 77.7 deg | ff_hot | extracted array | met |
+| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.42 us | ss_cold, 1 us ramp | extracted array | met |
+| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.367 LSB | ff_hot | extracted array alone | met |
+| output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted array | met |
+| model_sfdr, model_sfdr_stretch, model_agreement | | not measured | | | pending: the model is not built |
+| logic_bench, logic_reset | | not measured | | | pending: the logic testbench is not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | | not measured | | | pending: the flow script is not built |
 
-The same run gives, at tt: settling of SETTLE_TT ns, a hold error of HOLD_TT LSB between the end of PH2
-and the end of PH1, and major-carry DNL of CARRY_TT LSB with no mismatch. Most of the major-carry
-error is the LSB section coming out 0.25 to 0.3 LSB light, the effect of the 11.9 fF of parasitic
-capacitance on each LSB node (see Drawn array). The step response and the DNL at tt are below
+The same run gives, at tt: settling of 153 ns (96 ns at ff_hot), a hold error of 0.0001 LSB
+between the end of PH2 and the end of PH1, major-carry DNL of 0.32 LSB with no mismatch, and a
+midscale offset of 0.02 mV. Most of the major-carry error is the LSB section coming out about
+0.25 LSB light (30.75 LSB against 31 in the array testbench at tt), the effect of the 11.8 fF of
+parasitic capacitance on each LSB node (see Drawn array). On the schematic array with its old 5 fF
+estimate the same row read 0.10 LSB. The step response and the DNL at tt are below
 (`python -m jordac.plots build/signoff/jordac/spec doc build/layout/jordac_array.gds` writes them
 from a run).
 
@@ -94,7 +110,7 @@ layout script extracts in the same flat way.
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
-| Cp of the LSB node (lsb_cp_ff) | ≤ 9 fF | 11.9 fF, unmet |
+| Cp of the LSB node (lsb_cp_ff) | ≤ 9 fF | 11.8 fF, unmet |
 | Cc from the LSB node to VG beyond a unit's own plates (lsb_cc_ff) | ≤ 0.15 fF | 0.048 fF |
 | worst thermometer feed to VG outside its own unit (thermo_feed_ff) | ≤ 0.15 fF | 0.25 fF, unmet |
 | five LSB feeds to VG, summed (lsb_feeds_ff) | ≤ 0.15 fF | 0 fF |
@@ -144,7 +160,11 @@ testbench run.
 
 Every testbench prints `run_s`, the time of its one-thread ngspice run, and `.ci/run` prints them
 all and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
-runs. CPU_TEXT
+runs. In the run above the testbenches took 105.6 CPU minutes in all: tran 3 runs of 609 to
+636 s, dnl 23 runs of 127 to 169 s, startup 3 of 163 to 177 s, noise 3 of 51 to 72 s, loop 3 of 46
+to 54 s, the array 3 of 1 to 2 s, and the two faults' reruns 2.2 minutes. The whole `.ci/run` took
+16 min 9 s on 8 cores and 107.5 CPU minutes, which on a 2-core machine comes to roughly 55 minutes
+(an estimate, not a run).
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 

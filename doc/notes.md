@@ -149,7 +149,7 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   units on met4 alone (each tab runs on into the pad above, and one link in a row gap joins the
   columns) with a met5 drop to a reset switch below the ring gave 18.1 fF. The reset switch now sits
   under an empty site inside the block, the guard columns stand 1 um further off, and the pitch is the
-  closest that capm.11 allows (8.0 by 6.6 um): 11.9 fF, still over budget. What is left is mostly
+  closest that capm.11 allows (8.0 by 6.6 um): 11.8 fF, still over budget. What is left is mostly
   the fringe of the unit pads themselves, about 0.3 fF a unit at the block's edge, and the met5 that
   crosses the guard dummy to the bridge. The row stays in signoff/pending with this figure.
 - **Thermometer feed beside a VG pad.** In a pair of thermometer columns the bottom-plate strip of the
