@@ -106,7 +106,8 @@ mirrors the P half into the N half and labels every port on metal in the top cel
 
 `make extract` extracts the array through signoff (capacitance only) and prints the LSB node and
 feed figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF), which the
-layout script extracts in the same flat way.
+layout script extracts in the same flat way. The table gives what `make extract` printed in the CI
+run above (extracted layout, commit b928ca0).
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
