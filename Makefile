@@ -22,7 +22,7 @@ VENV  := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim tran dnl loop startup noise ota element clkgen array test signoff \
-        layout extract spectrum model datasheet logic flow clean crossings
+        layout extract spectrum model datasheet logic flow clean crossings drift
 
 all: venv cosim layout
 
@@ -117,16 +117,43 @@ extract: venv $(LAYOUT)
 array: venv $(LAYOUT)
 	$(SIGNOFF) sim signoff/jordac_array.toml array --corner $(corner_name) --out build/sim/array -j $(JOBS)
 
-# NOT BUILT YET
+# MODEL
+# The model testbench at one corner: block runs, the model in Icarus and one transistor dnl record.
+model: venv $(LAYOUT)
+	$(call sim,model)
 
-spectrum model:
-	@echo "$@: the real-number model is not built yet" >&2; exit 1
+# Long coherent records on the model at every corner, each with its own corner's parameters, outside CI.
+# Every run leaves a log with its date and exit code, and doc/spectrum.md records failed runs too.
+SPECTRUM_CORNERS := tt ss_cold ff_hot
 
-datasheet:
-	@echo "datasheet: the datasheet generator is not built yet" >&2; exit 1
+spectrum: venv $(LAYOUT)
+	@mkdir -p build/spectrum
+	for corner in $(SPECTRUM_CORNERS); do \
+	  { date -u +'date %Y-%m-%d %H:%M'; \
+	    $(SIGNOFF) sim benches/spectrum.toml spectrum --corner $$corner --out build/spectrum/$$corner -j 1 2>&1; \
+	    echo "exit $$?"; } > build/spectrum/$$corner.log; \
+	done
+	PYTHONPATH=python $(PYTHON) -m jordac.spectrum_record build/spectrum $(SPECTRUM_CORNERS) > doc/spectrum.md
 
-logic flow:
-	@echo "$@: the logic testbench and the OpenROAD flow are not built yet" >&2; exit 1
+# LOGIC
+logic:
+	bash benches/logic.sh
+
+# The kit's stock OpenROAD flow on sky130hd, timed at its slow and fast corners.
+flow:
+	bash flow/run.sh
+
+# DRIFT
+# Leakage into VG at tt and ff_hot, each at 37 C and 85 C, and the reset interval that it sets.
+drift: venv $(LAYOUT)
+	$(SIGNOFF) sim $(CONFIG) drift --corner tt --out build/sim/drift/tt
+	$(SIGNOFF) sim $(CONFIG) drift --corner ff_hot --out build/sim/drift/ff_hot
+	PYTHONPATH=python $(VENV)/bin/python -m jordac.drift build/sim/drift/tt/spec/drift/tt build/sim/drift/ff_hot/spec/drift/ff_hot
+
+# DATASHEET
+# From the last signoff run of each configuration, doc/spectrum.md and the drift runs.
+datasheet: drift $(LAYOUT)
+	PYTHONPATH=python $(VENV)/bin/python -m jordac.datasheet build/signoff build/sim/drift doc
 
 clean:
 	rm -rf build

@@ -100,7 +100,7 @@ CTIAN tian 0 2p
 
 .control
 set num_threads=1
-save outp outn ph1 ph2 rsta park vdd vdd#branch
+save outp outn ph1 ph2 rsta park vdd vdd#branch vrefp#branch vrefn#branch vcm#branch
 tran 5n 17u 0 10n
 
 * RESET STATE AT THE OPERATING POINT
@@ -113,6 +113,17 @@ end
 meas tran idd_average AVG vdd#branch FROM=9u TO=17u
 let idd_ua = -idd_average*1e6
 print idd_ua
+
+* REFERENCE CURRENTS
+* Averages from 4 us, over the full-scale step up and down and the codes 508 to 515. The charge
+* drawn follows the code changes, so these hold for this sequence only.
+meas tran irefp_average AVG vrefp#branch FROM=4u TO=17u
+meas tran irefn_average AVG vrefn#branch FROM=4u TO=17u
+meas tran ivcm_average AVG vcm#branch FROM=4u TO=17u
+let irefp_ua = -irefp_average*1e6
+let irefn_ua = -irefn_average*1e6
+let ivcm_ua = -ivcm_average*1e6
+print irefp_ua irefn_ua ivcm_ua
 
 let vod = v(outp) - v(outn)
 wrdata tran.dat vod v(ph2) v(ph1)

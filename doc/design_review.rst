@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each row gives the
 failing case they showed, its severity, the fix that was taken and the run that covers it. Rows S1
-and S2 come from a second reading of the plan. A run named here that is not built yet is listed in
-``signoff/pending``.
+and S2 come from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +71,10 @@ and S2 come from a second reading of the plan. A run named here that is not buil
      - Leakage mismatch between the two VG nodes drifts the output by about 55 mV/s at 85 C.
      - moderate
      - The reset interval comes from a stated leakage analysis, and reset goes in the receiver's
-       idle time.
-     - Datasheet section on drift (not written yet).
+       idle time. The drift testbench measures 0.47 pA per VG at 85 C, almost all from the reset
+       gate's n+ drain, and the kit's p+ junctions leak too little to balance it.
+     - ``drift`` at tt and ff_hot, 37 C and 85 C (``make drift``); the datasheet's section on drift
+       sets the interval from a 10% mismatch.
    * - 10
      - A logic model with rst_n low from t = 0 never sees an edge, so PARK and RSTA start low or
        unknown.
@@ -158,8 +159,11 @@ work were read again by a reviewer with no part in them. The rows keep that revi
      - The example model faults (a halved slew rate, a change to the array's schematic) move no
        model figure.
      - moderate
-     - The model fault will leave a settled error in the core that the array alone does not show.
-     - Not built yet: the model and its fault stand in ``signoff/pending``.
+     - The model fault cuts both halves of the element cell's VREFP gates, so the 16-unit plate has
+       not settled 250 ns after it switches. The array alone does not see it.
+     - Fault ``element_vrefp_gate_weak`` fails ``model_agreement`` in ``signoff run
+       signoff/jordac.toml``; the model testbench read 1.24 LSB at ff_hot under it against 0.011
+       LSB clean.
    * - 17
      - Each drawn unit gains about 2.8 fF while CF stays schematic, so the span rises about 4%,
        towards the 1.68 V limit at tt.
@@ -233,7 +237,9 @@ Each block's testbench ran once at eight crossings of process, supply, temperatu
        VCM ± 0.4 V, because its CMFB loads and second-stage PMOS run short of headroom.
      - moderate
      - None yet. Longer CMFB loads recover the gain but cost 7 to 8 degrees of CM margin, and the
-       swing needs a wider second-stage PMOS. The loop margins hold there (79.8 and 79.4 degrees).
+       swing needs a wider second-stage PMOS. The loop margins hold there (79.8 and 79.4 degrees),
+       and the model with ff_hot's parameters, where the OTA gives 64.0 dB at VCM ± 0.4 V, reads an
+       SFDR of 81.7 dBc.
      - ``make crossings`` (ota and loop at fs_hot); listed in ``signoff/pending``.
    * - C2
      - bias_startup read its PMOS current with the wrong sign in the OTA terminations, so the

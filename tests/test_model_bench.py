@@ -1,0 +1,463 @@
+import importlib.util
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from jordac import floorplan, model_bench
+from jordac.measure import THERMO, MeasurementError, code_levels
+from jordac.spectrum import read_record
+
+ROOT = pathlib.Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_cases)
+
+UNIT = 0.053                             # charge of one slot into one VG, pC
+CF = 2.12                                # pF
+GAIN = 3000
+LSB = make_cases.LSB
+HEAVY_CARRY = 0.5 * 1023 / 1023.5 + (1023 / 1023.5 - 1)
+
+
+def element_weights():
+    return np.concatenate([np.full(THERMO, UNIT), UNIT * 2.0 ** np.arange(5) / 32])
+
+
+def write_columns(path, time, *vectors):
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]), fmt="%.12e")
+
+
+# ARRAY CHARGE WEIGHTS
+def array_record(weights_p, weights_n):
+    """Charge into VGP and VGN, each element stepping over 1 ns from its edge in the array bench."""
+    edges = model_bench.ARRAY_FIRST_STEP + np.arange(len(weights_p)) * model_bench.ARRAY_STEP
+    time = np.sort(np.concatenate([[0.0], edges, edges + 1e-9, [edges[-1] + model_bench.ARRAY_STEP]]))
+    done = time[:, None] >= edges[None, :] + 1e-9
+    return time, 0.31 + done @ weights_p, -0.17 + done @ weights_n
+
+
+def test_charge_weights_find_the_heavy_slot_on_both_sides():
+    weights = element_weights()
+    weights[9] += 0.5 * UNIT / 32
+    weights_n = -weights.copy()
+    weights_n[33] *= 0.9
+    weight_p, weight_n = model_bench.charge_weights(*array_record(weights, weights_n))
+    assert weight_p == pytest.approx(weights, abs=1e-12)
+    assert weight_n == pytest.approx(weights_n, abs=1e-12)
+    assert int(np.argmax(weight_p[:THERMO])) == 9
+
+
+def test_charge_weights_with_the_sides_swapped_fail():
+    weights = element_weights()
+    with pytest.raises(MeasurementError):
+        model_bench.charge_weights(*array_record(-weights, weights))
+
+
+def test_element_that_moves_no_charge_fails():
+    weights = element_weights()
+    weights[32] = 0.0
+    with pytest.raises(MeasurementError):
+        model_bench.charge_weights(*array_record(weights, -weights))
+
+
+def test_array_record_cut_short_fails():
+    weights = element_weights()
+    time, charge_p, charge_n = array_record(weights, -weights)
+    kept = time < 1.5e-6
+    with pytest.raises(MeasurementError):
+        model_bench.charge_weights(time[kept], charge_p[kept], charge_n[kept])
+
+
+# OTA TRANSFER
+def vid_needed(vod):
+    return vod / GAIN + 2e-4 * vod ** 2 + 5e-4 * vod ** 3
+
+
+def slope_needed(vod):
+    return 1 / GAIN + 4e-4 * vod + 1.5e-3 * vod ** 2
+
+
+def transfer_sweep(peak=0.94, step=1e-6, follow=15e-6):
+    """vod ramps from -peak to peak and back as in the transfer bench. The OTA needs follow more input
+    while the output rises and as much less while it falls."""
+    time = np.arange(0, 2 * model_bench.SWEEP_TIME + step / 2, step) + model_bench.SWEEP_START
+    rising = time <= model_bench.SWEEP_START + model_bench.SWEEP_TIME
+    position = (time - model_bench.SWEEP_START) / model_bench.SWEEP_TIME
+    vod = np.where(rising, -peak + 2 * peak * position, peak - 2 * peak * (position - 1))
+    vid = vid_needed(vod) + np.where(rising, follow, -follow)
+    return time, vid, vod
+
+
+def test_transfer_table_is_the_cubic_with_the_ramp_offset_cancelled():
+    grid, table = model_bench.transfer_table(*transfer_sweep())
+    assert len(grid) == model_bench.TRANSFER_POINTS
+    assert grid[0] == pytest.approx(-0.9) and grid[-1] == pytest.approx(0.9)
+    assert table == pytest.approx(vid_needed(grid), abs=1e-8)
+
+
+def test_transfer_sweep_that_falls_first_fails():
+    time, vid, vod = transfer_sweep()
+    with pytest.raises(MeasurementError):
+        model_bench.transfer_table(time, -vid, -vod)
+
+
+def test_transfer_sweep_with_a_glitch_fails():
+    time, vid, vod = transfer_sweep()
+    vod[300] = vod[298]
+    with pytest.raises(MeasurementError):
+        model_bench.transfer_table(time, vid, vod)
+
+
+def test_transfer_sweep_short_of_the_span_fails():
+    with pytest.raises(MeasurementError):
+        model_bench.transfer_table(*transfer_sweep(peak=0.85))
+
+
+def test_transfer_sweep_with_few_points_fails():
+    with pytest.raises(MeasurementError):
+        model_bench.transfer_table(*transfer_sweep(step=25e-6))
+
+
+def test_transfer_sweep_stopped_at_the_turn_fails():
+    time, vid, vod = transfer_sweep()
+    kept = time <= model_bench.SWEEP_START + model_bench.SWEEP_TIME
+    with pytest.raises(MeasurementError):
+        model_bench.transfer_table(time[kept], vid[kept], vod[kept])
+
+
+# OTA GAIN
+def test_gain_of_a_linear_table():
+    grid = np.linspace(-0.9, 0.9, 401)
+    assert model_bench.gain_db(grid, grid / GAIN, 0.0) == pytest.approx(20 * np.log10(GAIN), abs=1e-9)
+
+
+@pytest.mark.parametrize("at", [0.0, -0.8, 0.8])
+def test_gain_of_the_measured_cubic(at):
+    # The quadratic term gives 60.2 dB at -0.8 V and 55.9 dB at +0.8 V.
+    grid, table = model_bench.transfer_table(*transfer_sweep())
+    assert model_bench.gain_db(grid, table, at) == pytest.approx(-20 * np.log10(slope_needed(at)), abs=1e-3)
+
+
+def test_gain_of_mismatched_tables_fails():
+    grid = np.linspace(-0.9, 0.9, 401)
+    with pytest.raises(ValueError):
+        model_bench.gain_db(grid, grid[:-1] / GAIN, 0.0)
+
+
+@pytest.mark.parametrize("change", ["falling", "flat", "outside"])
+def test_gain_of_a_garbled_table_fails(change):
+    grid = np.linspace(-0.9, 0.9, 401)
+    table = {"falling": -grid / GAIN, "flat": np.zeros_like(grid), "outside": grid / GAIN}[change]
+    with pytest.raises(ValueError):
+        model_bench.gain_db(grid, table, 1.5 if change == "outside" else 0.0)
+
+
+# SLEW
+def settling(time, start, end, slew, tau=10e-9):
+    """Step from start to end at the slew limit until slew * tau remains, then one time constant."""
+    step = end - start
+    linear = slew * tau
+    slewing = max(abs(step) - linear, 0.0) / slew
+    elapsed = np.maximum(time, 0.0)
+    settled = end - np.sign(step) * min(linear, abs(step)) * np.exp(-(elapsed - slewing) / tau)
+    return np.where(elapsed < slewing, start + np.sign(step) * slew * elapsed, settled)
+
+
+def step_record(rise, fall, low=-0.8, high=0.8):
+    time = np.arange(0, 13001) * 0.1e-9
+    up = settling(time - model_bench.STEP_UP, low, high, rise)
+    down = settling(time - model_bench.STEP_DOWN, high, low, fall)
+    return time, np.where(time < model_bench.STEP_DOWN, up, down)
+
+
+@pytest.mark.parametrize("rise, fall", [(50e6, 80e6), (80e6, 50e6)])
+def test_slew_of_each_edge(rise, fall):
+    time, vod = step_record(rise, fall)
+    assert model_bench.slew_rate(time, vod, model_bench.STEP_UP, model_bench.STEP_DOWN) == pytest.approx(rise, rel=1e-6)
+    assert model_bench.slew_rate(time, -vod, model_bench.STEP_DOWN, time[-1]) == pytest.approx(fall, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(40e6, 70e6), (70e6, 40e6)])
+def test_slew_is_the_steepest_stretch_of_the_step(first, second):
+    time = np.arange(0, 13001) * 0.1e-9
+    corner = model_bench.STEP_UP + 0.8 / first
+    end = corner + 0.8 / second
+    vod = np.interp(time, [0, model_bench.STEP_UP, corner, end, time[-1]], [-0.8, -0.8, 0.0, 0.8, 0.8])
+    assert model_bench.slew_rate(time, vod, model_bench.STEP_UP, model_bench.STEP_DOWN) == pytest.approx(70e6, rel=1e-6)
+
+
+def test_step_that_moves_half_a_volt_fails():
+    time, vod = step_record(50e6, 50e6, low=-0.25, high=0.25)
+    with pytest.raises(MeasurementError):
+        model_bench.slew_rate(time, vod, model_bench.STEP_UP, model_bench.STEP_DOWN)
+
+
+def test_step_record_cut_short_fails():
+    time, vod = step_record(50e6, 50e6)
+    kept = time < 700e-9
+    with pytest.raises(MeasurementError):
+        model_bench.slew_rate(time[kept], vod[kept], model_bench.STEP_UP, model_bench.STEP_DOWN)
+
+
+def test_step_the_wrong_way_fails():
+    time, vod = step_record(50e6, 50e6)
+    with pytest.raises(MeasurementError):
+        model_bench.slew_rate(time, -vod, model_bench.STEP_UP, model_bench.STEP_DOWN)
+
+
+# FEEDBACK CAPACITANCE
+def cf_record(value):
+    time = np.arange(0, 13001) * 0.1e-9
+    return time, 0.04 + value * np.clip((time - model_bench.STEP_UP) / 1e-9, 0, 1)
+
+
+def test_feedback_capacitance_of_a_charge_step():
+    assert model_bench.feedback_capacitance(*cf_record(CF)) == pytest.approx(CF, abs=1e-12)
+
+
+def test_feedback_charge_the_wrong_way_fails():
+    with pytest.raises(MeasurementError):
+        model_bench.feedback_capacitance(*cf_record(-CF))
+
+
+def test_feedback_record_cut_short_fails():
+    time, charge = cf_record(CF)
+    kept = time < 700e-9
+    with pytest.raises(MeasurementError):
+        model_bench.feedback_capacitance(time[kept], charge[kept])
+
+
+# PARAMETERS OF A CORNER
+def write_block_runs(folder, weights_p, weights_n, rise, fall, cf_p, cf_n):
+    write_columns(folder / "array.dat", *array_record(weights_p, weights_n))
+    write_columns(folder / "model_transfer.dat", *transfer_sweep())
+    time, vod = step_record(rise, fall)
+    write_columns(folder / "model_step.dat", time, vod, cf_record(cf_p)[1], cf_record(cf_n)[1])
+
+
+@pytest.mark.parametrize("rise, fall", [(50e6, 80e6), (80e6, 50e6)])
+def test_parameters_of_synthetic_block_runs(tmp_path, monkeypatch, rise, fall):
+    monkeypatch.setenv("SIGNOFF_VREFP", "1.4")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.2")
+    weights = element_weights()
+    write_block_runs(tmp_path, weights, -0.98 * weights, rise, fall, 2.12, 2.08)
+    values = model_bench.parameters(tmp_path, "ugf_mhz             =  1.510000e+01\n")
+    assert values["weight_p"] == pytest.approx(weights, abs=1e-12)
+    assert values["weight_n"] == pytest.approx(-0.98 * weights, abs=1e-12)
+    assert values["cf_p"] == pytest.approx(2.12, abs=1e-12)
+    assert values["cf_n"] == pytest.approx(2.08, abs=1e-12)
+    assert values["c_vg"] == pytest.approx(2.10 + 0.5 * 1.98 * weights.sum() / 1.2, abs=1e-12)
+    assert values["ugf_hz"] == pytest.approx(15.1e6)
+    assert values["slew"] == pytest.approx(50e6, rel=1e-6)
+    assert values["vod_first"] == pytest.approx(-0.9)
+    assert values["vod_step"] == pytest.approx(0.0045)
+    assert values["transfer"] == pytest.approx(vid_needed(np.linspace(-0.9, 0.9, 401)), abs=1e-8)
+
+
+@pytest.mark.parametrize("log", ["", "ugf_mhz = 15.1\nugf_mhz = 14.9\n", "ugf_mhz = failed\n"])
+def test_parameters_without_one_unity_gain_frequency_fail(tmp_path, log):
+    weights = element_weights()
+    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6, CF, CF)
+    with pytest.raises(ValueError):
+        model_bench.parameters(tmp_path, log)
+
+
+def test_parameters_without_the_step_record_fail(tmp_path):
+    weights = element_weights()
+    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6, CF, CF)
+    (tmp_path / "model_step.dat").unlink()
+    with pytest.raises(MeasurementError):
+        model_bench.parameters(tmp_path, "ugf_mhz = 15.1\n")
+
+
+# PARAMETER FILE
+def ideal_parameters():
+    weights = element_weights()
+    grid = np.linspace(-0.9, 0.9, 401)
+    return {
+        "weight_p": weights, "weight_n": -weights, "cf_p": CF, "cf_n": CF, "c_vg": CF + weights.sum(),
+        "vod_first": grid[0], "vod_step": grid[1] - grid[0], "transfer": grid / GAIN,
+        "ugf_hz": 15e6, "slew": 50e6,
+    }
+
+
+def test_parameter_file_lines(tmp_path):
+    # Spread the values over every digit so that a shorter format shows.
+    random = np.random.default_rng(7)
+    values = {name: value * (1 + 1e-3 * random.standard_normal(np.shape(value)))
+              for name, value in ideal_parameters().items()}
+    model_bench.write_parameters(tmp_path / "jordac_model.par", values, "tt")
+    lines = (tmp_path / "jordac_model.par").read_text().splitlines()
+    assert lines[0].startswith("# ") and "tt" in lines[0]
+    read = {}
+    for line in lines[1:]:
+        name, index, value = line.split()
+        read.setdefault(name, {})[int(index)] = float(value)
+    assert len(lines) == 1 + 2 * 36 + 401 + 7
+    for name in ("weight_p", "weight_n", "transfer"):
+        assert sorted(read[name]) == list(range(len(values[name])))
+        assert [read[name][index] for index in range(len(values[name]))] == pytest.approx(values[name], rel=1e-9)
+    for name in ("cf_p", "cf_n", "c_vg", "vod_first", "vod_step", "ugf_hz", "slew"):
+        assert read[name] == {0: pytest.approx(values[name], rel=1e-9)}
+
+
+@pytest.mark.parametrize("change", ["37 and 35 weights", "slew nan", "no slew"])
+def test_garbled_parameters_are_not_written(tmp_path, change):
+    values = ideal_parameters()
+    if change == "37 and 35 weights":
+        values["weight_p"] = np.append(values["weight_p"], UNIT)
+        values["weight_n"] = values["weight_n"][:-1]
+    elif change == "slew nan":
+        values["slew"] = float("nan")
+    else:
+        del values["slew"]
+    with pytest.raises(ValueError):
+        model_bench.write_parameters(tmp_path / "jordac_model.par", values, "tt")
+
+
+# MODEL RUN
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "the model needs Icarus Verilog (iverilog, vvp)"
+    program = tmp_path_factory.mktemp("model") / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_tb", "-o", str(program),
+                    str(ROOT / "benches/model_tb.sv"), str(ROOT / "rtl/jordac_model.sv"),
+                    str(ROOT / "rtl/jordac_logic.sv")], check=True)
+    return program
+
+
+def run_model(program, folder):
+    return subprocess.run(["vvp", "-n", str(program), "+samples=64", "+cycles=3"], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_model_reads_ideal_parameters_and_ramps_without_dnl(model, tmp_path):
+    values = ideal_parameters()
+    model_bench.write_parameters(tmp_path / "jordac_model.par", values, "tt")
+    done = run_model(model, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    codes, vod = read_record(tmp_path / "model_ramp.rec")
+    assert list(codes) == list(range(1024))
+    assert model_bench.model_carries(tmp_path / "model_ramp.rec") == pytest.approx(np.zeros(THERMO), abs=1e-5)
+
+    # The gain of 3000 holds the input at vod / 3000 on VG, which takes 0.06% off the span.
+    span = 2 * (1023 / 32) * (UNIT / CF) * 1.0 / (1 + values["c_vg"] / CF / GAIN)
+    assert vod[-1] - vod[0] == pytest.approx(span, rel=1e-5)
+    assert vod[0] == pytest.approx(-span / 2, rel=1e-5)
+    assert len(read_record(tmp_path / "model_sine.rec")[0]) == 64
+
+
+def test_model_refuses_a_parameter_file_short_of_weights(model, tmp_path):
+    path = tmp_path / "jordac_model.par"
+    model_bench.write_parameters(path, ideal_parameters(), "tt")
+    kept = [line for line in path.read_text().splitlines()
+            if not (line.startswith("weight_p ") and int(line.split()[1]) >= 30)]
+    path.write_text("\n".join(kept) + "\n")
+    done = run_model(model, tmp_path)
+    assert done.returncode != 0
+    assert "holds 474 values, expected 480" in done.stdout + done.stderr
+
+
+# MAJOR CARRIES
+def write_ramp(path, weights, baseline=-511.5 * LSB):
+    levels = baseline + code_levels(weights[:THERMO], weights[THERMO:], floorplan.read_order())
+    path.write_text("".join(f"{code} {code} {level:.9e}\n" for code, level in enumerate(levels)))
+
+
+def write_dnl_record(path, weights):
+    time, vod = make_cases.dnl_record(weights, -511.5 * LSB + 3e-3)
+    write_columns(path, time, vod)
+
+
+def test_model_carries_find_the_heavy_slot(tmp_path):
+    weights = np.loadtxt(CASES / "weights_slot7_heavy.txt")
+    write_ramp(tmp_path / "model_ramp.rec", weights)
+    carries = model_bench.model_carries(tmp_path / "model_ramp.rec")
+    step = floorplan.read_order().index(7)
+    assert len(carries) == THERMO
+    assert carries[step] == pytest.approx(HEAVY_CARRY, abs=1e-6)
+    assert np.delete(carries, step) == pytest.approx(np.full(THERMO - 1, 1023 / 1023.5 - 1), abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["falling", "half", "swapped codes"])
+def test_model_carries_of_a_garbled_ramp_fail(tmp_path, change):
+    path = tmp_path / "model_ramp.rec"
+    write_ramp(path, np.loadtxt(CASES / "weights_ideal.txt"))
+    lines = path.read_text().splitlines()
+    if change == "falling":
+        lines = [f"{index} {index} {-float(line.split()[2]):.9e}" for index, line in enumerate(lines)]
+    elif change == "half":
+        lines = lines[:512]
+    else:
+        lines[40], lines[41] = "40 41 " + lines[41].split()[2], "41 40 " + lines[40].split()[2]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        model_bench.model_carries(path)
+
+
+def test_model_carries_without_a_record_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.model_carries(tmp_path / "model_ramp.rec")
+
+
+def test_transistor_carries_find_the_heavy_slot(tmp_path):
+    write_dnl_record(tmp_path / "dnl.dat", np.loadtxt(CASES / "weights_slot7_heavy.txt"))
+    carries = model_bench.transistor_carries(tmp_path / "dnl.dat", floorplan.read_order())
+    step = floorplan.read_order().index(7)
+    assert carries[step] == pytest.approx(HEAVY_CARRY, abs=1e-6)
+    assert np.delete(carries, step) == pytest.approx(np.full(THERMO - 1, 1023 / 1023.5 - 1), abs=1e-6)
+
+
+def test_transistor_carries_of_a_cut_record_fail(tmp_path):
+    shutil.copy(CASES / "dnl_cut_short.dat", tmp_path / "dnl.dat")
+    with pytest.raises(MeasurementError):
+        model_bench.transistor_carries(tmp_path / "dnl.dat", floorplan.read_order())
+
+
+def test_transistor_carries_without_a_record_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.transistor_carries(tmp_path / "dnl.dat", floorplan.read_order())
+
+
+# AGREEMENT
+def test_model_and_transistors_differ_at_the_planted_count(tmp_path):
+    write_ramp(tmp_path / "model_ramp.rec", np.loadtxt(CASES / "weights_slot7_heavy.txt"))
+    write_dnl_record(tmp_path / "dnl.dat", np.loadtxt(CASES / "weights_ideal.txt"))
+    model = model_bench.model_carries(tmp_path / "model_ramp.rec")
+    transistors = model_bench.transistor_carries(tmp_path / "dnl.dat", floorplan.read_order())
+    difference, count = model_bench.agreement(model, transistors)
+    assert count == floorplan.read_order().index(7) + 1
+    assert difference == pytest.approx(HEAVY_CARRY, abs=1e-6)
+    assert model_bench.agreement(transistors, transistors) == (0.0, 1)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.2, -0.35, (0.35, 20)),
+    (-0.35, 0.2, (0.35, 5)),
+    (-0.2, 0.35, (0.35, 20)),
+    (0.35, -0.2, (0.35, 5)),
+])
+def test_agreement_takes_the_largest_difference_in_either_order(first, second, expected):
+    transistors = np.linspace(-0.1, 0.1, THERMO)
+    model = transistors.copy()
+    model[4] += first
+    model[19] += second
+    difference, count = model_bench.agreement(model, transistors)
+    assert (difference, count) == (pytest.approx(expected[0], abs=1e-12), expected[1])
+    assert model_bench.agreement(transistors, model) == (pytest.approx(expected[0], abs=1e-12), expected[1])
+
+
+@pytest.mark.parametrize("model", [[], np.zeros(30), np.full(THERMO, np.nan)])
+def test_agreement_of_garbled_carries_fails(model):
+    with pytest.raises(ValueError):
+        model_bench.agreement(model, np.zeros(THERMO))
+
+
+def test_agreement_of_a_single_carry_fails():
+    with pytest.raises(ValueError):
+        model_bench.agreement([0.1], np.zeros(THERMO))

@@ -24,17 +24,18 @@ ground.
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit b928ca0 (2026-12-20): `signoff run
-signoff/jordac.toml` and `signoff run signoff/jordac_array.toml`. The capacitor array is drawn and
-simulated from its extracted netlist (capacitance only) in every testbench. Every other block is a
-hand-written transistor netlist with junction areas and estimated wire loads. signoff labels the rows
-of the models configuration "on the schematic" because the blocks around the array are not drawn; the
-column "netlist" below says what was simulated. The worst corner is given; tt is 1.8 V and 27 C,
-ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The verdicts were SIGNOFF OPEN for signoff/jordac.toml, where only the rows of the model, the logic testbench and the flow fail, and SIGNOFF PASS for signoff/jordac_array.toml.
+All figures below come from the clean clone's `.ci/run` on commit COMMIT (DATE): `signoff run
+signoff/jordac.toml` and `signoff run signoff/jordac_array.toml`. Both ended SIGNOFF PASS. The
+capacitor array is drawn and simulated from its extracted netlist (capacitance only) in every
+testbench. Every other block is a hand-written transistor netlist with junction areas and estimated
+wire loads. signoff labels the rows of the models configuration "on the schematic" because the
+blocks around the array are not drawn; the column "view" below says what was simulated. The worst
+corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The
+[datasheet](doc/datasheet.md) gives every row at every corner, with its plots.
 
-| row | limit | figure | where | netlist | status |
+| row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| supply_current (tran.idd_ua) | ≤ 470 uA | 224.7 uA | tt | extracted array | met |
+| supply_current (tran.idd_ua) | ≤ 470 uA | 224.6 uA | tt | extracted array | met |
 | fs_settling (tran.settle_ns) | ≤ 400 ns | 222.1 ns | ss_cold | extracted array | met |
 | function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.155 LSB | ff_hot | extracted array | met |
 | function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.601 V | tt | extracted array | met |
@@ -44,26 +45,35 @@ ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The verdicts were SIGNOFF OPEN
 | ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 77.0 deg | ff_hot, reset configuration | extracted array | met |
 | cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 77.7 deg | ff_hot | extracted array | met |
 | bias_startup (startup.bias_start_us) | ≤ 10 us | 0.42 us | ss_cold, 1 us ramp | extracted array | met |
-| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.367 LSB | ff_hot | extracted array alone | met |
+| model_sfdr (model.sfdr_dbc) | ≥ 60 dBc | 81.7 dBc | ff_hot | model, parameters from the extracted array and schematic OTA | met |
+| model_sfdr_stretch (model.sfdr_dbc) | ≥ 66 dBc | 81.7 dBc | ff_hot | model | met |
+| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.011 LSB | ff_hot | model against extracted array | met |
 | output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted array | met |
-| model_sfdr, model_sfdr_stretch, model_agreement | | not measured | | | pending: the model is not built |
-| logic_bench, logic_reset | | not measured | | | pending: the logic testbench is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not measured | | | pending: the flow script is not built |
+| logic_bench (logic.failures) | 0 | 0 | once | RTL in Icarus | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | once | RTL in Icarus | met |
+| flow_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | 17.63 ns | slow corner | routed logic, sky130hd | met |
+| flow_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | 0.285 ns | fast corner | routed logic, sky130hd | met |
+| flow_violations (flow.violations) | 0 | 0 | once | routed logic, sky130hd | met |
+| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.367 LSB | ff_hot | extracted array alone | met |
+
+Four planted faults are caught in the same run, each a patch that signoff applies to a copy:
+a Miller capacitor drawn at unit size (ota_phase_margin 10.8 to 12.7 deg), both halves of the
+element cell's VREFP gates cut to minimum width and a long channel (model_agreement 1.24 to 20.3
+LSB, because the 16-unit plate has not settled 250 ns after it switches while the array alone
+does not see it), a decoder that skips the last slot of the order (logic_bench 851 failures), and
+the LSB node moved onto met5 in the layout (array_major_carry_dnl).
 
 The same run gives, at tt: settling of 153 ns (96 ns at ff_hot), a hold error of 0.0001 LSB
 between the end of PH2 and the end of PH1, major-carry DNL of 0.32 LSB with no mismatch, and a
 midscale offset of 0.02 mV. Most of the major-carry error is the LSB section coming out about
 0.25 LSB light (30.75 LSB against 31 in the array testbench at tt), the effect of the 11.8 fF of
-parasitic capacitance on each LSB node (see Drawn array). On the schematic array with its old 5 fF
-estimate the same row read 0.10 LSB. The step response and the DNL at tt are below
-(`python -m jordac.plots build/signoff/jordac/spec doc build/layout/jordac_array.gds` writes them
-from a run).
+parasitic capacitance on each LSB node (see Drawn array). The model follows the transistors to
+0.011 LSB at every major carry, and its long records (`make spectrum`, doc/spectrum.md) give
+81.7 to 83.0 dBc of SFDR, limited by the carry pattern rather than by harmonics.
 
-![tran at tt](doc/tran_tt.png)
-
-![DNL and INL at tt](doc/dnl_tt.png)
-
-Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+Three budgets of the architecture are not met and stay in `signoff/pending` with their best
+figures: the LSB node's parasitic capacitance, the worst thermometer feed's coupling to VG, and
+the OTA's gain at the fs, 1.62 V, 85 C crossing. The rows that they protect are met.
 
 ## Blocks
 
@@ -124,8 +134,10 @@ charge into VG.
 
 ## Set-up
 
-The project needs the machine's tools: ngspice 45 with d_cosim and the Icarus link, Icarus Verilog,
-Magic with the sky130A PDK under `$PDK_ROOT`, GNU make and `signoff`. `signoff` is the project's
+The project needs the machine's tools: ngspice 45 with d_cosim and the Icarus link, Icarus Verilog
+13 (the model's parameter reader does not compile under Icarus 12),
+Magic with the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with
+OpenROAD and Yosys), GNU make and `signoff`. `signoff` is the project's
 sign-off tool. It runs the testbenches at the corners of the specification, extracts the drawn
 array, checks its DRC and LVS, holds each figure to its limit and prints a verdict as its last
 line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
@@ -137,12 +149,18 @@ make tran       # whole circuit at tt; CORNER=ss VDD=1.62 TEMP=-20 selects anoth
 make test       # measurement, floorplan and drawn-layout tests
 make layout     # the drawn array, build/layout/jordac_array.gds
 make extract    # its extracted netlist and parasitic figures
+make model      # the model testbench at one corner (CORNER=ss or ff for the others)
+make logic      # the logic testbench and reset test
+make flow       # jordac_logic through the stock OpenROAD flow, timed at slow and fast
+make spectrum   # long model records at every corner, into doc/spectrum.md
+make datasheet  # doc/datasheet.md and its plots from the last signoff run
 ```
 
-Other targets: `make dnl loop startup noise ota element clkgen array`, `make signoff` and `make
-crossings`. tran and dnl simulate the extracted array, and `EXTRACTED=0` holds them to the
-schematic; `make dnl CORNER=ff EXTRACTED=1` is the specification's run. `make spectrum` and `make
-datasheet` stop with a message, because the model is not built yet. `.ci/run` installs the Python
+Other targets: `make dnl loop startup noise ota element clkgen array drift`, `make signoff` and
+`make crossings`. tran and dnl simulate the extracted array, and `EXTRACTED=0` holds them to the
+schematic; `make dnl CORNER=ff EXTRACTED=1` is the specification's run. `make datasheet` reads
+build/signoff, so it follows a `make signoff` or a `.ci/run`, and runs `make drift` first.
+`.ci/run` installs the Python
 packages in `build/venv`, builds the logic for d_cosim and the layout, runs `make test` and `make
 extract`, then `signoff run` on each configuration in `signoff/`, and prints the CPU time of every
 testbench run.
@@ -157,15 +175,21 @@ testbench run.
 | startup | a whole core in reset on 1 us and 100 us ramps, its bias currents read in the OTA terminations | bias_start_us, core_error_mv |
 | array | the extracted array alone, each element stepped through 500 Ohm, charge into VG held at VCM | major_carry_dnl_lsb, lsb_section_lsb, thermo_spread_lsb |
 | noise | .noise of the running core, 100 Hz to 500 kHz (an estimate) | out_noise_lsb |
-| ota, element, clkgen | block testbenches | gain, GBW, slew, start-up; break and settling; non-overlap gap |
+| model | command: the array alone for the charge weights, the OTA's transfer from a slow sweep, its unity-gain frequency and slew with the array and CF as load, CF itself; then the model in Icarus (a code ramp and 8,192 samples of a 409-cycle tone) and one transistor dnl record | sfdr_dbc, sndr_db, dnl_agreement_lsb, model_major_carry_dnl_lsb, ugf_mhz, slew_v_per_us, gain_mid_db, gain_edge_db |
+| logic | command: self-checking Icarus testbench of jordac_logic against its reference model, and the reset test | failures, unknown_outputs |
+| flow | command: jordac_logic through the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate, then OpenSTA one corner at a time | setup_slack_ns, hold_slack_ns, violations |
+| ota, element, clkgen, drift | block testbenches, not run by `signoff run` | gain, GBW, slew, start-up; break and settling; non-overlap gap; leakage into VG |
 
-Every testbench prints `run_s`, the time of its one-thread ngspice run, and `.ci/run` prints them
-all and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
-runs. In the run above the testbenches took 105.6 CPU minutes in all: tran 3 runs of 609 to
-636 s, dnl 23 runs of 127 to 169 s, startup 3 of 163 to 177 s, noise 3 of 51 to 72 s, loop 3 of 46
-to 54 s, the array 3 of 1 to 2 s, and the two faults' reruns 2.2 minutes. The whole `.ci/run` took
-16 min 9 s on 8 cores and 107.5 CPU minutes, which on a 2-core machine comes to roughly 55 minutes
-(an estimate, not a run).
+The real-number model is rtl/jordac_model.sv. It instantiates jordac_logic, so the registers and
+the switching order are the chip's, and computes each held output from the element charges over CF,
+the OTA's static transfer (vod + (C_VG/CF) vid(vod) equals the charge over CF), one time constant
+and a slew limit, with parameters read from a file that the model testbench writes at its corner.
+The SFDR measurement (python/jordac/spectrum.py) takes a coherent record and refuses one that is
+not.
+
+Every testbench prints `run_s`, the CPU time of its one-thread run, and `.ci/run` prints them all
+and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
+runs. CPU_TEXT
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 

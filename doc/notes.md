@@ -168,6 +168,50 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   run. A unity copy of the VG current into 1 pF converges at DC and agrees with a four-times finer
   step to all printed digits.
 
+## Model
+
+- **DC sweep of the open-loop OTA.** A DC sweep of the input with the loop open needed gmin stepping
+  at every point and ran for over 12 minutes. With the outputs fed back to the inputs through a
+  swept source the sweep took 2.5 s on its own, but under the .spiceinit that signoff gives
+  (`ngbehavior=hsa`) it stepped again at every point and did not finish in 100 s. The transfer now
+  comes from a 1 ms ramp up and back down in a transient. The OTA needs about 15 uV of input to
+  follow the ramp, the opposite way on each branch, and the mean of the two branches cancels it
+  (model testbench, schematic OTA, tt, 2026-12-20).
+- **Operating point of the unity-gain run.** With the array's LSB nodes floating (reset switch off),
+  the ac run fell back to a transient operating point when it shared a deck with the step and CF
+  copies, and on its own under `ngbehavior=hsa`. It now has its own deck and the loop testbench's
+  nodesets, and converges at once. The model testbench stops when a log says that source stepping
+  failed, since an ac run on a transient start is meaningless.
+- **String case in Icarus.** A `case` on the parameter names compiled and then failed in vvp with
+  "Net arg not a signal". The parameter reader uses an if chain. The `continue` of the comment
+  skip needs Icarus 13; the Icarus 12 in /usr/bin rejects it, and PATH puts version 13 first.
+- **Model fault that ff_hot settled.** The first model fault cut only the PMOS halves of the VREFP
+  gates (W = 0.42, L = 1). It moved the agreement to 1.26 LSB at tt but to 0.018 LSB at ff_hot, and
+  L = 4 and L = 10 gave only 0.080 and 0.120 LSB there, because with its gate at 1.98 V the NMOS half
+  alone brings a plate to 1.3 V. The fault cuts both halves of each VREFP gate.
+- **GMIN in the leakage figure.** BSIM4 puts GMIN across every junction, and the default 1 pS adds
+  about 0.8 pA at VCM, more than the real leakage of a VG node at 85 C (0.47 pA). The drift testbench
+  sets gmin to 1e-21. The 0.5 pA that pulled VG low through 1 TOhm in the loop testbench (see the VG
+  bench path above) was measured with the default GMIN and is partly this artefact.
+- **Diffusions on VG.** At 85 C the reset gate's n+ drain on VG leaks 0.54 pA out of the node and its
+  p+ drain 0.079 pA in, since the kit's p+ junctions leak about seven times less. Balancing the two
+  diffusions, as the design review proposed, cancels only about 15%, and the reset interval is set
+  from the measured leakage instead.
+
+## Logic and flow
+
+- **Reset with no edge.** With rst_n low from a declaration initialiser and the clocks stopped, th and
+  lb stayed unknown in Icarus, because the asynchronous reset of the registers needs an event. The
+  cells reset on the level, and PARK and RSTA follow rst_n combinationally, so the plates are parked
+  anyway. The reset test drives rst_n low with an edge at t = 0.
+- **ABC clock period.** The stock flow reads the period for ABC out of the SDC text with a pattern
+  that does not follow `-period $period`, so flow/config.mk gives ABC_CLOCK_PERIOD_IN_PS.
+- **Port buffers.** Left to itself, buffer_ports used clkdlybuf4s15_1 delay cells, with 0.7 ns edges
+  into the element drivers. The flow asks for sky130_fd_sc_hd__buf_2.
+- **LVS of the flow.** The flow's `make lvs` stops in KLayout with "Pin count mismatch between
+  circuit definition and circuit call: 6 expected, got 7" at sky130_fd_sc_hd__macro_sparecell in the
+  platform's CDL. The flow script leaves it out; the logic is not drawn into the IP yet.
+
 ## Run time
 
 - **Sparse solver.** tran and dnl ran with ngspice's Sparse 1.3 at a 2 ns step limit. With KLU a
