@@ -236,8 +236,9 @@ Each block's testbench ran once at eight crossings of process, supply, temperatu
      - At fs, 1.62 V and 85 C the OTA gives 64.4 dB against its 66 dB budget, and 6 dB less at
        VCM ± 0.4 V, because its CMFB loads and second-stage PMOS run short of headroom.
      - moderate
-     - None yet. Longer CMFB loads recover the gain but cost 7 to 8 degrees of CM margin, and the
-       swing needs a wider second-stage PMOS. The loop margins hold there (79.8 and 79.4 degrees),
+     - None taken. Longer CMFB loads with retrimmed fixed loads reach 67.6 dB but lose 6.1 dB at
+       VCM ± 0.4 V and move the output common mode, and a wider second stage or a lower cascode bias
+       costs gain (four attempts in the design notes). The loop margins hold there (79.8 and 79.4 degrees),
        and the model with ff_hot's parameters, where the OTA gives 64.0 dB at VCM ± 0.4 V, reads an
        SFDR of 81.7 dBc.
      - ``make crossings`` (ota and loop at fs_hot); listed in ``signoff/pending``.

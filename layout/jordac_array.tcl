@@ -31,6 +31,28 @@ proc read_floorplan {path} {
     }
     set block_columns [lsort -integer $block_columns]
     set ::wide_gaps [list [lindex $block_columns 0] [expr {[lindex $block_columns end] + 1}]]
+
+    # thermometer columns come in pairs, and the right column of each is drawn mirrored
+    set ::thermo_columns {}
+    set ::thermo_rows {}
+    for {set row 0} {$row < $::rows} {incr row} {
+        for {set column 0} {$column < $::columns} {incr column} {
+            if {$::site($column,$row) < 31} {
+                if {[lsearch $::thermo_columns $column] < 0} { lappend ::thermo_columns $column }
+                if {[lsearch $::thermo_rows $row] < 0} { lappend ::thermo_rows $row }
+            }
+        }
+    }
+    set ::thermo_columns [lsort -integer $::thermo_columns]
+    set ::thermo_rows [lsort -integer $::thermo_rows]
+    set ::mirrored_columns {}
+    foreach column $::thermo_columns {
+        if {[lsearch $::thermo_columns [expr {$column - 1}]] >= 0 && [lsearch $::mirrored_columns [expr {$column - 1}]] < 0} {
+            lappend ::mirrored_columns $column
+        } elseif {[lsearch $::thermo_columns [expr {$column + 1}]] < 0} {
+            error "thermometer column $column has no partner"
+        }
+    }
 }
 
 set THERMO 31
@@ -73,6 +95,9 @@ set shield_high [expr {$pitch_x + $pad_low - 0.4}]
 # BOTTOM ROUTING
 set track_start 4.85                         ;# feed of block row 1, further rows step left, clear of the tabs
 set track_step 0.35
+set channel_tracks {6.18 6.48 6.78 7.28}     ;# upper thermometer rows from the middle up, the last under the channel shield
+set channel_shield {7.15 7.71}               ;# grounded met4 over the middle of a mirrored pair's gap, 0.31 um from each strip
+set port_start 0.6                           ;# ports of a thermometer pair, 1 um apart from the pair's left
 set track_half 0.08
 set spread_start 7.6                         ;# below the ring the tracks spread to 1 um pitch
 set spread_step 1.0
@@ -102,7 +127,11 @@ proc xleft {column} {
 proc ybottom {row} { return [expr {$row * $::pitch_y}] }
 
 # Every shape is drawn in the P half's own coordinates and mirrored about the axis for the N half.
+# Inside a mirrored thermometer site it is first mirrored about the centre of the unit.
 proc rect {layer x1 y1 x2 y2} {
+    if {[info exists ::mirror_x]} {
+        lassign [list [expr {2 * $::mirror_x - $x2}] [expr {2 * $::mirror_x - $x1}]] x1 x2
+    }
     if {$::half eq "N"} {
         set mirrored [list [expr {2 * $::axis - $x2}] [expr {2 * $::axis - $x1}]]
         lassign $mirrored x1 x2
@@ -121,6 +150,32 @@ proc port_label {name layer x1 y1 x2 y2} {
     lappend ::ports $name
 }
 
+# MIRRORED COLUMNS
+# The right column of each thermometer pair is drawn mirrored, with its tabs, strap and feeds, so that
+# the bottom-plate strips of a pair face each other across their gap and every VG pad and strap of
+# the pair faces a dummy column. The dummies in these columns keep the usual orientation.
+proc is_mirrored {column {row -1}} {
+    if {[lsearch $::mirrored_columns $column] < 0} { return 0 }
+    return [expr {$row < 0 || $::site($column,$row) < $::THERMO}]
+}
+
+proc mirror_site {column {row -1}} {
+    if {[is_mirrored $column $row]} {
+        set ::mirror_x [expr {[xleft $column] + 0.5 * $::plate_width}]
+    } else {
+        unset -nocomplain ::mirror_x
+    }
+}
+
+# Both edges of a stretch given from the left of an unmirrored unit
+proc column_span {column row low high} {
+    set x [xleft $column]
+    if {[is_mirrored $column $row]} {
+        return [list [expr {$x + $::plate_width - $high}] [expr {$x + $::plate_width - $low}]]
+    }
+    return [list [expr {$x + $low}] [expr {$x + $high}]]
+}
+
 proc place_unit {column row} {
     set x [xleft $column]
     set y [ybottom $row]
@@ -130,7 +185,7 @@ proc place_unit {column row} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     set name [format "C%s_%d_%d" $::half $column $row]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l 5
-    if {$::half eq "N"} {
+    if {($::half eq "N") != [is_mirrored $column $row]} {
         select cell $name
         sideways
         select clear
@@ -201,6 +256,82 @@ proc draw_feed {column row bottom} {
     return $spread
 }
 
+# The lower half of the thermometer rows take tracks left of their via2, as the block does. The upper
+# half, whose tracks cross the most row gaps, run down between the strips of their pair, far from
+# the straps, under a plate or the channel shield. They stay out of the open part of the gap, where a
+# track picks up 0.03 to 0.05 fF more from VG. A track that moves right below the ring jogs in order
+# from the right, one that moves left from the left, so none cross.
+proc thermo_track {column row} {
+    set middle [expr {([lindex $::thermo_rows 0] + [lindex $::thermo_rows end] + 1) / 2}]
+    if {$row < $middle} {
+        set offset [expr {$::track_start - $::track_step * ($row - [lindex $::thermo_rows 0])}]
+    } else {
+        set offset [lindex $::channel_tracks [expr {$row - $middle}]]
+    }
+    return [lindex [column_span $column $row $offset $offset] 0]
+}
+
+proc draw_thermo_feeds {columns side} {
+    set feeds {}
+    foreach column $columns {
+        for {set row 0} {$row < $::rows} {incr row} {
+            if {$::site($column,$row) < $::THERMO} {
+                lappend feeds [list [thermo_track $column $row] $column $row]
+            }
+        }
+    }
+    set feeds [lsort -real -index 0 $feeds]
+
+    # A grounded met2 guard beside the lower feeds, on the strap side, reaches VSS through the
+    # bottom plate of the dummy above the column.
+    set first [lindex $::thermo_rows 0]
+    set last [lindex $::thermo_rows end]
+    set middle [expr {($first + $last + 1) / 2}]
+    set guard [expr {$::track_start - $::track_step * ($middle - $first)}]
+    foreach column $columns {
+        if {$::site($column,[expr {$last + 1}]) != $::DUMMY} { error "no dummy above thermometer column $column" }
+        lassign [column_span $column $last $guard $guard] guard_x
+        set top [ybottom [expr {$last + 1}]]
+        rect m2 [expr {$guard_x - $::track_half}] [expr {[ybottom [expr {$first - 1}]] + 0.25}] [expr {$guard_x + $::track_half}] [expr {$top + 0.75}]
+        lassign [column_span $column [expr {$last + 1}] $::via2_low $::via2_high] via_left via_right
+        rect via2 $via_left [expr {$top + 0.3}] $via_right [expr {$top + 0.7}]
+        rect m2 [expr {min($guard_x - $::track_half, $via_left - 0.1)}] [expr {$top + 0.25}] [expr {max($guard_x + $::track_half, $via_right + 0.1)}] [expr {$top + 0.75}]
+    }
+
+    set left [xleft [lindex $columns 0]]
+    set index 0
+    set lefts {}
+    set rights {}
+    foreach feed $feeds {
+        set spreads($index) [expr {$left + $::port_start + $::spread_step * $index}]
+        if {$spreads($index) < [lindex $feed 0]} { lappend lefts $index } else { set rights [linsert $rights 0 $index] }
+        incr index
+    }
+    foreach group [list $lefts $rights] {
+        set level 0
+        foreach index $group {
+            set jogs($index) [expr {$::jog_top - $::jog_step * $level}]
+            incr level
+        }
+    }
+
+    set index 0
+    foreach feed $feeds {
+        lassign $feed track column row
+        set y [ybottom $row]
+        lassign [column_span $column $row $::via2_low $::via2_high] via_left via_right
+        rect via2 $via_left [expr {$y + 0.3}] $via_right [expr {$y + 0.7}]
+        rect m2 [expr {min($track - $::track_half, $via_left - 0.1)}] [expr {$y + 0.25}] [expr {max($track + $::track_half, $via_right + 0.1)}] [expr {$y + 0.75}]
+        set spread $spreads($index)
+        set jog $jogs($index)
+        rect m2 [expr {$track - $::track_half}] [expr {$jog - $::track_half}] [expr {$track + $::track_half}] [expr {$y + 0.75}]
+        rect m2 [expr {min($track, $spread) - $::track_half}] [expr {$jog - $::track_half}] [expr {max($track, $spread) + $::track_half}] [expr {$jog + $::track_half}]
+        rect m2 [expr {$spread - $::track_half}] [expr {$::port_y - 0.5}] [expr {$spread + $::track_half}] [expr {$jog + $::track_half}]
+        port_label "$side$::site($column,$row)" m2 [expr {$spread - $::track_half}] [expr {$::port_y - 0.5}] [expr {$spread + $::track_half}] $::port_y
+        incr index
+    }
+}
+
 proc via1_at {x y} {
     rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -239,6 +370,7 @@ proc draw_half {half} {
             set element $::site($column,$row)
             set x [xleft $column]
             set y [ybottom $row]
+            mirror_site $column $row
             if {$element < $::THERMO} {
                 if {[lsearch $thermo_columns $column] < 0} { lappend thermo_columns $column }
             } elseif {$element < $::BRIDGE} {
@@ -253,17 +385,19 @@ proc draw_half {half} {
             }
         }
     }
+    unset -nocomplain ::mirror_x
 
     # VG: thermometer straps from below the ring to a bus above it
     set vg_bus_low [expr {$top + 1.2}]
     set vg_bus_high [expr {$vg_bus_low + 1.6}]
     foreach column $thermo_columns {
-        set x [xleft $column]
-        rect m5 [expr {$x + $::strap_low}] [expr {[ybottom 1] - 1.0}] [expr {$x + $::strap_high}] $vg_bus_high
+        lassign [column_span $column -1 $::strap_low $::strap_high] strap_left strap_right
+        rect m5 $strap_left [expr {[ybottom 1] - 1.0}] $strap_right $vg_bus_high
     }
     set first [lindex [lsort -integer $thermo_columns] 0]
     set last [lindex [lsort -integer $thermo_columns] end]
-    rect m5 [expr {[xleft $first] + $::strap_low}] $vg_bus_low [expr {[xleft $last] + $::strap_high}] $vg_bus_high
+    set vg_bus_right [lindex [column_span $last -1 $::strap_low $::strap_high] 1]
+    rect m5 [expr {[xleft $first] + $::strap_low}] $vg_bus_low $vg_bus_right $vg_bus_high
     port_label $vg m5 [expr {[xleft $first] + $::strap_low}] $vg_bus_low [expr {[xleft $first] + $::strap_high}] $vg_bus_high
 
     # LSB node
@@ -302,10 +436,15 @@ proc draw_half {half} {
     set x [xleft $bridge_column]
     rect m5 [expr {$x + $::strap_low}] [expr {[ybottom $block_last] + $::via4_low - 0.2}] [expr {$x + $::strap_high}] [expr {[ybottom $bridge_row] + $::via4_high + 0.2}]
 
-    # Thermometer columns side by side get a grounded met4 line in their gap, between the bottom-plate
-    # strip of one and the VG pad of the next, joined to the ring's jumpers at both ends.
+    # Thermometer columns side by side get a grounded met4 line in their gap, joined to the ring's
+    # jumpers at both ends. In the same orientation it lies between the bottom-plate strip of one and
+    # the VG pad of the next. Between the two strips of a mirrored pair it covers the upper feeds.
     foreach column $thermo_columns {
-        if {[lsearch $thermo_columns [expr {$column + 1}]] >= 0} {
+        if {[is_mirrored [expr {$column + 1}]]} {
+            set x [xleft $column]
+            lassign $::channel_shield low high
+            rect m4 [expr {$x + $low}] [expr {[ybottom 0] + 2.0}] [expr {$x + $high}] [expr {[ybottom [expr {$block_last + 1}]] + 3.4}]
+        } elseif {[lsearch $thermo_columns [expr {$column + 1}]] >= 0} {
             set x [xleft $column]
             rect m4 [expr {$x + $::shield_low}] [expr {[ybottom 0] + 2.0}] [expr {$x + $::shield_high}] [expr {[ybottom [expr {$block_last + 1}]] + 3.4}]
         }
@@ -318,7 +457,7 @@ proc draw_half {half} {
     rect via2 [expr {$x + $::via2_low}] [expr {$y + 4.7}] [expr {$x + $::via2_high}] [expr {$y + 5.1}]
     rect m2 [expr {$vg_x - 0.3}] [expr {$y + 4.6}] [expr {$vg_x + 0.3}] [expr {$vg_bus_high}]
     via_stack $vg_x [expr {$vg_bus_low + 0.8}] 2 5
-    rect m5 [expr {$vg_x - 0.8}] $vg_bus_low [expr {[xleft $last] + $::strap_high}] $vg_bus_high
+    rect m5 [expr {$vg_x - 0.8}] $vg_bus_low $vg_bus_right $vg_bus_high
 
     # Feeds and their ports
     for {set bit 0} {$bit < 5} {incr bit} { set bus_y($bit) [expr {$::lsb_bus_top - $bit * $::bus_pitch}] }
@@ -329,13 +468,13 @@ proc draw_half {half} {
     }
     lassign $::vss_bus vss_low vss_high
     rect m1 [expr {-0.5}] $vss_low [expr {[xleft $::columns] - 1.0}] $vss_high
+    foreach column $::mirrored_columns {
+        draw_thermo_feeds [list [expr {$column - 1}] $column] $side
+    }
     for {set column 0} {$column < $::columns} {incr column} {
         for {set row 1} {$row < $::rows - 1} {incr row} {
             set element $::site($column,$row)
-            if {$element < $::THERMO} {
-                set track [draw_feed $column $row [expr {$::port_y - 0.5}]]
-                port_label "$side$element" m2 [expr {$track - $::track_half}] [expr {$::port_y - 0.5}] [expr {$track + $::track_half}] $::port_y
-            } elseif {$element < $::BRIDGE} {
+            if {$element >= $::THERMO && $element < $::BRIDGE} {
                 set bit [expr {$element - $::THERMO}]
                 if {[info exists bit_port($bit)]} {
                     set track [draw_feed $column $row [expr {$bus_y($bit) - 0.2}]]

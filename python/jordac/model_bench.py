@@ -14,7 +14,7 @@ from . import floorplan
 from .dnl_post import weights_from_steps
 from .measure import (LSB_BITS, THERMO, MeasurementError, code_levels, linearity, major_carries, read_wrdata,
                       sample, worst)
-from .spectrum import analyse, read_record
+from .spectrum import analyse, read_record, spur_line
 
 ROOT = pathlib.Path.cwd()
 ELEMENTS = THERMO + LSB_BITS
@@ -275,8 +275,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for spur in spectrum.spurs:
-        order = f", harmonic {spur.harmonic}" if spur.harmonic else ""
-        print(f"# spur bin {spur.bin} at {spur.frequency:.0f} Hz: {spur.dbc:.2f} dBc{order}")
+        print(spur_line(spur))
     return 0
 
 

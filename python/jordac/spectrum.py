@@ -147,6 +147,11 @@ def analyse(vod, cycles, harmonics=9, fs=None, spurs=SPURS):
     )
 
 
+def spur_line(spur, unit=" Hz"):
+    order = f", harmonic {spur.harmonic}" if spur.harmonic else ""
+    return f"# spur bin {spur.bin} at {spur.frequency:.6g}{unit}: {spur.dbc:.2f} dBc{order}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jordac.spectrum", description="SFDR and SNDR of a coherent sine record")
     parser.add_argument("record", type=pathlib.Path)
@@ -169,8 +174,7 @@ def main(argv=None):
     print(f"# carrier bin {result.cycles} of {result.samples}: {result.carrier_v:.6g} V peak, {result.carrier_dbfs:.3f} dBFS")
     print(f"# thd_dbc {result.thd_dbc:.2f} over harmonics 2 to {args.harmonics}")
     for spur in result.spurs:
-        name = f", harmonic {spur.harmonic}" if spur.harmonic else ""
-        print(f"# spur bin {spur.bin} at {spur.frequency:.6g}{unit}: {spur.dbc:.2f} dBc{name}")
+        print(spur_line(spur, unit))
     return 0
 
 

@@ -71,9 +71,9 @@ parasitic capacitance on each LSB node (see Drawn array). The model follows the 
 0.011 LSB at every major carry, and its long records (`make spectrum`, doc/spectrum.md) give
 81.7 to 83.0 dBc of SFDR, limited by the carry pattern rather than by harmonics.
 
-Three budgets of the architecture are not met and stay in `signoff/pending` with their best
-figures: the LSB node's parasitic capacitance, the worst thermometer feed's coupling to VG, and
-the OTA's gain at the fs, 1.62 V, 85 C crossing. The rows that they protect are met.
+Two budgets of the architecture are not met and stay in `signoff/pending` with their best figures
+and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance, and the OTA's
+gain at the fs, 1.62 V, 85 C crossing. The rows that they protect are met.
 
 ## Blocks
 
@@ -87,6 +87,7 @@ the OTA's gain at the fs, 1.62 V, 85 C crossing. The rows that they protect are 
 | jordac_clkgen | cells/jordac_clkgen.spice | cross-coupled NAND non-overlap generator with NMOS-delay feedback |
 | jordac | cells/jordac.spice | top level that the testbenches include, with the PARKB and RSTAB inverters |
 | jordac_logic | rtl/jordac_logic.sv | code register, thermometer decoder in the array's switching order, output register, reset sequencer |
+| jordac_model | rtl/jordac_model.sv | real-number model of the core around jordac_logic, for the spectrum and the model rows |
 
 Thermometer slot k of the array is the element on TH[k], BOTP[k] and BOTN[k]. The slot positions and
 the switching order are in `rtl/jordac_order.svh`, written by `python -m jordac.floorplan`. Only the
@@ -111,22 +112,26 @@ mirrors the P half into the N half and labels every port on metal in the top cel
   one link in a row gap joins the columns. Met5 crosses only the guard dummy to the bridge. The LSB
   node's reset switch lies under an empty site inside the block, so the node never leaves it.
 - Thermometer top plates reach VG through met5 straps over their columns to a bus above the ring.
-  A grounded met4 line runs in the gap between the two columns of each pair.
-- Every bottom plate leaves on its own met2 track under its column, down past the ring to a port.
+  The right column of each pair is drawn mirrored, so that the two bottom-plate strips face each
+  other and every VG pad faces a dummy column. A grounded met4 line runs over the middle of the gap
+  between the strips.
+- Every bottom plate leaves on its own met2 track, down past the ring to a port. In the thermometer
+  columns the lower four rows run under their own column beside a grounded met2 guard, and the upper
+  four between the strips of their pair.
 
 `make extract` extracts the array through signoff (capacitance only) and prints the LSB node and
 feed figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF), which the
 layout script extracts in the same flat way. The table gives what `make extract` printed in the CI
-run above (extracted layout, commit b928ca0).
+run above (extracted layout, commit COMMIT).
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
 | Cp of the LSB node (lsb_cp_ff) | ≤ 9 fF | 11.8 fF, unmet |
 | Cc from the LSB node to VG beyond a unit's own plates (lsb_cc_ff) | ≤ 0.15 fF | 0.048 fF |
-| worst thermometer feed to VG outside its own unit (thermo_feed_ff) | ≤ 0.15 fF | 0.25 fF, unmet |
+| worst thermometer feed to VG outside its own unit (thermo_feed_ff) | ≤ 0.15 fF | 0.105 fF |
 | five LSB feeds to VG, summed (lsb_feeds_ff) | ≤ 0.15 fF | 0 fF |
 
-The two unmet budgets are in `signoff/pending`; the rows that they protect, major_carry_dnl and
+The unmet budget is in `signoff/pending`; the rows that it protects, major_carry_dnl and
 array_major_carry_dnl, are met. The array's own configuration (signoff/jordac_array.toml, kind
 analog) requires a clean DRC and an LVS match, and holds array_major_carry_dnl on the array alone:
 the array testbench steps each element's plates through 500 Ohm with VG held at VCM and reads the

@@ -161,8 +161,20 @@ load pair at W = 4.5, L = 2, with XMCMDIODE at W = 3, L = 2 to keep the mirror r
 at fs_hot and 68.88 dB at ff_low_vdd. The swing check still fails at fs_hot (60.06 dB at swing), and
 the ota testbench's common-mode margin falls from 81.6 deg to 74.4 deg at fs_hot and from 77.0 deg to
 68.6 deg at ff_low_vdd, with four times the gate area on CMGATE. A middle size (W = 3.375,
-L = 1.5) gives 65.90 dB at fs_hot. The swing needs more room across the second-stage PMOS at 1.62 V
-and 85 C, for example a wider XMOUTP and XMOUTN for a lower saturation voltage, which was not tried.
+L = 1.5) gives 65.90 dB at fs_hot.
+
+Three later attempts, with the ota testbench on copies of the cell (schematic, 2026-12-20):
+
+| attempt | fs_hot dc_gain_db | fs_hot swing_gain_db | other effects |
+|---|---|---|---|
+| CMFB loads W = 4.5, L = 2, fixed loads W = 11.5 to recentre the output | 67.64 | 61.52 (6.1 dB down) | output common mode 31 mV low at sf_cold, cm_pm_deg 73.1 at ff_hot and ff_low_vdd |
+| the same with XMOUTP and XMOUTN at W = 64 | 66.78 | 61.50 | pm_deg 66.9 |
+| the same with XMOUTP and XMOUTN at W = 72 | 66.09 | 61.31 | pm_deg 66.0 |
+| the first with the cascode diode at W = 2 | 65.92 | 60.18 | output common mode 14 mV high at fs_hot |
+
+A wider second stage lowers its Vsg and with it the first-stage loads' room, so the gain falls while
+the swing loss stays. No attempt meets the gain and the swing budgets together, so the OTA was left
+as it is.
 
 The specification's rows at fs_hot still hold, with 79.8 deg and 79.4 deg in the loop. The tran
 testbench is not run at the crossings, so the effect of the lower gain on function_levels is not

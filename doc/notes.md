@@ -64,6 +64,16 @@ Figures are from schematic runs of the block testbenches (ota, loop, element, cl
   and the second-stage PMOS at 1.2 V keeps 0.42 V against a 0.29 V saturation voltage. Longer CMFB
   loads (W = 4.5, L = 2) give 66.4 dB but cost 7 to 8 degrees of CM margin in the ota testbench, and
   the swing would need a wider second-stage PMOS. Not mended yet; it stands in signoff/pending.
+- **Gain at fs_hot, three more attempts.** All from the ota testbench (schematic, 2026-12-20).
+  With the longer CMFB loads the output common mode rose 73 mV at tt, and fixed loads of W = 11.5
+  instead of 9.6 bring it back to 0.6 mV. That OTA gives 67.6 dB at fs_hot, but the gain at
+  VCM ± 0.4 V is 6.1 dB lower, the output common mode sits 31 mV low at sf_cold, and the CM margin
+  falls to 73 degrees at ff_hot. A wider second stage (W = 64 and 72 instead of 54) lowers the
+  first-stage headroom, so the gain falls to 66.8 and 66.1 dB while the swing loss stays at 6.2 dB.
+  A lower cascode bias (diode W = 2 and 3 instead of 1) moves the fixed-load reference and costs
+  1.7 and 4.7 dB. We kept the OTA as it is, because no attempt meets both the gain and the swing
+  budgets and every row of the specification holds with the present one; the model with ff_hot's
+  parameters, where the gain at VCM ± 0.4 V is 64 dB, still gives 81.7 dBc.
 - **Loop testbench with the element cells.** The loop testbench drives the 72 plates through
   jordac_element cells at code 512 with PARK low, and measures one core running and then in reset.
   The margins moved by 0.03 degrees or less from the testbench with 300 Ohm plate resistors (loop,
@@ -156,6 +166,21 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   left unit faced the VG pad and strap of the right one, 0.44 fF outside the unit. A grounded met4
   line in that column gap brings the worst feed to 0.25 fF, against 0.15 fF. The remainder grows by
   about 0.01 fF for each row gap that a feed track crosses under the VG pads, and most in the top row.
+- **Thermometer feeds, mirrored pairs.** With every thermometer feed cut off at its via2, the left
+  column of each pair still read 0.146 fF, because its strip faces the VG pad and strap of the right
+  column, so moving the tracks alone could not reach 0.15 fF. We drew the right column of each pair
+  mirrored, so that its strip faces the strip of the left column and both VG pads face dummy columns.
+  The feeds of the upper four rows run down between the two strips, three under the plate and one
+  under a grounded met4 line over the middle of the gap. In `make extract` on the extracted layout the
+  worst feed fell from 0.25 to 0.121 fF (slot 12, row 4), and array_major_carry_dnl fell from 0.367
+  to 0.284 LSB at ff_hot.
+- **Guard beside the lower feeds.** A grounded met2 line on the strap side of the four lower feeds,
+  tied to VSS through the dummy plate above the column, brings the worst feed to 0.105 fF (slot 12
+  again, `make extract` on the extracted layout) against the 0.15 fF budget. The array row
+  array_major_carry_dnl reads 0.273 LSB at ff_hot, and lsb_cp_ff (11.8 fF), lsb_cc_ff (0.048 fF) and
+  lsb_feeds_ff (0 fF) did not move. A track in the open part of the gap between the strips read 0.03
+  to 0.05 fF more than one under a plate or the shield, so the gap carries only the tracks that these
+  cover. The lsb_node_on_met5 fault is still caught, now at ff_hot only (0.532 LSB against 0.5).
 - **Reference for the own-plate figure.** A lone unit extracted hierarchically read 0.1% off the
   flattened array's own figure, so the lone unit is flattened before extraction, as sign-off does to
   the array.
