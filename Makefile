@@ -133,7 +133,8 @@ spectrum: venv $(LAYOUT)
 	    $(SIGNOFF) sim benches/spectrum.toml spectrum --corner $$corner --out build/spectrum/$$corner -j 1 2>&1; \
 	    echo "exit $$?"; } > build/spectrum/$$corner.log; \
 	done
-	PYTHONPATH=python $(PYTHON) -m jordac.spectrum_record build/spectrum $(SPECTRUM_CORNERS) > doc/spectrum.md
+	PYTHONPATH=python $(PYTHON) -m jordac.spectrum_record build/spectrum $(SPECTRUM_CORNERS) > build/spectrum/spectrum.md
+	cp build/spectrum/spectrum.md doc/spectrum.md
 
 # LOGIC
 logic:
