@@ -303,7 +303,7 @@ def write(signoff, drift_folder, out):
         "",
         "The dnl testbench switches each element of the transistor core on in turn, 250 ns a step, and the",
         "code levels are built from those element weights by superposition. Most of the major-carry error is",
-        "the LSB section coming out about 0.25 LSB light, from the parasitic capacitance of the drawn LSB",
+        "the LSB section coming out about 0.2 LSB light, from the parasitic capacitance of the drawn LSB",
         "node.",
         "",
         "![DNL and INL, extracted](datasheet_dnl.png)",

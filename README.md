@@ -24,7 +24,7 @@ ground.
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit COMMIT (DATE): `signoff run
+All figures below come from the clean clone's `.ci/run` on commit d38a598 (2026-12-20): `signoff run
 signoff/jordac.toml` and `signoff run signoff/jordac_array.toml`. Both ended SIGNOFF PASS. The
 capacitor array is drawn and simulated from its extracted netlist (capacitance only) in every
 testbench. Every other block is a hand-written transistor netlist with junction areas and estimated
@@ -36,40 +36,41 @@ corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C, ff_hot 1.98 V a
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
 | supply_current (tran.idd_ua) | ≤ 470 uA | 224.6 uA | tt | extracted array | met |
-| fs_settling (tran.settle_ns) | ≤ 400 ns | 222.1 ns | ss_cold | extracted array | met |
-| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.155 LSB | ff_hot | extracted array | met |
-| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.601 V | tt | extracted array | met |
-| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.375 LSB | ff_hot | extracted array | met |
-| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.388 LSB | tt, sample 14 of 20 | extracted array, kit mismatch on every device | met |
-| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.5 mV | tt, 20 samples | extracted array, kit mismatch on every device | met |
+| fs_settling (tran.settle_ns) | ≤ 400 ns | 221.8 ns | ss_cold | extracted array | met |
+| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.232 LSB | ff_hot | extracted array | met |
+| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.600 V | tt | extracted array | met |
+| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.283 LSB | ff_hot | extracted array | met |
+| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.321 LSB | tt, sample 16 of 20 | extracted array, kit mismatch on every device | met |
+| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.3 mV | tt, 20 samples | extracted array, kit mismatch on every device | met |
 | ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 77.0 deg | ff_hot, reset configuration | extracted array | met |
 | cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 77.7 deg | ff_hot | extracted array | met |
 | bias_startup (startup.bias_start_us) | ≤ 10 us | 0.42 us | ss_cold, 1 us ramp | extracted array | met |
 | model_sfdr (model.sfdr_dbc) | ≥ 60 dBc | 81.7 dBc | ff_hot | model, parameters from the extracted array and schematic OTA | met |
 | model_sfdr_stretch (model.sfdr_dbc) | ≥ 66 dBc | 81.7 dBc | ff_hot | model | met |
-| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.011 LSB | ff_hot | model against extracted array | met |
+| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.0097 LSB | ss_cold | model against extracted array | met |
 | output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted array | met |
 | logic_bench (logic.failures) | 0 | 0 | once | RTL in Icarus | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | once | RTL in Icarus | met |
 | flow_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | 17.63 ns | slow corner | routed logic, sky130hd | met |
 | flow_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | 0.285 ns | fast corner | routed logic, sky130hd | met |
 | flow_violations (flow.violations) | 0 | 0 | once | routed logic, sky130hd | met |
-| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.367 LSB | ff_hot | extracted array alone | met |
+| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.273 LSB | ff_hot | extracted array alone | met |
 
 Four planted faults are caught in the same run, each a patch that signoff applies to a copy:
 a Miller capacitor drawn at unit size (ota_phase_margin 10.8 to 12.7 deg), both halves of the
-element cell's VREFP gates cut to minimum width and a long channel (model_agreement 1.24 to 20.3
+element cell's VREFP gates cut to minimum width and a long channel (model_agreement 1.28 to 20.3
 LSB, because the 16-unit plate has not settled 250 ns after it switches while the array alone
 does not see it), a decoder that skips the last slot of the order (logic_bench 851 failures), and
-the LSB node moved onto met5 in the layout (array_major_carry_dnl).
+the LSB node strapped on met5 in the layout (array_major_carry_dnl 0.532 LSB at ff_hot, caught
+there only).
 
 The same run gives, at tt: settling of 153 ns (96 ns at ff_hot), a hold error of 0.0001 LSB
-between the end of PH2 and the end of PH1, major-carry DNL of 0.32 LSB with no mismatch, and a
-midscale offset of 0.02 mV. Most of the major-carry error is the LSB section coming out about
-0.25 LSB light (30.75 LSB against 31 in the array testbench at tt), the effect of the 11.8 fF of
+between the end of PH2 and the end of PH1, major-carry DNL of 0.24 LSB with no mismatch, and a
+midscale offset of 0.13 mV. Most of the major-carry error is the LSB section coming out about
+0.2 LSB light (30.78 LSB against 31 in the array testbench at tt), the effect of the 11.8 fF of
 parasitic capacitance on each LSB node (see Drawn array). The model follows the transistors to
-0.011 LSB at every major carry, and its long records (`make spectrum`, doc/spectrum.md) give
-81.7 to 83.0 dBc of SFDR, limited by the carry pattern rather than by harmonics.
+0.01 LSB at every major carry, and its long records (`make spectrum`, doc/spectrum.md) give 82.1
+to 83.0 dBc of SFDR, limited by the carry pattern rather than by harmonics.
 
 Two budgets of the architecture are not met and stay in `signoff/pending` with their best figures
 and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance, and the OTA's
@@ -122,7 +123,7 @@ mirrors the P half into the N half and labels every port on metal in the top cel
 `make extract` extracts the array through signoff (capacitance only) and prints the LSB node and
 feed figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF), which the
 layout script extracts in the same flat way. The table gives what `make extract` printed in the CI
-run above (extracted layout, commit COMMIT).
+run above (extracted layout, commit d38a598).
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
@@ -194,7 +195,13 @@ not.
 
 Every testbench prints `run_s`, the CPU time of its one-thread run, and `.ci/run` prints them all
 and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
-runs. CPU_TEXT
+runs. ngspice reports its elapsed time, which exceeds the CPU time on a loaded machine; the model
+testbench reports the CPU time of its children. In the run above the testbenches took 101.2
+minutes by that count: tran 3 runs of 522 to 547 s, dnl 23 runs of 115 to 143 s, startup 3 of 120
+to 130 s, model 3 of 114 to 121 s, flow 130 s, loop 3 of 34 to 38 s, noise 3 of 30 to 38 s, the
+array 3 of 1 s, logic 1 s, and the four faults' reruns 8.3 minutes. The whole `.ci/run` took 18
+minutes on 8 cores and 98.0 CPU minutes (user and system time of the script and its children),
+which on a 2-core machine comes to roughly 50 minutes (an estimate, not a run).
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 

@@ -12,7 +12,7 @@ top plates at virtual ground, so each output holds a code for a whole period and
 per sample follows the code change. The input register takes the code on PH1, the decoder turns the
 thermometer slots on in a common-centroid order, and the output register switches the array on PH2.
 
-Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of signoff/jordac.toml and signoff/jordac_array.toml on commit b790f33 with uncommitted changes, finished 2026-12-20 08:24 UTC, verdicts PASS and PASS.
+Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of signoff/jordac.toml and signoff/jordac_array.toml on commit d38a598, finished 2026-12-20 09:13 UTC, verdicts PASS and PASS.
 
 ## Pins
 
@@ -49,42 +49,42 @@ and the other blocks as hand-written schematics with junction areas and estimate
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
 | supply_current | ≤ 470 uA | 224.6 |  |  | extracted |
-| fs_settling | ≤ 400 ns | 152.8 | 222.1 | 96.2 | extracted |
-| function_levels | ≤ 1 LSB | 0.1209 | 0.107 | 0.155 | extracted |
-| function_span | 1.52 to 1.68 V | 1.601 |  |  | extracted |
-| major_carry_dnl | ≤ 0.5 LSB | 0.3198 | 0.2806 | 0.3751 | extracted |
-| mismatch_dnl | ≤ 0.8 LSB | 0.3877, worst of 20 samples (sample 14) |  |  | extracted |
-| midscale_offset | -20 to 20 mV | -12.5 to 9.478 (3sigma of 20 samples) |  |  | extracted |
+| fs_settling | ≤ 400 ns | 152.5 | 221.8 | 96.29 | extracted |
+| function_levels | ≤ 1 LSB | 0.19 | 0.1576 | 0.2317 | extracted |
+| function_span | 1.52 to 1.68 V | 1.6 |  |  | extracted |
+| major_carry_dnl | ≤ 0.5 LSB | 0.2393 | 0.2106 | 0.2825 | extracted |
+| mismatch_dnl | ≤ 0.8 LSB | 0.3206, worst of 20 samples (sample 16) |  |  | extracted |
+| midscale_offset | -20 to 20 mV | -12.31 to 9.497 (3sigma of 20 samples) |  |  | extracted |
 | ota_phase_margin | ≥ 55 deg | 82.06 | 87.2 | 77.04 | extracted |
 | cmfb_phase_margin | ≥ 55 deg | 80.33 | 83.17 | 77.74 | extracted |
-| bias_startup | ≤ 10 us | 0.367 | 0.4222 | 0.3216 | extracted |
-| model_sfdr | ≥ 60 dBc | 81.73 | 81.75 | 81.7 | model |
-| model_agreement | ≤ 0.15 LSB | 0.004514 | 0.00964 | 0.01079 | model against extracted |
-| model_sfdr_stretch | ≥ 66 dBc, stretch | 81.73 | 81.75 | 81.7 | model |
-| output_noise | ≤ 0.25 LSB rms, stretch | 0.05232 | 0.04918 | 0.05578 | extracted, a .noise estimate |
+| bias_startup | ≤ 10 us | 0.367 | 0.4228 | 0.3596 | extracted |
+| model_sfdr | ≥ 60 dBc | 81.75 | 81.76 | 81.72 | model |
+| model_agreement | ≤ 0.15 LSB | 0.003761 | 0.009719 | 0.009505 | model against extracted |
+| model_sfdr_stretch | ≥ 66 dBc, stretch | 81.75 | 81.76 | 81.72 | model |
+| output_noise | ≤ 0.25 LSB rms, stretch | 0.05231 | 0.04917 | 0.05577 | extracted, a .noise estimate |
 | logic_bench | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | ≥ 0 ns | 17.63 |  |  | routed logic |
 | flow_hold_slack | ≥ 0 ns | 0.285 |  |  | routed logic |
 | flow_violations | ≤ 0 count | 0 |  |  | routed logic |
-| array_major_carry_dnl | ≤ 0.5 LSB | 0.3182 | 0.2777 | 0.367 | extracted array alone |
+| array_major_carry_dnl | ≤ 0.5 LSB | 0.2372 | 0.2072 | 0.2735 | extracted array alone |
 
 | further figure | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| settling up / down, ns | 153 / 153 | 222 / 222 | 96.1 / 96.2 | extracted |
-| worst INL (LSB) | 0.312 | 0.273 | 0.372 | extracted |
-| worst DNL, no mismatch (LSB) | 0.32 | 0.281 | 0.375 | extracted |
+| settling up / down, ns | 152 / 153 | 222 / 222 | 96.3 / 96.2 | extracted |
+| worst INL (LSB) | 0.229 | 0.215 | 0.282 | extracted |
+| worst DNL, no mismatch (LSB) | 0.239 | 0.211 | 0.283 | extracted |
 | loop crossover (MHz) | 11.3 | 9.28 | 13.8 | extracted |
 | DC loop gain (dB) | 65.1 | 65.2 | 61.9 | extracted |
 | OTA gain at VCM and at VCM ± 0.4 V (dB) | 70.5 and 69.4 | 70.5 and 68.4 | 67.2 and 64 | schematic OTA, model testbench |
 | OTA slew rate, differential (V/us) | 41 | 22 | 70.3 | extracted array as load |
-| model major-carry DNL (LSB) | 0.318 | 0.278 | 0.367 | model |
+| model major-carry DNL (LSB) | 0.237 | 0.207 | 0.274 | model |
 
 ## DNL and INL of the extracted array
 
 The dnl testbench switches each element of the transistor core on in turn, 250 ns a step, and the
 code levels are built from those element weights by superposition. Most of the major-carry error is
-the LSB section coming out about 0.25 LSB light, from the parasitic capacitance of the drawn LSB
+the LSB section coming out about 0.2 LSB light, from the parasitic capacitance of the drawn LSB
 node.
 
 ![DNL and INL, extracted](datasheet_dnl.png)
@@ -106,9 +106,9 @@ constant with a slew limit, all from block runs at the corner. In CI it plays 8,
 
 | corner | SFDR (dBc) | SNDR (dB) | THD (dBc) | model against transistors, major carries (LSB) |
 |---|---|---|---|---|
-| tt | 81.7 | 60.7 | -82.5 | 0.00451 |
-| ss_cold | 81.7 | 60.8 | -83.3 | 0.00964 |
-| ff_hot | 81.7 | 60.6 | -82.2 | 0.0108 |
+| tt | 81.7 | 60.8 | -80 | 0.00376 |
+| ss_cold | 81.8 | 60.8 | -80.8 | 0.00972 |
+| ff_hot | 81.7 | 60.7 | -79.1 | 0.0095 |
 
 The plot is the ff_hot record (model, SFDR 81.7 dBc). The SNDR is close to the
 10-bit quantisation limit of a 0.9 full-scale tone. Longer records from `make spectrum`, recorded in
@@ -116,9 +116,9 @@ doc/spectrum.md:
 
 | corner | run (UTC) | SFDR (dBc) | SNDR (dB) | THD (dBc) | largest spurs |
 |---|---|---|---|---|---|
-| tt | 2026-12-20 08:11 | 82.9 | 60.7 | -83.2 | bin 29153 at 444839 Hz: -82.93 dBc<br>bin 7671 at 117050 Hz: -83.00 dBc<br>bin 1125 at 17166 Hz: -83.74 dBc |
-| ss_cold | 2026-12-20 08:12 | 83.0 | 60.8 | -84.1 | bin 7671 at 117050 Hz: -83.00 dBc<br>bin 1125 at 17166 Hz: -83.72 dBc<br>bin 11967 at 182602 Hz: -84.05 dBc |
-| ff_hot | 2026-12-20 08:13 | 81.7 | 60.6 | -82.8 | bin 29153 at 444839 Hz: -81.72 dBc<br>bin 7671 at 117050 Hz: -83.00 dBc<br>bin 1125 at 17166 Hz: -83.75 dBc |
+| tt | 2026-12-20 08:58 | 83.0 | 60.8 | -80.6 | bin 7671 at 117050 Hz: -82.99 dBc<br>bin 6546 at 99884 Hz: -83.38 dBc, harmonic 2<br>bin 1125 at 17166.1 Hz: -83.72 dBc |
+| ss_cold | 2026-12-20 08:59 | 83.0 | 60.8 | -81.5 | bin 7671 at 117050 Hz: -82.99 dBc<br>bin 1125 at 17166.1 Hz: -83.71 dBc<br>bin 11967 at 182602 Hz: -84.04 dBc |
+| ff_hot | 2026-12-20 09:00 | 82.1 | 60.7 | -79.6 | bin 6546 at 99884 Hz: -82.12 dBc, harmonic 2<br>bin 29153 at 444839 Hz: -82.85 dBc<br>bin 7671 at 117050 Hz: -82.99 dBc |
 
 ![model spectrum](datasheet_spectrum.png)
 
@@ -132,9 +132,9 @@ current flows out of the source.
 | current (uA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VDD | 225 | 164 | 322 |
-| VREFP | 0.871 | 0.933 | 0.818 |
-| VREFN | -0.847 | -0.914 | -0.789 |
-| VCM | 0.00529 | 0.00416 | 0.00606 |
+| VREFP | 0.875 | 0.936 | 0.822 |
+| VREFN | -0.851 | -0.917 | -0.793 |
+| VCM | 0.00528 | 0.00416 | 0.00601 |
 
 ## Noise
 
@@ -154,7 +154,7 @@ feedback capacitors. Equal leakage on both sides is common mode and the CMFB rem
 difference between the sides moves the differential output. The kit has no leakage mismatch, so a
 symmetric schematic shows no drift, and the figures here are an analysis with a stated mismatch of
 10% between the sides. The drift testbench measures the leakage into one VG node
-held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 08:25 UTC, schematic blocks and
+held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 09:18 UTC, schematic blocks and
 extracted array). Nearly all of it comes from the n+ drain of the reset gate in the feedback
 network. A held full-scale code adds the difference between the two reset gates at their two output
 levels.
