@@ -70,7 +70,8 @@ midscale offset of 0.13 mV. Most of the major-carry error is the LSB section com
 0.2 LSB light (30.78 LSB against 31 in the array testbench at tt), the effect of the 11.8 fF of
 parasitic capacitance on each LSB node (see Drawn array). The model follows the transistors to
 0.01 LSB at every major carry, and its long records (`make spectrum`, doc/spectrum.md) give 82.1
-to 83.0 dBc of SFDR, limited by the carry pattern rather than by harmonics.
+to 83.0 dBc of SFDR. Their largest spurs, near -82 dBc, are spurs of the carry pattern and, at
+ff_hot, the second harmonic.
 
 Two budgets of the architecture are not met and stay in `signoff/pending` with their best figures
 and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance, and the OTA's
