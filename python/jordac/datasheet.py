@@ -21,8 +21,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import drift, floorplan, plots  # noqa: E402
-from .dnl_post import weights_from_steps  # noqa: E402
-from .measure import CODES, THERMO, MeasurementError, code_levels, linearity, read_wrdata  # noqa: E402
+from .dnl_post import levels  # noqa: E402
+from .measure import CODES, MeasurementError, linearity, read_wrdata  # noqa: E402
 from .spectrum import analyse, read_record  # noqa: E402
 from .tran_post import FIRST_PERIOD_US  # noqa: E402
 
@@ -110,8 +110,7 @@ def dnl_plot(spec, out):
     figure, axes = plt.subplots(2, 1, figsize=(8, 4.6), sharex=True)
     for corner in CORNERS:
         time, vectors = read_wrdata(spec / "dnl" / corner / "dnl.dat", ["vod"])
-        baseline, weights, _, _ = weights_from_steps(time, vectors["vod"])
-        dnl, inl = linearity(baseline + code_levels(weights[:THERMO], weights[THERMO:], floorplan.read_order()))
+        dnl, inl = linearity(levels(time, vectors["vod"], floorplan.read_order()))
         axes[0].plot(np.arange(1, CODES), dnl, lw=0.6, label=corner)
         axes[1].plot(np.arange(CODES), inl, lw=0.8, label=corner)
     axes[0].set(ylabel="DNL (LSB)", title="DNL and INL from element weights, extracted array (dnl testbench)")

@@ -23,9 +23,15 @@ def weights_from_steps(time, vod):
     return levels[0], np.diff(levels), levels, residuals
 
 
+def levels(time, vod, order):
+    """Output at every code, from the element weights of the step record, in the decoder's order."""
+    baseline, weights, _, _ = weights_from_steps(time, vod)
+    return baseline + code_levels(weights[:THERMO], weights[THERMO:], order)
+
+
 def figures(time, vod, order):
-    baseline, weights, _, residuals = weights_from_steps(time, vod)
-    dac = baseline + code_levels(weights[:THERMO], weights[THERMO:], order)
+    _, _, _, residuals = weights_from_steps(time, vod)
+    dac = levels(time, vod, order)
     dnl, inl = linearity(dac)
     lsb = (dac[-1] - dac[0]) / (len(dac) - 1)
     carry, carry_index = worst(major_carries(dnl))

@@ -11,9 +11,8 @@ import sys
 import numpy as np
 
 from . import floorplan
-from .dnl_post import weights_from_steps
-from .measure import (LSB_BITS, THERMO, MeasurementError, code_levels, linearity, major_carries, read_wrdata,
-                      sample, worst)
+from .dnl_post import levels
+from .measure import LSB_BITS, THERMO, MeasurementError, linearity, major_carries, read_wrdata, sample, worst
 from .spectrum import analyse, read_record, spur_line
 
 ROOT = pathlib.Path.cwd()
@@ -162,7 +161,7 @@ def parameters(folder, ugf_log):
     c_vg = 0.5 * (cf_p + cf_n) + 0.5 * (weight_p.sum() - weight_n.sum()) / swing
     return {
         "weight_p": weight_p, "weight_n": weight_n, "cf_p": cf_p, "cf_n": cf_n, "c_vg": c_vg,
-        "vod_first": grid[0], "vod_step": grid[1] - grid[0], "transfer": vid_table,
+        "grid": grid, "vod_first": grid[0], "vod_step": grid[1] - grid[0], "transfer": vid_table,
         "ugf_hz": ugf_hz, "slew": slew,
     }
 
@@ -196,8 +195,7 @@ def model_carries(path):
 
 def transistor_carries(path, order):
     time, waves = read_wrdata(path, ["vod"])
-    baseline, weights, _, _ = weights_from_steps(time, waves["vod"])
-    dnl, _ = linearity(baseline + code_levels(weights[:THERMO], weights[THERMO:], order))
+    dnl, _ = linearity(levels(time, waves["vod"], order))
     return major_carries(dnl)
 
 
@@ -250,10 +248,8 @@ def main(argv=None):
             "slew_v_per_us": values["slew"] / 1e6,
             "cf_pf": 0.5 * (values["cf_p"] + values["cf_n"]),
             "c_vg_pf": values["c_vg"],
-            "gain_mid_db": gain_db(np.linspace(-TRANSFER_SPAN, TRANSFER_SPAN, TRANSFER_POINTS),
-                                   values["transfer"], 0.0),
-            "gain_edge_db": min(gain_db(np.linspace(-TRANSFER_SPAN, TRANSFER_SPAN, TRANSFER_POINTS),
-                                        values["transfer"], edge) for edge in (-0.8, 0.8)),
+            "gain_mid_db": gain_db(values["grid"], values["transfer"], 0.0),
+            "gain_edge_db": min(gain_db(values["grid"], values["transfer"], edge) for edge in (-0.8, 0.8)),
         })
 
         # TRANSISTORS

@@ -24,7 +24,7 @@ ground.
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit d38a598 (2026-12-20): `signoff run
+All figures below come from the clean clone's `.ci/run` on commit 99d94c0 (2026-12-20): `signoff run
 signoff/jordac.toml` and `signoff run signoff/jordac_array.toml`. Both ended SIGNOFF PASS. The
 capacitor array is drawn and simulated from its extracted netlist (capacitance only) in every
 testbench. Every other block is a hand-written transistor netlist with junction areas and estimated
@@ -124,7 +124,7 @@ mirrors the P half into the N half and labels every port on metal in the top cel
 `make extract` extracts the array through signoff (capacitance only) and prints the LSB node and
 feed figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF), which the
 layout script extracts in the same flat way. The table gives what `make extract` printed in the CI
-run above (extracted layout, commit d38a598).
+run above (extracted layout, commit 99d94c0).
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
@@ -197,12 +197,12 @@ not.
 Every testbench prints `run_s`, the CPU time of its one-thread run, and `.ci/run` prints them all
 and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
 runs. ngspice reports its elapsed time, which exceeds the CPU time on a loaded machine; the model
-testbench reports the CPU time of its children. In the run above the testbenches took 101.2
-minutes by that count: tran 3 runs of 522 to 547 s, dnl 23 runs of 115 to 143 s, startup 3 of 120
-to 130 s, model 3 of 114 to 121 s, flow 130 s, loop 3 of 34 to 38 s, noise 3 of 30 to 38 s, the
-array 3 of 1 s, logic 1 s, and the four faults' reruns 8.3 minutes. The whole `.ci/run` took 18
-minutes on 8 cores and 98.0 CPU minutes (user and system time of the script and its children),
-which on a 2-core machine comes to roughly 50 minutes (an estimate, not a run).
+testbench reports the CPU time of its children. In the run above the testbenches took 106.6
+minutes by that count: tran 3 runs of 504 to 534 s, dnl 23 runs of 111 to 141 s, startup 3 of 141
+to 157 s, model 3 of 133 to 146 s, flow 164 s, loop 3 of 39 to 42 s, noise 3 of 37 to 52 s, the
+array 3 of 1 to 2 s, logic 2 s, and the four faults' reruns 10.4 minutes. The whole `.ci/run` took
+21 minutes on 8 cores and 108.5 CPU minutes (user and system time of the script and its children),
+which on a 2-core machine comes to roughly 55 minutes (an estimate, not a run).
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 

@@ -12,7 +12,7 @@ top plates at virtual ground, so each output holds a code for a whole period and
 per sample follows the code change. The input register takes the code on PH1, the decoder turns the
 thermometer slots on in a common-centroid order, and the output register switches the array on PH2.
 
-Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of signoff/jordac.toml and signoff/jordac_array.toml on commit d38a598, finished 2026-12-20 09:13 UTC, verdicts PASS and PASS.
+Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of signoff/jordac.toml and signoff/jordac_array.toml on commit 99d94c0, finished 2026-12-20 09:38 UTC, verdicts PASS and PASS.
 
 ## Pins
 

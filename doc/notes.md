@@ -214,6 +214,10 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   gates (W = 0.42, L = 1). It moved the agreement to 1.26 LSB at tt but to 0.018 LSB at ff_hot, and
   L = 4 and L = 10 gave only 0.080 and 0.120 LSB there, because with its gate at 1.98 V the NMOS half
   alone brings a plate to 1.3 V. The fault cuts both halves of each VREFP gate.
+- **Spectrum record of a dirty tree.** `make spectrum` first redirected the record straight into
+  doc/spectrum.md, so the file was already open and emptied when the record asked git whether the
+  tree was clean, and it named every run "with uncommitted changes". The record is written under
+  build/spectrum and copied into doc/ afterwards.
 - **GMIN in the leakage figure.** BSIM4 puts GMIN across every junction, and the default 1 pS adds
   about 0.8 pA at VCM, more than the real leakage of a VG node at 85 C (0.47 pA). The drift testbench
   sets gmin to 1e-21. The 0.5 pA that pulled VG low through 1 TOhm in the loop testbench (see the VG
