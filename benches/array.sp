@@ -4,14 +4,23 @@ JORDAC array: charge weights of the extracted capacitor array
 
 * TIMING
 * RSTA falls at 0.1 us and leaves the LSB nodes at VCM. From 0.3 us each element steps in turn,
-* slots 0 to 30 and then LSB bits 0 to 4, one every 40 ns.
+* slots 0 to 30 and then LSB bits 0 to 4, one every 40 ns. At 1.74 us both outputs step up 0.5 V,
+* and the charge that follows into VG gives CF.
 .param t_rsta=0.1u t_first=0.3u t_step=40n t_edge=1n r_plate=500
+.param t_output={t_first + 36*t_step} output_step=0.5 r_output=500
 
 * REFERENCE AND RESET
 VCM vcm_source 0 {vcm}
 RCM vcm_source vcm 50
 VRSTA rsta_source 0 PWL(0 {vdd} {t_rsta} {vdd} {t_rsta + t_edge} 0)
 RRSTA rsta_source rsta 1k
+
+* OUTPUTS
+* Each output sits on VCM through 500 Ohm, as the OTA would hold it, and steps after the elements.
+VOUTP outp_source 0 PWL(0 {vcm} {t_output} {vcm} {t_output + t_edge} {vcm + output_step})
+ROUTP outp_source outp {r_output}
+VOUTN outn_source 0 PWL(0 {vcm} {t_output} {vcm} {t_output + t_edge} {vcm + output_step})
+ROUTN outn_source outn {r_output}
 
 * VIRTUAL GROUNDS
 * Each VG node sits on VCM through an ammeter. A copy of its current charges 1 pF, so qp and qn read
@@ -177,12 +186,12 @@ RBN35 bn35_source bn35 {r_plate}
 XARRAY
 + bp35 bp34 bp33 bp32 bp31 bp30 bp29 bp28 bp27 bp26 bp25 bp24 bp23 bp22 bp21 bp20 bp19 bp18 bp17 bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn35 bn34 bn33 bn32 bn31 bn30 bn29 bn28 bn27 bn26 bn25 bn24 bn23 bn22 bn21 bn20 bn19 bn18 bn17 bn16 bn15 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+ vgp vgn vcm rsta 0 jordac_array
++ vgp vgn outp outn vcm rsta 0 jordac_array
 
 .control
 set num_threads=1
 save qp qn
-tran 0.2n 1.76u 0 0.5n
+tran 0.2n 1.8u 0 0.5n
 wrdata array.dat qp qn
 rusage all
 .endc

@@ -3,7 +3,7 @@
 + BOTP17 BOTP16 BOTP15 BOTP14 BOTP13 BOTP12 BOTP11 BOTP10 BOTP9 BOTP8 BOTP7 BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0
 + BOTN35 BOTN34 BOTN33 BOTN32 BOTN31 BOTN30 BOTN29 BOTN28 BOTN27 BOTN26 BOTN25 BOTN24 BOTN23 BOTN22 BOTN21 BOTN20 BOTN19 BOTN18
 + BOTN17 BOTN16 BOTN15 BOTN14 BOTN13 BOTN12 BOTN11 BOTN10 BOTN9 BOTN8 BOTN7 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0
-+ VGP VGN VCM RSTA VSS
++ VGP VGN OUTP OUTN VCM RSTA VSS
 
 * P SIDE THERMOMETER UNITS, SLOT k ON BOTPk
 XTP0 VGP BOTP0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
@@ -75,6 +75,48 @@ XLP4_15 LSBP BOTP35 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XBP LSBP VGP sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ bottom plate on VG, its substrate cap sees virtual ground
 XRP LSBP RSTA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its overlap only adds to Cp
 
+* P SIDE FEEDBACK CAPACITOR, VGP TO OUTN
+XCFP0 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP3 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP4 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP5 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP6 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP7 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP8 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP9 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP10 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP11 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP12 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP13 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP14 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP15 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP16 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP17 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP18 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP19 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP20 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP21 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP22 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP23 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP24 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP25 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP26 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP27 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP28 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP29 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP30 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP31 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP32 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP33 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP34 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP35 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP36 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP37 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP38 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFP39 VGP OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
 * N SIDE THERMOMETER UNITS, SLOT k ON BOTNk
 XTN0 VGN BOTN0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XTN1 VGN BOTN1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
@@ -144,4 +186,46 @@ XLN4_15 LSBN BOTN35 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * N SIDE BRIDGE AND LSB NODE RESET
 XBN LSBN VGN sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ bottom plate on VG, its substrate cap sees virtual ground
 XRN LSBN RSTA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its overlap only adds to Cp
+
+* N SIDE FEEDBACK CAPACITOR, VGN TO OUTP
+XCFN0 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN3 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN4 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN5 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN6 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN7 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN8 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN9 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN10 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN11 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN12 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN13 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN14 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN15 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN16 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN17 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN18 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN19 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN20 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN21 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN22 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN23 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN24 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN25 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN26 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN27 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN28 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN29 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN30 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN31 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN32 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN33 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN34 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN35 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN36 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN37 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN38 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCFN39 VGN OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 .ends jordac_array

@@ -53,12 +53,21 @@ proc read_floorplan {path} {
             error "thermometer column $column has no partner"
         }
     }
+
+    # The guard dummy below the bridge is left out, so that the LSB node reaches the bridge on met4
+    # across the empty site. A met5 strap over that dummy carried about 2.3 fF.
+    foreach key [array names ::site] {
+        if {$::site($key) == $::BRIDGE} { lassign [split $key ,] bridge_column bridge_row }
+    }
+    if {$::site($bridge_column,[expr {$bridge_row - 1}]) != $::DUMMY} { error "no guard dummy below the bridge" }
+    set ::site($bridge_column,[expr {$bridge_row - 1}]) $::EMPTY
 }
 
 set THERMO 31
 set BRIDGE 36
 set DUMMY 37
 set RESET 38
+set EMPTY 39                                 ;# a site left without a unit by this script
 
 # UNIT GEOMETRY
 # Offsets inside one kit unit of 5 x 5 um, measured from the lower left of its met3 plate with the
@@ -74,7 +83,7 @@ set strip_high 6.84
 # The pitch is the closest that capm.11 allows, 1.34 um from each capm to the next met3 plate in both
 # directions. Neighbours that close shield most of each pad's fringe from the substrate.
 set pitch_x 8.0
-set guard_gap 1.0
+set guard_gap 2.0
 set pitch_y 6.6
 
 # Met5 straps over the left of the thermometer columns carry VG. The capm contact fills the whole
@@ -113,6 +122,8 @@ set reset_rows_step 0.45
 set rsta_y -13.0
 set vcm_y -14.0
 set port_y -11.0
+set feedback_offset 4.8                      ;# from the top of the array to the bottom of CF's ring
+set feedback_rows 4                          ;# CF units in rows of columns 1 to 10
 
 # Magic's internal unit is 5 nm, the manufacturing grid
 proc grid {microns} { return [expr {round($microns / 0.005)}] }
@@ -176,20 +187,21 @@ proc column_span {column row low high} {
     return [list [expr {$x + $low}] [expr {$x + $high}]]
 }
 
-proc place_unit {column row} {
-    set x [xleft $column]
-    set y [ybottom $row]
+proc place_at {x y name mirrored} {
     if {$::half eq "N"} {
         set x [expr {2 * $::axis - $x - $::plate_width}]
     }
     box values [grid $x] [grid $y] [grid $x] [grid $y]
-    set name [format "C%s_%d_%d" $::half $column $row]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l 5
-    if {($::half eq "N") != [is_mirrored $column $row]} {
+    if {($::half eq "N") != $mirrored} {
         select cell $name
         sideways
         select clear
     }
+}
+
+proc place_unit {column row} {
+    place_at [xleft $column] [ybottom $row] [format "C%s_%d_%d" $::half $column $row] [is_mirrored $column $row]
 }
 
 proc draw_tab {x y {strapped 1}} {
@@ -217,14 +229,17 @@ proc is_lsb {column row} {
 }
 
 proc draw_dummy {column row} {
-    set x [xleft $column]
-    set y [ybottom $row]
+    draw_dummy_at [xleft $column] [ybottom $row] [is_dummy $column [expr {$row + 1}]] \
+        [expr {[is_dummy [expr {$column + 1}] $row] ? [xleft [expr {$column + 1}]] : ""}]
+}
+
+proc draw_dummy_at {x y up right} {
     rect m4 [expr {$x + $::pad_high - 0.1}] [expr {$y + 2.0}] [expr {$x + $::strip_low + 0.1}] [expr {$y + 3.4}]
-    if {[is_dummy $column [expr {$row + 1}]]} {
+    if {$up} {
         rect m4 [expr {$x + $::strip_low}] [expr {$y + 5.0}] [expr {$x + $::strip_high}] [expr {$y + $::pitch_y + 0.4}]
     }
-    if {[is_dummy [expr {$column + 1}] $row]} {
-        rect m4 [expr {$x + $::strip_high - 0.1}] [expr {$y + 2.0}] [expr {[xleft [expr {$column + 1}]] + $::pad_low + 0.1}] [expr {$y + 3.4}]
+    if {$right ne ""} {
+        rect m4 [expr {$x + $::strip_high - 0.1}] [expr {$y + 2.0}] [expr {$right + $::pad_low + 0.1}] [expr {$y + 3.4}]
     }
 }
 
@@ -358,7 +373,7 @@ proc draw_half {half} {
 
     for {set column 0} {$column < $::columns} {incr column} {
         for {set row 0} {$row < $::rows} {incr row} {
-            if {$::site($column,$row) != $::RESET} { place_unit $column $row }
+            if {$::site($column,$row) < $::RESET} { place_unit $column $row }
         }
     }
 
@@ -378,9 +393,9 @@ proc draw_half {half} {
             }
             if {$element == $::DUMMY} {
                 draw_dummy $column $row
-            } elseif {$element != $::RESET} {
-                # only the bridge and the LSB unit below it meet met5
-                set strapped [expr {![is_lsb $column $row] || [is_bridge $column [expr {$row + 2}]]}]
+            } elseif {$element < $::RESET} {
+                # no tab of the LSB node meets met5
+                set strapped [expr {$element < $::THERMO}]
                 draw_tab $x $y $strapped
             }
         }
@@ -401,10 +416,11 @@ proc draw_half {half} {
     port_label $vg m5 [expr {[xleft $first] + $::strap_low}] $vg_bus_low [expr {[xleft $first] + $::strap_high}] $vg_bus_high
 
     # LSB node
-    # The LSB units join on met4 alone: each tab runs on up into the pad of the LSB unit above it, and
-    # a link in one row gap joins the columns, so that no met5 lies over the block, because met5 over
-    # the array fringes strongly to the substrate. Met5 appears only over the guard dummy to the
-    # bridge. The reset switch sits under the empty site inside the block.
+    # The LSB units and the bridge join on met4 alone: each tab runs on up into the pad of the unit
+    # above it, and a link in one row gap joins the columns, so that no met5 lies over the block,
+    # because met5 over the array fringes strongly to the substrate. The tab below the bridge crosses
+    # the empty guard site. The reset switch sits under the empty site inside the block, where its
+    # drain faces the LSB units' own plates rather than grounded dummies.
     set bridge_column -1
     for {set column 0} {$column < $::columns} {incr column} {
         for {set row 0} {$row < $::rows} {incr row} {
@@ -416,14 +432,14 @@ proc draw_half {half} {
     set ::guard_x [xleft [expr {[lindex [lsort -integer $lsb_columns] 0] - 1}]]
     foreach column $lsb_columns {
         set x [xleft $column]
-        for {set row $block_first} {$row < $block_last} {incr row} {
+        for {set row $block_first} {$row <= $block_last} {incr row} {
             set y [ybottom $row]
             if {[is_lsb $column $row] && [is_lsb $column [expr {$row + 1}]]} {
                 rect m4 [expr {$x + $::tab_low}] [expr {$y + $::tab_top - 0.1}] [expr {$x + $::tab_high}] [expr {$y + $::pitch_y + $::pad_low + 0.5}]
-            } elseif {[is_lsb $column $row] && [is_reset $column [expr {$row + 1}]]} {
-                # through the reset site into the pad of the unit above it
+            } elseif {[is_lsb $column $row] && [is_empty $column [expr {$row + 1}]]} {
+                # through an empty site into the pad of the unit above it
                 rect m4 [expr {$x + $::tab_low}] [expr {$y + $::tab_top - 0.1}] [expr {$x + $::tab_high}] [expr {$y + 2 * $::pitch_y + $::pad_low + 0.5}]
-                draw_reset $column [expr {$row + 1}]
+                if {[is_reset $column [expr {$row + 1}]]} { draw_reset $column [expr {$row + 1}] }
             }
         }
     }
@@ -431,10 +447,6 @@ proc draw_half {half} {
     set lsb_last [lindex [lsort -integer $lsb_columns] end]
     set y [ybottom [expr {$block_last - 1}]]
     rect m4 [expr {[xleft $lsb_first] + $::tab_low}] [expr {$y + $::link_low}] [expr {[xleft $lsb_last] + $::tab_high}] [expr {$y + $::tab_top}]
-
-    # bridge
-    set x [xleft $bridge_column]
-    rect m5 [expr {$x + $::strap_low}] [expr {[ybottom $block_last] + $::via4_low - 0.2}] [expr {$x + $::strap_high}] [expr {[ybottom $bridge_row] + $::via4_high + 0.2}]
 
     # Thermometer columns side by side get a grounded met4 line in their gap, joined to the ring's
     # jumpers at both ends. In the same orientation it lies between the bottom-plate strip of one and
@@ -467,7 +479,7 @@ proc draw_half {half} {
         rect m1 $bus_left [expr {$bus_y($bit) - 0.2}] $bus_right [expr {$bus_y($bit) + 0.2}]
     }
     lassign $::vss_bus vss_low vss_high
-    rect m1 [expr {-0.5}] $vss_low [expr {[xleft $::columns] - 1.0}] $vss_high
+    rect m1 [expr {-0.5}] $vss_low $::axis $vss_high
     foreach column $::mirrored_columns {
         draw_thermo_feeds [list [expr {$column - 1}] $column] $side
     }
@@ -503,6 +515,60 @@ proc draw_half {half} {
         port_label VSS m1 -0.5 $vss_low 0.5 $vss_high
     }
 
+    draw_feedback $vg_bus_low
+}
+
+# FEEDBACK CAPACITOR
+# CF is a block of units at the array's columns and pitch above the VG bus, with its own dummy ring.
+# Its top plates reach the bus on met5 straps like the thermometer units. Its bottom plates join on
+# met2 under their own plates and leave upwards under the ring, so the output stays far from the LSB
+# block. Two met4 lines join its ring to the array's ring at the outer columns.
+proc draw_feedback {vg_bus_low} {
+    set output [expr {$::half eq "P" ? "OUTN" : "OUTP"}]
+    set base [expr {$::rows * $::pitch_y + $::feedback_offset}]
+    set last_column [expr {$::columns - 1}]
+    set last_row [expr {$::feedback_rows + 1}]
+    if {($::columns - 2) * $::feedback_rows != 40} { error "CF must hold 40 units" }
+    for {set column 0} {$column <= $last_column} {incr column} {
+        for {set row 0} {$row <= $last_row} {incr row} {
+            set x [xleft $column]
+            set y [expr {$base + $row * $::pitch_y}]
+            place_at $x $y [format "F%s_%d_%d" $::half $column $row] 0
+            set ring [expr {$column == 0 || $column == $last_column || $row == 0 || $row == $last_row}]
+            if {$ring} {
+                set up [expr {($column == 0 || $column == $last_column) && $row < $last_row}]
+                set right [expr {($row == 0 || $row == $last_row) && $column < $last_column ? [xleft [expr {$column + 1}]] : ""}]
+                draw_dummy_at $x $y $up $right
+            } else {
+                draw_tab $x $y 1
+                rect via2 [expr {$x + $::via2_low}] [expr {$y + 0.3}] [expr {$x + $::via2_high}] [expr {$y + 0.7}]
+            }
+        }
+    }
+
+    # top plates to the VG bus
+    set strap_top [expr {$base + $::feedback_rows * $::pitch_y + $::via4_high + 0.2}]
+    for {set column 1} {$column < $last_column} {incr column} {
+        set x [xleft $column]
+        rect m5 [expr {$x + $::strap_low}] $vg_bus_low [expr {$x + $::strap_high}] $strap_top
+    }
+
+    # bottom plates: a met2 row under each row of units, joined under the last column and led out
+    set first_x [expr {[xleft 1] + $::via2_low - 0.1}]
+    set last_x [expr {[xleft [expr {$last_column - 1}]] + 0.5 * ($::via2_low + $::via2_high)}]
+    for {set row 1} {$row < $last_row} {incr row} {
+        set y [expr {$base + $row * $::pitch_y}]
+        rect m2 $first_x [expr {$y + 0.25}] [expr {$last_x + 0.3}] [expr {$y + 0.75}]
+    }
+    set out_top [expr {$base + ($last_row + 1) * $::pitch_y + 1.0}]
+    rect m2 [expr {$last_x - 0.3}] [expr {$base + $::pitch_y + 0.25}] [expr {$last_x + 0.3}] $out_top
+    port_label $output m2 [expr {$last_x - 0.3}] [expr {$out_top - 0.6}] [expr {$last_x + 0.3}] $out_top
+
+    # ring to the array's ring
+    foreach column [list 0 $last_column] {
+        set x [xleft $column]
+        rect m4 [expr {$x + $::strip_low}] [expr {[ybottom [expr {$::rows - 1}]] + 5.0}] [expr {$x + $::strip_high}] [expr {$base + 1.0}]
+    }
 }
 
 # LSB NODE RESET
@@ -513,6 +579,11 @@ proc draw_half {half} {
 proc is_reset {column row} {
     if {$row >= $::rows} { return 0 }
     return [expr {$::site($column,$row) == $::RESET}]
+}
+
+proc is_empty {column row} {
+    if {$row >= $::rows} { return 0 }
+    return [expr {$::site($column,$row) >= $::RESET}]
 }
 
 proc draw_reset {column row} {

@@ -5,18 +5,22 @@ from jordac import array_post, floorplan
 from jordac.measure import MeasurementError
 
 UNIT = 0.1  # pC of one LSB on one side
+CF_P, CF_N = 2.25e-12, 2.31e-12
 
 
 def ideal_weights():
     return np.concatenate([np.full(31, 32.0), 2.0 ** np.arange(5)])
 
 
-def record(weights_p, weights_n):
-    """Charge into VGP and VGN, each element stepping at its edge, P gaining and N losing charge."""
+def record(weights_p, weights_n, cf_p=CF_P, cf_n=CF_N):
+    """Charge into VGP and VGN, each element stepping at its edge, P gaining and N losing charge, then
+    both outputs stepping up, which adds charge on both sides, in the bench's pC."""
     edges = array_post.FIRST_STEP + np.arange(len(weights_p)) * array_post.STEP
-    time = np.sort(np.concatenate([[0.0], edges, edges + 1e-9, [edges[-1] + array_post.STEP]]))
+    output = array_post.OUTPUT_STEP_TIME
+    time = np.sort(np.concatenate([[0.0], edges, edges + 1e-9, [output, output + 1e-9, output + array_post.STEP]]))
     done = time[:, None] >= edges[None, :] + 1e-9
-    return time, 0.3 + done @ weights_p * UNIT, -0.2 - done @ weights_n * UNIT
+    stepped = (time >= output + 1e-9) * array_post.OUTPUT_STEP / array_post.CHARGE_SCALE
+    return time, 0.3 + done @ weights_p * UNIT + stepped * cf_p, -0.2 - done @ weights_n * UNIT + stepped * cf_n
 
 
 def array_figures(weights_p, weights_n=None):
@@ -88,3 +92,36 @@ def test_flat_record_fails():
     time = np.linspace(0, 2e-6, 100)
     with pytest.raises(MeasurementError):
         array_post.figures(time, np.zeros_like(time), np.zeros_like(time), floorplan.read_order())
+
+
+# FEEDBACK CAPACITANCE
+@pytest.mark.parametrize("cf_p, cf_n", [(2.25e-12, 2.31e-12), (2.31e-12, 2.25e-12)])
+def test_feedback_capacitance_of_each_side(cf_p, cf_n):
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights(), cf_p, cf_n)
+    assert array_post.feedback_capacitance(time, charge_p, charge_n) == pytest.approx((cf_p, cf_n), rel=1e-9)
+    values = array_post.figures(time, charge_p, charge_n, floorplan.read_order())
+    assert (values["cfp_ff"], values["cfn_ff"]) == pytest.approx((cf_p * 1e15, cf_n * 1e15), rel=1e-9)
+
+
+def test_feedback_capacitance_of_an_inverted_record():
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights())
+    assert array_post.feedback_capacitance(time, -charge_p, -charge_n) == pytest.approx((CF_P, CF_N), rel=1e-9)
+
+
+def test_output_step_the_wrong_way_fails():
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights(), CF_P, -CF_N)
+    with pytest.raises(MeasurementError):
+        array_post.feedback_capacitance(time, charge_p, charge_n)
+
+
+def test_missing_output_step_fails():
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights(), 0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        array_post.feedback_capacitance(time, charge_p, charge_n)
+
+
+def test_record_ending_before_the_output_step_fails():
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights())
+    kept = time < array_post.OUTPUT_STEP_TIME + 10e-9
+    with pytest.raises(MeasurementError):
+        array_post.feedback_capacitance(time[kept], charge_p[kept], charge_n[kept])

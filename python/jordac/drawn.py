@@ -1,4 +1,4 @@
-"""Unit plates of each bottom-plate port, traced through the drawn array's metal."""
+"""Plates and nets of the drawn array, traced through its metal."""
 
 import klayout.db as db
 
@@ -55,3 +55,73 @@ def centroid_drift(centres, side, order):
         mean = [sum(axis) / step for axis in zip(*switched)]
         drift = max(drift, ((mean[0] - centre[0]) ** 2 + (mean[1] - centre[1]) ** 2) ** 0.5)
     return drift
+
+
+# VSS ON METAL
+# GDS layers from li up to met5. A via3 cut on capm reaches the MIM's top plate, not the met3 under it.
+CONDUCTORS = {"li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+              "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "capm": (89, 44), "m4": (71, 20),
+              "via4": (71, 44), "m5": (72, 20)}
+TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+
+
+def metal_nets(gds_path, cell="jordac_array"):
+    """Flat connectivity of the drawn metal, with no substrate, well or diffusion path. Returns the
+    extractor and its layers by name."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise ValueError(f"can't read {gds_path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds_path} has no cell {cell}")
+    top.flatten(-1, True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_layer(layout.layer(*spec), name) for name, spec in CONDUCTORS.items()}
+    layers["via3_capm"] = layers["via3"] & layers["capm"]
+    layers["via3_m3"] = layers["via3"] - layers["capm"]
+    extractor.register(layers["via3_capm"], "via3_capm")
+    extractor.register(layers["via3_m3"], "via3_m3")
+    stack = [("li", "mcon", "m1"), ("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3_m3", "m4"),
+             ("capm", "via3_capm", "m4"), ("m4", "via4", "m5")]
+    for lower, cut, upper in stack:
+        extractor.connect(layers[lower], layers[cut])
+        extractor.connect(layers[cut], layers[upper])
+    for name in ("li", "m1", "m2", "m3", "capm", "m4", "m5"):
+        extractor.connect(layers[name])
+    for name, spec in TEXTS.items():
+        text = extractor.make_text_layer(layout.layer(*spec), f"{name}_label")
+        extractor.connect(layers[name], text)
+    extractor.extract_netlist()
+    return extractor, layers
+
+
+def vss_nets(gds_path, cell="jordac_array"):
+    """Every metal net that must be VSS: the one labelled VSS and those of the dummy units, whose two
+    plates are joined. Returns [(net name, (x, y) of one point on it in um)], one entry a net."""
+    extractor, layers = metal_nets(gds_path, cell)
+    dbu = extractor.internal_layout().dbu
+    found = {}
+    circuit = extractor.netlist().circuit_by_name(cell)
+    for net in circuit.each_net():
+        if net.name == "VSS":
+            shapes = (shape for name in CONDUCTORS for shape in extractor.shapes_of_net(net, layers[name], True).each())
+            centre = next(shapes).bbox().center()
+            found[net.cluster_id] = ("VSS", (centre.x * dbu, centre.y * dbu))
+    if not found:
+        raise ValueError(f"{gds_path} has no metal labelled VSS")
+
+    units = 0
+    for plate in layers["capm"].merged().each():
+        centre = plate.bbox().center()
+        top_net = extractor.probe_net(layers["capm"], centre)
+        bottom_net = extractor.probe_net(layers["m3"], centre)
+        if top_net is None or bottom_net is None:
+            raise ValueError(f"the MIM unit at {centre.x * dbu:.2f}, {centre.y * dbu:.2f} um has no plate under its capm")
+        units += 1
+        if top_net.cluster_id == bottom_net.cluster_id:
+            found.setdefault(top_net.cluster_id, (top_net.name or "", (centre.x * dbu, centre.y * dbu)))
+    if units == 0:
+        raise ValueError(f"{gds_path} holds no MIM unit")
+    return list(found.values())

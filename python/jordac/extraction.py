@@ -11,9 +11,23 @@ from .measure import MeasurementError
 
 THERMO = 31
 LSB_BITS = 5
+FEEDBACK_UNITS = 40
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RESET = "sky130_fd_pr__nfet_01v8"
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afp]?)F?$", re.I)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([pu]?)$", re.I)
+
+# RESET DRAIN JUNCTION
+# BSIM4 junction parameters of the kit's nfet_01v8 at tt (sky130_fd_pr__nfet_01v8__tt.pm3.spice, the
+# same in every bin), with permod = 1, so the drain perimeter includes the gate edge. The LSB node
+# sits at VCM, so the junction is read at 0.8 V of reverse bias.
+JUNCTION = {"cj": 1.339749237e-3, "mj": 0.44, "pb": 0.729,            # bottom, F/m2
+            "cjsw": 3.67354204e-11, "mjsw": 0.0009, "pbsw": 0.2,     # field-edge sidewall, F/m
+            "cjswg": 2.38232788e-10, "mjswg": 0.8, "pbswg": 0.95578}  # gate-edge sidewall, F/m
+NODE_VOLTAGE = 0.8
+
+BUDGETS = {"lsb_cp_ff": 9.0, "lsb_cc_ff": 0.15, "thermo_feed_ff": 0.15, "lsb_feeds_ff": 0.15, "out_lsb_ff": 0.15}
 
 
 def parse_value(text):
@@ -24,7 +38,8 @@ def parse_value(text):
 
 
 def read_netlist(path):
-    """Wire capacitances summed by unordered net pair, and the MIM units as (top, bottom) pairs."""
+    """Wire capacitances summed by unordered net pair, the MIM units as (top, bottom) pairs, and the
+    reset transistors as (drain, source, {parameter: text})."""
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
@@ -32,6 +47,7 @@ def read_netlist(path):
     text = re.sub(r"\n\+", " ", text)
     wires = collections.defaultdict(float)
     units = []
+    switches = []
     for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("*") or fields[0].startswith("."):
@@ -48,9 +64,43 @@ def read_netlist(path):
             if position != 3:
                 raise MeasurementError(f"MIM unit without two plates: {line}")
             units.append((fields[1], fields[2]))
+        elif kind == "X" and RESET in fields:
+            if fields.index(RESET) != 5:
+                raise MeasurementError(f"reset transistor without four terminals: {line}")
+            parameters = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+            switches.append((fields[1], fields[3], parameters))
     if not units:
         raise MeasurementError(f"{path} holds no {MIM} unit")
-    return wires, units
+    return wires, units, switches
+
+
+def microns(parameters, name):
+    """A geometry parameter in um or um2, as the kit's models take it. A p on an area in m2 or a u on a
+    length in m gives the same number."""
+    match = NUMBER.match(parameters.get(name, ""))
+    if not match:
+        raise MeasurementError(f"reset transistor has no readable {name} ({parameters.get(name)!r})")
+    return float(match.group(1))
+
+
+def drain_junction(switches, node):
+    """Junction capacitance in F of the one reset transistor's diffusion on node, at NODE_VOLTAGE."""
+    found = [(parameters, "d" if drain == node else "s") for drain, source, parameters in switches
+             if node in (drain, source)]
+    if len(found) != 1:
+        raise MeasurementError(f"expected one reset transistor on {node}, found {len(found)}")
+    parameters, terminal = found[0]
+    area = microns(parameters, f"a{terminal}") * 1e-12
+    perimeter = microns(parameters, f"p{terminal}") * 1e-6
+    width = microns(parameters, "w") * 1e-6
+    if area <= 0 or perimeter < width:
+        raise MeasurementError(f"reset transistor on {node} has a{terminal} = {area} and p{terminal} = {perimeter}")
+
+    def part(size, c, m, pb):
+        return size * JUNCTION[c] * (1 + NODE_VOLTAGE / JUNCTION[pb]) ** -JUNCTION[m]
+
+    return (part(area, "cj", "mj", "pb") + part(perimeter - width, "cjsw", "mjsw", "pbsw")
+            + part(width, "cjswg", "mjswg", "pbswg"))
 
 
 def coupling(wires, first, second):
@@ -59,7 +109,7 @@ def coupling(wires, first, second):
 
 def own_plate(path):
     """Capacitance between the two plates of a lone drawn unit, beside its MIM device."""
-    wires, units = read_netlist(path)
+    wires, units, _ = read_netlist(path)
     if len(units) != 1:
         raise MeasurementError(f"{path} should hold one unit, not {len(units)}")
     top, bottom = units[0]
@@ -69,10 +119,13 @@ def own_plate(path):
     return value
 
 
-def side_figures(wires, units, side, own):
-    """Figures of one half, in fF. Ports are BOT<side>k and VG<side>; slots 0 to 30 are thermometer
-    units and 31 to 35 LSB bits 0 to 4. The LSB node is found as the top plate of the LSB units."""
+def side_figures(wires, units, switches, side, own):
+    """Figures of one half, in fF. Ports are BOT<side>k, VG<side> and the outputs; slots 0 to 30 are
+    thermometer units and 31 to 35 LSB bits 0 to 4. The LSB node is found as the top plate of the LSB
+    units, and CF of the P half runs from VGP to OUTN."""
     vg = f"VG{side}"
+    outputs = ("OUTP", "OUTN")
+    feedback = "OUTN" if side == "P" else "OUTP"
     bottoms = [f"BOT{side}{k}" for k in range(THERMO + LSB_BITS)]
     lsb_tops = {top for top, bottom in units if bottom in bottoms[THERMO:]}
     if len(lsb_tops) != 1:
@@ -88,31 +141,44 @@ def side_figures(wires, units, side, own):
     for bit in range(LSB_BITS):
         if counts[(lsb, bottoms[THERMO + bit])] != 2 ** bit:
             raise MeasurementError(f"side {side}: LSB bit {bit} is not {2 ** bit} units")
+    if counts[(vg, feedback)] != FEEDBACK_UNITS:
+        raise MeasurementError(f"side {side}: CF is {counts[(vg, feedback)]} units from {vg} to {feedback}, "
+                               f"not {FEEDBACK_UNITS}")
 
     own_nets = set(bottoms[THERMO:]) | {vg, lsb}
-    parasitic = sum(value for pair, value in wires.items() if lsb in pair and not pair <= own_nets)
+    wiring = sum(value for pair, value in wires.items() if lsb in pair and not pair <= own_nets)
+    junction = drain_junction(switches, lsb)
     feed_excess = [coupling(wires, vg, bottoms[slot]) - own for slot in range(THERMO)]
     worst = max(range(THERMO), key=lambda slot: abs(feed_excess[slot]))
     return {
-        "lsb_cp_ff": parasitic * 1e15,
+        "lsb_cp_ff": (wiring + junction) * 1e15,
+        "lsb_wiring_ff": wiring * 1e15,
+        "lsb_junction_ff": junction * 1e15,
         "lsb_cc_ff": (coupling(wires, lsb, vg) - own) * 1e15,
         "thermo_feed_ff": abs(feed_excess[worst]) * 1e15,
         "thermo_feed_slot": worst,
         "lsb_feeds_ff": sum(coupling(wires, vg, bottom) for bottom in bottoms[THERMO:]) * 1e15,
+        "out_lsb_ff": sum(coupling(wires, lsb, output) for output in outputs) * 1e15,
         "own_plate_ff": own * 1e15,
     }
 
 
 def figures(array_path, unit_path):
-    wires, units = read_netlist(array_path)
+    wires, units, switches = read_netlist(array_path)
     own = own_plate(unit_path)
     values = {}
     for side in "PN":
-        for name, value in side_figures(wires, units, side, own).items():
+        for name, value in side_figures(wires, units, switches, side, own).items():
             values[f"{name}_{side.lower()}"] = value
-    for name in ("lsb_cp_ff", "lsb_cc_ff", "thermo_feed_ff", "lsb_feeds_ff"):
+    for name in ("lsb_cp_ff", "lsb_wiring_ff", "lsb_cc_ff", "thermo_feed_ff", "lsb_feeds_ff", "out_lsb_ff"):
         values[name] = max(abs(values[f"{name}_p"]), abs(values[f"{name}_n"]))
     return values
+
+
+def verdicts(values):
+    """One line a budget, worse side against its limit."""
+    return [f"{name}: {values[name]:.3f} fF against {limit:g} fF, {'met' if values[name] <= limit else 'unmet'}"
+            for name, limit in BUDGETS.items()]
 
 
 def main(argv=None):
@@ -128,6 +194,7 @@ def main(argv=None):
     values["run_s"] = time.process_time()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    print("\n".join(verdicts(values)))
     return 0
 
 

@@ -53,6 +53,8 @@ def site_pairs(columns):
 def allocate():
     """{site: element} for every site of the half, dummies included."""
     sites = {(column, row): DUMMY for column in range(COLUMNS) for row in range(ROWS)}
+    # The dummy site below the bridge is marked here but left empty by the layout script, which runs the
+    # LSB node's met4 tab across it to the bridge.
     sites[BRIDGE_SITE] = BRIDGE
 
     # Thermometer block: the innermost pair holds the lone unit and its spare dummy.

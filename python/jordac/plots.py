@@ -6,6 +6,7 @@ import sys
 # Metal and MIM layers of the array, bottom to top
 LAYERS = [((68, 20), "#d04040"), ((69, 20), "#909090"), ((70, 20), "#3060ff"), ((89, 44), "#c000c0"),
           ((71, 20), "#30a030"), ((72, 20), "#ff9000")]
+WIDTH = 1000  # pixels; the height follows the drawn array
 
 
 def array_layout(gds, out):
@@ -23,7 +24,8 @@ def array_layout(gds, out):
         node.dither_pattern = 5 if layer == 72 else 1
         view.insert_layer(view.end_layers(), node)
     view.zoom_fit()
-    view.save_image(str(out / "array_layout.png"), 1000, 420)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(str(out / "array_layout.png"), WIDTH, round(WIDTH * box.height() / box.width()) + 40)
 
 
 def main(argv=None):
