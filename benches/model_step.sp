@@ -1,19 +1,16 @@
-JORDAC model_step: slew of the OTA in the full-scale step, and CF
+JORDAC model_step: slew of the OTA in the full-scale step
 
 .include ../cells/jordac_ota.spice
 .include ../cells/jordac_fb.spice
 .include ../cells/jordac_bias.spice
 .include ../cells/jordac_array.spice
 
-* Two copies, each with its own supply: FS a full-scale step in the closed loop with its bias cell,
-* CFM the feedback capacitors alone. The array's bottom plates are tied together behind 10 ohm, the
-* parallel on-resistance of the element switches.
+* A full-scale step in the closed loop with its bias cell. The array's bottom plates are tied together
+* behind 10 ohm, the parallel on-resistance of the element switches.
 
 * SUPPLIES AND REFERENCES
 VDDFS vddsrc_fs 0 {vdd}
 RDDFS vddsrc_fs vdd_fs 1
-VDDCF vddsrc_cf 0 {vdd}
-RDDCF vddsrc_cf vdd_cf 1
 VCMSRC vcmsrc 0 {vcm}
 RCM vcmsrc vcm_r 50
 LCM vcm_r vcm 1n
@@ -33,7 +30,7 @@ XARRAYFS
 + plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs plp_fs
 + pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs
 + pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs
-+ vgp_fs vgn_fs vcm rsta_fs 0 jordac_array
++ vgp_fs vgn_fs outp_fs outn_fs vcm rsta_fs 0 jordac_array
 VPLP plpsrc_fs 0 PWL(0 {vrefn} {t_up} {vrefn} {t_up + t_edge} {vrefp} {t_down} {vrefp} {t_down + t_edge} {vrefn})
 VPLN plnsrc_fs 0 PWL(0 {vrefp} {t_up} {vrefp} {t_up + t_edge} {vrefn} {t_down} {vrefn} {t_down + t_edge} {vrefp})
 RPLP plpsrc_fs plp_fs 10
@@ -45,22 +42,14 @@ RTIANFS tian_fs tia 300
 CTIAPFS tiap_fs 0 2p
 CTIANFS tian_fs 0 2p
 
-* FEEDBACK CAPACITORS
-* VG sits on VCM through ammeters and both outputs step by 0.5 V at 300 ns. A copy of each
-* current charges 1 pF, so cfp and cfn read CF in pF.
-VVGPCF vgp_cf vcm 0
-VVGNCF vgn_cf vcm 0
-FQPCF 0 cfp VVGPCF 2
-CQPCF cfp 0 1p
-RQPCF cfp 0 1T
-FQNCF 0 cfn VVGNCF 2
-CQNCF cfn 0 1p
-RQNCF cfn 0 1T
-VOUTPCF outpsrc_cf 0 PWL(0 {vcm} {t_up} {vcm} {t_up + t_edge} {vcm + 0.5})
-VOUTNCF outnsrc_cf 0 PWL(0 {vcm} {t_up} {vcm} {t_up + t_edge} {vcm + 0.5})
-ROUTPCF outpsrc_cf outp_cf 10
-ROUTNCF outnsrc_cf outn_cf 10
-XFBCF vgp_cf vgn_cf outp_cf outn_cf 0 vdd_cf vdd_cf 0 jordac_fb
+* ROUTES BETWEEN BLOCKS
+* The same estimates as in the top level, which this testbench does not include.
+CWIBNFS ibn_fs 0 30f
+CWIBPFS ibp_fs 0 30f
+CWVGPFS vgp_fs 0 10f
+CWVGNFS vgn_fs 0 10f
+CWOUTPFS outp_fs 0 20f
+CWOUTNFS outn_fs 0 20f
 
 * SOLVER
 .option klu
@@ -69,7 +58,7 @@ XFBCF vgp_cf vgn_cf outp_cf outn_cf 0 vdd_cf vdd_cf 0 jordac_fb
 set num_threads=1
 tran 0.1n 1.3u 0 0.2n
 let vod_fs = v(outp_fs) - v(outn_fs)
-wrdata model_step.dat vod_fs cfp cfn
+wrdata model_step.dat vod_fs
 rusage all
 .endc
 

@@ -17,6 +17,14 @@ EXP inp outn vx 0 1
 EXN inn outp vx 0 -1
 XOTA inp inn outp outn vcm ibn ibp vdd 0 jordac_ota
 
+* At ss_cold the operating point with the outputs 0.94 V apart is found only from these starting values.
+.nodeset v(inp)={vcm} v(inn)={vcm} v(outp)={vcm - 0.47} v(outn)={vcm + 0.47}
+.nodeset v(ibn)=0.63 v(ibp)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xota.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xota.sense)={vcm}
+.nodeset v(xota.tailp)=0.27 v(xota.tailn)=0.27 v(xota.vcasn)=0.99 v(xota.kick)=0.07
+
 .control
 set num_threads=1
 

@@ -35,7 +35,7 @@ XARRAYAC
 + plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac plp_ac
 + pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac
 + pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac pln_ac
-+ vgp_ac vgn_ac vcm 0 0 jordac_array
++ vgp_ac vgn_ac outp_ac outn_ac vcm 0 0 jordac_array
 RPLPAC plp_ac vcm 10
 RPLNAC pln_ac vcm 10
 CINJPAC outp_ac tiap_ac 2p
@@ -45,6 +45,14 @@ RTIANAC tian_ac tia 300
 CTIAPAC tiap_ac 0 2p
 CTIANAC tian_ac 0 2p
 
+* ROUTES BETWEEN BLOCKS
+* The same estimates as in the top level, which this testbench does not include.
+CWIBNAC ibn_ac 0 30f
+CWIBPAC ibp_ac 0 30f
+CWVGPAC vgp_ac 0 10f
+CWVGNAC vgn_ac 0 10f
+CWOUTPAC outp_ac 0 20f
+CWOUTNAC outn_ac 0 20f
 
 * The nodesets start the bias, OTA and floating LSB nodes near their solution, as in the loop testbench.
 .nodeset v(xarrayac.lsbp)={vcm} v(xarrayac.lsbn)={vcm} v(vgp_ac)={vcm} v(vgn_ac)={vcm}

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from jordac import floorplan, model_bench
+from jordac import array_post, floorplan, model_bench
 from jordac.measure import THERMO, MeasurementError, code_levels
 from jordac.spectrum import read_record
 
@@ -210,41 +210,88 @@ def test_step_the_wrong_way_fails():
 
 
 # FEEDBACK CAPACITANCE
-def cf_record(value):
-    time = np.arange(0, 13001) * 0.1e-9
-    return time, 0.04 + value * np.clip((time - model_bench.STEP_UP) / 1e-9, 0, 1)
+# The array bench's reader gives CF in farads, and the model keeps pF.
+def stand_in_reader(cf_p, cf_n, seen=None):
+    def read(time, charge_p, charge_n):
+        if seen is not None:
+            seen.append((np.array(time), np.array(charge_p), np.array(charge_n)))
+        return cf_p, cf_n
+    return read
 
 
-def test_feedback_capacitance_of_a_charge_step():
-    assert model_bench.feedback_capacitance(*cf_record(CF)) == pytest.approx(CF, abs=1e-12)
+def test_feedback_capacitance_is_kept_in_pf(monkeypatch):
+    seen = []
+    monkeypatch.setattr(array_post, "feedback_capacitance", stand_in_reader(2.12e-12, 2.08e-12, seen))
+    time, charge_p, charge_n = array_record(element_weights(), -element_weights())
+    cf_p, cf_n = model_bench.feedback_capacitance(time, charge_p, charge_n)
+    assert (cf_p, cf_n) == (pytest.approx(2.12, abs=1e-12), pytest.approx(2.08, abs=1e-12))
+    assert len(seen) == 1
+    assert seen[0][1] == pytest.approx(charge_p) and seen[0][2] == pytest.approx(charge_n)
 
 
-def test_feedback_charge_the_wrong_way_fails():
+@pytest.mark.parametrize("cf_p, cf_n", [(-2.12e-12, 2.08e-12), (2.12e-12, 0.0), (float("nan"), 2.08e-12)])
+def test_feedback_capacitance_that_is_not_positive_fails(monkeypatch, cf_p, cf_n):
+    monkeypatch.setattr(array_post, "feedback_capacitance", stand_in_reader(cf_p, cf_n))
     with pytest.raises(MeasurementError):
-        model_bench.feedback_capacitance(*cf_record(-CF))
+        model_bench.feedback_capacitance(*array_record(element_weights(), -element_weights()))
 
 
-def test_feedback_record_cut_short_fails():
-    time, charge = cf_record(CF)
-    kept = time < 700e-9
+def test_feedback_capacitance_of_one_side_fails(monkeypatch):
+    monkeypatch.setattr(array_post, "feedback_capacitance", lambda *waves: 2.12e-12)
     with pytest.raises(MeasurementError):
-        model_bench.feedback_capacitance(time[kept], charge[kept])
+        model_bench.feedback_capacitance(*array_record(element_weights(), -element_weights()))
+
+
+def test_feedback_capacitance_from_the_array_bench_output_step():
+    # The array bench steps both outputs up 0.5 V at 1.74 us, after its 36 element steps, and a rising
+    # output pushes charge into VG as a rising P plate does.
+    time, charge_p, charge_n = array_record(element_weights(), -element_weights())
+    time = np.concatenate([time, [1.74e-6, 1.741e-6, 1.8e-6]])
+    stepped = time >= 1.741e-6
+    charge_p = np.concatenate([charge_p, np.full(3, charge_p[-1])]) + 0.5 * 2.12 * stepped
+    charge_n = np.concatenate([charge_n, np.full(3, charge_n[-1])]) + 0.5 * 2.08 * stepped
+    cf_p, cf_n = model_bench.feedback_capacitance(time, charge_p, charge_n)
+    assert (cf_p, cf_n) == (pytest.approx(2.12, abs=1e-9), pytest.approx(2.08, abs=1e-9))
+    with pytest.raises(MeasurementError):
+        model_bench.feedback_capacitance(time[time < 1.75e-6], charge_p[time < 1.75e-6], charge_n[time < 1.75e-6])
+
+
+# REFERENCES
+def test_reference_swing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREFP", "1.4")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.2")
+    assert model_bench.reference_swing() == pytest.approx(1.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("vrefp, vrefn", [(None, "0.3"), ("1.3", None), ("1.3", "low"), ("0.3", "1.3")])
+def test_missing_or_garbled_references_fail(monkeypatch, vrefp, vrefn):
+    for name, value in (("SIGNOFF_VREFP", vrefp), ("SIGNOFF_VREFN", vrefn)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    with pytest.raises(MeasurementError):
+        model_bench.reference_swing()
 
 
 # PARAMETERS OF A CORNER
-def write_block_runs(folder, weights_p, weights_n, rise, fall, cf_p, cf_n):
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREFP", "1.4")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.2")
+    monkeypatch.setattr(array_post, "feedback_capacitance", stand_in_reader(2.12e-12, 2.08e-12))
+
+
+def write_block_runs(folder, weights_p, weights_n, rise, fall):
     write_columns(folder / "array.dat", *array_record(weights_p, weights_n))
     write_columns(folder / "model_transfer.dat", *transfer_sweep())
-    time, vod = step_record(rise, fall)
-    write_columns(folder / "model_step.dat", time, vod, cf_record(cf_p)[1], cf_record(cf_n)[1])
+    write_columns(folder / "model_step.dat", *step_record(rise, fall))
 
 
 @pytest.mark.parametrize("rise, fall", [(50e6, 80e6), (80e6, 50e6)])
-def test_parameters_of_synthetic_block_runs(tmp_path, monkeypatch, rise, fall):
-    monkeypatch.setenv("SIGNOFF_VREFP", "1.4")
-    monkeypatch.setenv("SIGNOFF_VREFN", "0.2")
+def test_parameters_of_synthetic_block_runs(tmp_path, corner, rise, fall):
     weights = element_weights()
-    write_block_runs(tmp_path, weights, -0.98 * weights, rise, fall, 2.12, 2.08)
+    write_block_runs(tmp_path, weights, -0.98 * weights, rise, fall)
     values = model_bench.parameters(tmp_path, "ugf_mhz             =  1.510000e+01\n")
     assert values["weight_p"] == pytest.approx(weights, abs=1e-12)
     assert values["weight_n"] == pytest.approx(-0.98 * weights, abs=1e-12)
@@ -259,18 +306,26 @@ def test_parameters_of_synthetic_block_runs(tmp_path, monkeypatch, rise, fall):
 
 
 @pytest.mark.parametrize("log", ["", "ugf_mhz = 15.1\nugf_mhz = 14.9\n", "ugf_mhz = failed\n"])
-def test_parameters_without_one_unity_gain_frequency_fail(tmp_path, log):
+def test_parameters_without_one_unity_gain_frequency_fail(tmp_path, corner, log):
     weights = element_weights()
-    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6, CF, CF)
+    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6)
     with pytest.raises(ValueError):
         model_bench.parameters(tmp_path, log)
 
 
-def test_parameters_without_the_step_record_fail(tmp_path):
+def test_parameters_without_the_step_record_fail(tmp_path, corner):
     weights = element_weights()
-    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6, CF, CF)
+    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6)
     (tmp_path / "model_step.dat").unlink()
     with pytest.raises(MeasurementError):
+        model_bench.parameters(tmp_path, "ugf_mhz = 15.1\n")
+
+
+def test_parameters_without_the_references_fail(tmp_path, corner, monkeypatch):
+    weights = element_weights()
+    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6)
+    monkeypatch.delenv("SIGNOFF_VREFN")
+    with pytest.raises(MeasurementError, match="SIGNOFF_VREFN"):
         model_bench.parameters(tmp_path, "ugf_mhz = 15.1\n")
 
 
@@ -361,6 +416,48 @@ def test_model_refuses_a_parameter_file_short_of_weights(model, tmp_path):
     done = run_model(model, tmp_path)
     assert done.returncode != 0
     assert "holds 474 values, expected 480" in done.stdout + done.stderr
+
+
+# SETTLING
+@pytest.fixture(scope="module")
+def settle_model(tmp_path_factory):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "the model needs Icarus Verilog (iverilog, vvp)"
+    program = tmp_path_factory.mktemp("settle") / "settle.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_settle_tb", "-o", str(program),
+                    str(ROOT / "benches/model_settle_tb.sv"), str(ROOT / "rtl/jordac_model.sv"),
+                    str(ROOT / "rtl/jordac_logic.sv")], check=True)
+    return program
+
+
+def settle_readings(program, folder):
+    done = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    readings = {"rise": [], "fall": []}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] in readings:
+            readings[fields[0]].append((float(fields[1]) * 1e-9, float(fields[2])))
+    return {name: np.array(values) for name, values in readings.items()}
+
+
+@pytest.mark.parametrize("slew", [10e6, 200e6])
+def test_full_scale_steps_slew_then_settle_with_one_time_constant(settle_model, tmp_path, slew):
+    # At 10 V/us the step slews for about 140 ns before 0.19 V remain, and at 200 V/us it never slews.
+    values = ideal_parameters()
+    values.update(ugf_hz=15e6, slew=slew)
+    model_bench.write_parameters(tmp_path / "jordac_model.par", values, "tt")
+    readings = settle_readings(settle_model, tmp_path)
+
+    ratio = values["c_vg"] / CF
+    tau = ratio / (2 * np.pi * 15e6)
+    level = element_weights().sum() / CF / (1 + ratio / GAIN)
+    for name, start, end in (("rise", -level, level), ("fall", level, -level)):
+        elapsed, measured = readings[name].T
+        assert len(elapsed) == 10
+        assert measured == pytest.approx(settling(elapsed, start, end, slew, tau), abs=1e-6)
+    slewing = (2 * level - slew * tau) / slew
+    if slew < 2 * level / tau:
+        assert elapsed[0] < slewing - tau and elapsed[-1] > slewing + 3 * tau
 
 
 # MAJOR CARRIES

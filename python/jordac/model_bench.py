@@ -10,10 +10,10 @@ import sys
 
 import numpy as np
 
-from . import floorplan
+from . import array_post, floorplan
 from .dnl_post import levels
 from .measure import LSB_BITS, THERMO, MeasurementError, linearity, major_carries, read_wrdata, sample, worst
-from .spectrum import analyse, read_record, spur_line
+from .spectrum import analyse, error_spectrum, read_record, spur_line
 
 ROOT = pathlib.Path.cwd()
 ELEMENTS = THERMO + LSB_BITS
@@ -132,17 +132,31 @@ def slew_rate(time, vod, start, end):
     return slope[inside].max()
 
 
-def feedback_capacitance(time, charge):
-    """CF in pF: the bench's 0.5 V output step copied twice into 1 pF."""
-    value = np.diff(sample(time, charge, [STEP_UP - BEFORE_EDGE, STEP_DOWN]))[0]
-    if value <= 0:
-        raise MeasurementError("the CF bench read no charge")
-    return value
+def feedback_capacitance(time, charge_p, charge_n):
+    """CF of each side in pF, from the array bench's output step after its element steps."""
+    values = np.asarray(array_post.feedback_capacitance(time, charge_p, charge_n), float) * 1e12
+    if values.shape != (2,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError(f"the array bench gave CF of {values} pF")
+    return values[0], values[1]
+
+
+def reference_swing():
+    """VREFP - VREFN of the corner, V."""
+    try:
+        swing = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+    except KeyError as missing:
+        raise MeasurementError(f"{missing.args[0]} is not set, so the array's charge has no voltage") from None
+    except ValueError as error:
+        raise MeasurementError(f"a reference is not a number: {error}") from None
+    if not swing > 0:
+        raise MeasurementError(f"VREFP - VREFN is {swing} V")
+    return swing
 
 
 def parameters(folder, ugf_log):
     time, charges = read_wrdata(folder / "array.dat", ["qp", "qn"])
     weight_p, weight_n = charge_weights(time, charges["qp"], charges["qn"])
+    cf_p, cf_n = feedback_capacitance(time, charges["qp"], charges["qn"])
 
     time, sweep = read_wrdata(folder / "model_transfer.dat", ["vid", "vod"])
     grid, vid_table = transfer_table(time, sweep["vid"], sweep["vod"])
@@ -152,13 +166,10 @@ def parameters(folder, ugf_log):
         raise MeasurementError("the OTA bench printed no unity-gain frequency")
     ugf_hz = float(found[0]) * 1e6
 
-    time, waves = read_wrdata(folder / "model_step.dat", ["vod", "cfp", "cfn"])
+    time, waves = read_wrdata(folder / "model_step.dat", ["vod"])
     slew = min(slew_rate(time, waves["vod"], STEP_UP, STEP_DOWN),
                slew_rate(time, -waves["vod"], STEP_DOWN, time[-1]))
-    cf_p = feedback_capacitance(time, waves["cfp"])
-    cf_n = feedback_capacitance(time, waves["cfn"])
-    swing = float(os.environ.get("SIGNOFF_VREFP", 1.3)) - float(os.environ.get("SIGNOFF_VREFN", 0.3))
-    c_vg = 0.5 * (cf_p + cf_n) + 0.5 * (weight_p.sum() - weight_n.sum()) / swing
+    c_vg = 0.5 * (cf_p + cf_n) + 0.5 * (weight_p.sum() - weight_n.sum()) / reference_swing()
     return {
         "weight_p": weight_p, "weight_n": weight_n, "cf_p": cf_p, "cf_n": cf_n, "c_vg": c_vg,
         "grid": grid, "vod_first": grid[0], "vod_step": grid[1] - grid[0], "transfer": vid_table,
@@ -236,10 +247,16 @@ def main(argv=None):
             folder, "vvp.log")
         codes, vod = read_record(folder / "model_sine.rec")
         spectrum = analyse(vod, args.cycles, fs=SAMPLE_RATE)
+        ideal = analyse(codes, args.cycles, fs=SAMPLE_RATE)
+        error = error_spectrum(vod, codes, args.cycles, fs=SAMPLE_RATE)
         carries = model_carries(folder / "model_ramp.rec")
 
         figures.update({
             "sfdr_dbc": spectrum.sfdr_dbc,
+            "ideal_sfdr_dbc": ideal.sfdr_dbc,
+            "error_spur_dbc": error.spur_dbc,
+            "error_spur_bin": error.spur_bin,
+            "error_total_dbc": error.error_dbc,
             "sndr_db": spectrum.sndr_db,
             "thd_dbc": spectrum.thd_dbc,
             "carrier_dbfs": spectrum.carrier_dbfs,
@@ -272,6 +289,10 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     for spur in spectrum.spurs:
         print(spur_line(spur))
+    for spur in ideal.spurs:
+        print(spur_line(spur, label="ideal spur"))
+    for spur in error.spurs:
+        print(spur_line(spur, label="error spur"))
     return 0
 
 

@@ -1,4 +1,5 @@
-"""SFDR, SNDR and the largest spurs of the model's coherent sine record."""
+"""SFDR, SNDR and the largest spurs of the model's coherent sine record, beside those of its ideal codes,
+and the spectrum of the model's error against those codes."""
 
 import argparse
 import math
@@ -35,6 +36,16 @@ class Spectrum:
     sfdr_dbc: float
     sndr_db: float
     thd_dbc: float
+    spurs: list                # largest first
+
+
+@dataclass(frozen=True)
+class ErrorSpectrum:
+    gain: float                # fitted output per code, V
+    offset: float              # fitted output at code 0, V
+    spur_dbc: float            # largest error bin over the carrier
+    spur_bin: int
+    error_dbc: float           # whole error power over the carrier
     spurs: list                # largest first
 
 
@@ -80,8 +91,25 @@ def db(ratio):
         return float(10 * np.log10(ratio))
 
 
-def analyse(vod, cycles, harmonics=9, fs=None, spurs=SPURS):
-    """Spectrum of a tone of exactly `cycles` cycles in the record, rectangular window, DC left out."""
+def one_sided_power(values):
+    """Power per bin of a record of even length, DC left out."""
+    samples = len(values)
+    power = np.abs(np.fft.rfft(values)) ** 2 / samples ** 2
+    power[1:samples // 2] *= 2
+    power[0] = 0.0
+    return power
+
+
+def largest_spurs(power, carrier, harmonic_bins, fs, count):
+    samples = 2 * (power.size - 1)
+    ranked = np.argsort(power[1:])[::-1][:count] + 1
+    scale = fs if fs is not None else 1.0
+    return [Spur(int(frequency_bin), float(frequency_bin / samples * scale), db(power[frequency_bin] / carrier),
+                 harmonic_bins.get(int(frequency_bin))) for frequency_bin in ranked]
+
+
+def checked_record(vod, cycles, harmonics, fs):
+    """The record as floats, and its harmonics' bins, once it can hold a coherent tone."""
     vod = np.asarray(vod, float)
     samples = vod.size
     if vod.ndim != 1 or samples < MIN_SAMPLES or not np.all(np.isfinite(vod)):
@@ -105,11 +133,14 @@ def analyse(vod, cycles, harmonics=9, fs=None, spurs=SPURS):
     for frequency_bin, order in harmonic_bins.items():
         if abs(frequency_bin - cycles) <= 1:
             raise MeasurementError(f"harmonic {order} of {cycles} cycles folds onto bin {frequency_bin}, next to the carrier")
+    return vod, cycles, harmonic_bins
 
-    # One-sided power per bin
-    power = np.abs(np.fft.rfft(vod)) ** 2 / samples ** 2
-    power[1:samples // 2] *= 2
-    power[0] = 0.0
+
+def analyse(vod, cycles, harmonics=9, fs=None, spurs=SPURS):
+    """Spectrum of a tone of exactly `cycles` cycles in the record, rectangular window, DC left out."""
+    vod, cycles, harmonic_bins = checked_record(vod, cycles, harmonics, fs)
+    samples = vod.size
+    power = one_sided_power(vod)
 
     # Coherence
     largest = int(np.argmax(power))
@@ -131,8 +162,6 @@ def analyse(vod, cycles, harmonics=9, fs=None, spurs=SPURS):
     # Figures
     others = power.copy()
     others[cycles] = 0.0
-    ranked = np.argsort(others[1:])[::-1][:spurs] + 1
-    scale = fs if fs is not None else 1.0
     amplitude = math.sqrt(2 * carrier)
     return Spectrum(
         samples=samples,
@@ -142,14 +171,44 @@ def analyse(vod, cycles, harmonics=9, fs=None, spurs=SPURS):
         sfdr_dbc=db(carrier / others.max()),
         sndr_db=db(carrier / others.sum()),
         thd_dbc=db(power[list(harmonic_bins)].sum() / carrier),
-        spurs=[Spur(int(frequency_bin), float(frequency_bin / samples * scale), db(others[frequency_bin] / carrier),
-                    harmonic_bins.get(int(frequency_bin))) for frequency_bin in ranked],
+        spurs=largest_spurs(others, carrier, harmonic_bins, fs, spurs),
     )
 
 
-def spur_line(spur, unit=" Hz"):
+def error_spectrum(vod, codes, cycles, harmonics=9, fs=None, spurs=SPURS):
+    """Spectrum of the output less a least-squares line through its codes, over the output's carrier.
+    The fit takes out the span's gain error and the offset, which would otherwise stand at the carrier
+    and at DC, so what remains is what the circuit adds to the ideal codes. Every bin counts, the
+    carrier's included."""
+    result = analyse(vod, cycles, harmonics, fs)
+    _, _, harmonic_bins = checked_record(vod, cycles, harmonics, fs)
+    codes = np.asarray(codes)
+    if codes.shape != (result.samples,) or not np.all(np.isfinite(codes)):
+        raise MeasurementError(f"need one finite code for each of the {result.samples} outputs")
+    if np.ptp(codes) == 0:
+        raise MeasurementError("every code is the same, so no gain can be fitted")
+
+    vod = np.asarray(vod, float)
+    codes = codes.astype(float)
+    (gain, offset), *_ = np.linalg.lstsq(np.column_stack([codes, np.ones_like(codes)]), vod, rcond=None)
+    if not gain > 0:
+        raise MeasurementError(f"the output falls as the code rises (fitted gain {gain:.4g} V per code)")
+    power = one_sided_power(vod - (gain * codes + offset))
+    carrier = 0.5 * result.carrier_v ** 2
+    spur_bin = int(np.argmax(power))
+    return ErrorSpectrum(
+        gain=float(gain),
+        offset=float(offset),
+        spur_dbc=db(power[spur_bin] / carrier),
+        spur_bin=spur_bin,
+        error_dbc=db(power.sum() / carrier),
+        spurs=largest_spurs(power, carrier, harmonic_bins, fs, spurs),
+    )
+
+
+def spur_line(spur, unit=" Hz", label="spur"):
     order = f", harmonic {spur.harmonic}" if spur.harmonic else ""
-    return f"# spur bin {spur.bin} at {spur.frequency:.6g}{unit}: {spur.dbc:.2f} dBc{order}"
+    return f"# {label} bin {spur.bin} at {spur.frequency:.6g}{unit}: {spur.dbc:.2f} dBc{order}"
 
 
 def main(argv=None):
@@ -162,19 +221,26 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        _, vod = read_record(args.record)
+        codes, vod = read_record(args.record)
         result = analyse(vod, args.cycles, args.harmonics, args.fs)
-    except MeasurementError as error:
-        print(f"ERROR: spectrum: {error}")
+        ideal = analyse(codes, args.cycles, args.harmonics, args.fs)
+        error = error_spectrum(vod, codes, args.cycles, args.harmonics, args.fs)
+    except MeasurementError as failure:
+        print(f"ERROR: spectrum: {failure}")
         return 1
 
     unit = " Hz" if args.fs else " fs"
     print(f"{args.prefix}sfdr_dbc = {result.sfdr_dbc:.6g}")
     print(f"{args.prefix}sndr_db = {result.sndr_db:.6g}")
+    print(f"{args.prefix}ideal_sfdr_dbc = {ideal.sfdr_dbc:.6g}")
+    print(f"{args.prefix}error_spur_dbc = {error.spur_dbc:.6g}")
+    print(f"{args.prefix}error_spur_bin = {error.spur_bin}")
     print(f"# carrier bin {result.cycles} of {result.samples}: {result.carrier_v:.6g} V peak, {result.carrier_dbfs:.3f} dBFS")
     print(f"# thd_dbc {result.thd_dbc:.2f} over harmonics 2 to {args.harmonics}")
     for spur in result.spurs:
         print(spur_line(spur, unit))
+    for spur in error.spurs:
+        print(spur_line(spur, unit, "error spur"))
     return 0
 
 

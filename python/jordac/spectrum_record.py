@@ -7,6 +7,9 @@ import sys
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SPUR = re.compile(r"^# spur (.*)$", re.M)
+IDEAL_SPUR = re.compile(r"^# ideal spur (.*)$", re.M)
+ERROR_SPUR = re.compile(r"^# error spur (.*)$", re.M)
+NEEDED = {"sfdr_dbc", "sndr_db", "thd_dbc", "ideal_sfdr_dbc", "error_spur_dbc", "error_spur_bin"}
 ERROR = re.compile(r"^ERROR: (.*)$", re.M)
 
 
@@ -22,12 +25,13 @@ def commit():
 
 
 def read_run(folder, corner):
-    """(date, figures, spurs, failure) of one corner's run; failure is None for a good run."""
+    """The date, view, figures and spur lines of one corner's run, and why it failed (None for a good run)."""
     log = folder / f"{corner}.log"
     if not log.exists():
-        return None, {}, [], f"no log {log}"
+        return {"date": None, "view": None, "figures": {}, "spurs": {}, "failure": f"no log {log}"}
     text = log.read_text(errors="replace")
     date = re.search(r"^date (.*)$", text, re.M)
+    view = re.search(r"^view (schematic|extracted)$", text, re.M)
     status = re.search(r"^exit (\d+)$", text, re.M)
     output = folder / corner / "spec" / "spectrum" / corner / "command.log"
     command = output.read_text(errors="replace") if output.exists() else ""
@@ -39,34 +43,54 @@ def read_run(folder, corner):
         failure = ERROR.search(command)[1]
     elif status[1] != "0":
         failure = f"signoff sim exited {status[1]}"
-    elif not {"sfdr_dbc", "sndr_db"} <= figures.keys():
-        failure = "no SFDR or SNDR was printed"
-    return date[1] if date else "unknown date", figures, SPUR.findall(command), failure
+    elif not NEEDED <= figures.keys():
+        failure = f"no {', '.join(sorted(NEEDED - figures.keys()))} was printed"
+    elif not view:
+        failure = "the log does not say whether the array was extracted"
+    spurs = {"model": SPUR.findall(command), "ideal": IDEAL_SPUR.findall(command), "error": ERROR_SPUR.findall(command)}
+    return {"date": date[1] if date else "unknown date", "view": view[1] if view else None, "figures": figures,
+            "spurs": spurs, "failure": failure}
 
 
 def report(folder, corners):
+    runs = {corner: read_run(folder, corner) for corner in corners}
+    views = sorted({run["view"] for run in runs.values() if run["view"]})
+    array = {"extracted": "the extracted array", "schematic": "the array's schematic"}
+    described = " or ".join(array[view] for view in views) or "an array whose view was not recorded"
     lines = [
         "# Model spectrum",
         "",
         "These records run the real-number model (rtl/jordac_model.sv) with 65,536 samples holding 3,273",
         "cycles of a 0.9 full-scale tone, 49.94 kHz at 1 MS/s. Each corner's parameters come from block runs",
-        "of that corner with the extracted array, as in the model testbench. `make spectrum` wrote this page",
+        f"of that corner with {described}, as in the model testbench. `make spectrum` wrote this page",
         f"from the runs in build/spectrum, on commit {commit()}. All figures are from the model.",
         "",
-        "| corner | run (UTC) | SFDR (dBc) | SNDR (dB) | THD (dBc) | largest spurs |",
-        "|---|---|---|---|---|---|",
+        "A coherent tone quantised to 10 bits has spurs near -83 dBc even from a perfect DAC, so the SFDR of",
+        "the ideal codes stands beside the model's. The error is the model's output less a least-squares",
+        "line through its codes. The fit takes out the gain error of the span and the offset, so the error's",
+        "largest bin, given over the carrier, is what the circuit adds to the ideal codes.",
+        "",
+        "| corner | run (UTC) | array | SFDR (dBc) | ideal codes' SFDR (dBc) | SNDR (dB) | THD (dBc) | "
+        "largest spurs | largest error bin (dBc at bin) | largest error bins |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures = []
-    for corner in corners:
-        date, figures, spurs, failure = read_run(folder, corner)
-        if failure:
-            failures.append(f"- {corner}: {failure}")
-            lines.append(f"| {corner} | {date} | failed | | | |")
+    for corner, run in runs.items():
+        if run["failure"]:
+            failures.append(f"- {corner}: {run['failure']}")
+            lines.append(f"| {corner} | {run['date'] or ''} | {run['view'] or ''} | failed | | | | | | |")
             continue
-        largest = "<br>".join(spurs[:3])
-        lines.append(f"| {corner} | {date} | {figures['sfdr_dbc']:.1f} | {figures['sndr_db']:.1f} | "
-                     f"{figures.get('thd_dbc', float('nan')):.1f} | {largest} |")
+        figures, spurs = run["figures"], run["spurs"]
+        lines.append(f"| {corner} | {run['date']} | {run['view']} | {figures['sfdr_dbc']:.1f} | "
+                     f"{figures['ideal_sfdr_dbc']:.1f} | {figures['sndr_db']:.1f} | {figures['thd_dbc']:.1f} | "
+                     f"{'<br>'.join(spurs['model'][:3])} | {figures['error_spur_dbc']:.1f} at "
+                     f"{figures['error_spur_bin']:.0f} | {'<br>'.join(spurs['error'][:3])} |")
     lines.append("")
+
+    ideal = next((run["spurs"]["ideal"] for run in runs.values() if not run["failure"] and run["spurs"]["ideal"]), [])
+    if ideal:
+        lines += ["The ideal codes are the same at every corner. Their largest spurs:", ""]
+        lines += [f"- {spur}" for spur in ideal[:3]] + [""]
     if failures:
         lines += ["Failed runs:", ""] + failures + [""]
     else:
