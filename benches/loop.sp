@@ -6,15 +6,22 @@ JORDAC loop gain of the OTA with feedback network, array, element cells and load
 .include ../cells/jordac_bias.spice
 .include ../cells/jordac_element.spice
 
-* One core is measured in both configurations. RSTA is low for the running loop
-* and its transient cross-check, then its source is raised and the ac analyses
-* are repeated in reset. This keeps the transient to one core.
+* One core is measured in both configurations. RSTA and PARK are low for the
+* running loop and its transient cross-check, then rst_level raises both, as
+* the reset sequencer does, and the ac analyses are repeated in reset. This
+* keeps the transient to one core.
 
-.param t_dm=100n t_cm=1u t_edge=1n
+.param t_dm=100n t_cm=1u t_edge=1n rst_level=0
 
-* SUPPLY AND REFERENCES
+* SUPPLIES AND REFERENCES
+* The OTA and the bias each have their own supply source, so that their
+* currents are read at their ports.
 VDD vdd_source 0 {vdd}
 RDD vdd_source vdd 1
+VDDOTA vddota_source 0 {vdd}
+RDDOTA vddota_source vddota 1
+VDDBIAS vddbias_source 0 {vdd}
+RDDBIAS vddbias_source vddbias 1
 VREFP vrefp_source 0 {vrefp}
 RREFP vrefp_source vrefp_r 50
 LREFP vrefp_r vrefp 1n
@@ -33,13 +40,13 @@ RCMPIN vcmpin_source vcmpin_r 50
 LCMPIN vcmpin_r vcmpin 1n
 
 * BIAS
-XBIAS ibn ibp vdd 0 jordac_bias
+XBIAS ibn ibp vddbias 0 jordac_bias
 
 * RESET AND PARK THROUGH LOGIC OUTPUT CELLS
-VRSTA rsta_in 0 dc 0
+VRSTA rsta_in 0 dc {rst_level}
 XBRSTA rsta_in 0 0 vdd vdd rsta sky130_fd_sc_hd__buf_2
 XRSTAB rsta 0 0 vdd vdd rstab sky130_fd_sc_hd__inv_1
-VPARK park_in 0 0
+VPARK park_in 0 dc {rst_level}
 XBPARK park_in 0 0 vdd vdd park sky130_fd_sc_hd__buf_4
 XPARKB park 0 0 vdd vdd parkb sky130_fd_sc_hd__inv_4
 CWPARK park 0 60f $ wire estimate
@@ -128,12 +135,21 @@ XLB3 lb3 park parkb vrefp vrefn vcm botp34 botn34 vdd 0 jordac_element
 XLB4 lb4 park parkb vrefp vrefn vcm botp35 botn35 vdd 0 jordac_element
 
 * CORE
-XOTA inp inn outp outn vcmpin ibn ibp vdd 0 jordac_ota
+XOTA inp inn outp outn vcmpin ibn ibp vddota 0 jordac_ota
 XFB vgp vgn outp outn rsta rstab vdd 0 jordac_fb
 XARRAY
 + botp35 botp34 botp33 botp32 botp31 botp30 botp29 botp28 botp27 botp26 botp25 botp24 botp23 botp22 botp21 botp20 botp19 botp18 botp17 botp16 botp15 botp14 botp13 botp12 botp11 botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
 + botn35 botn34 botn33 botn32 botn31 botn30 botn29 botn28 botn27 botn26 botn25 botn24 botn23 botn22 botn21 botn20 botn19 botn18 botn17 botn16 botn15 botn14 botn13 botn12 botn11 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ vgp vgn vcm rsta 0 jordac_array
++ vgp vgn outp outn vcm rsta 0 jordac_array
+
+* ROUTES BETWEEN BLOCKS
+* The same estimates as the top level's.
+CWIBN ibn 0 30f $ wire estimate, bias to OTA
+CWIBP ibp 0 30f $ wire estimate, bias to OTA
+CWVGP vgp 0 10f $ wire estimate, array to OTA and reset path
+CWVGN vgn 0 10f $ wire estimate
+CWOUTP outp 0 20f $ wire estimate, OTA to CF, reset path and output pin
+CWOUTN outn 0 20f $ wire estimate
 
 * INJECTION
 * Middlebrook injection between the array's VG node and the OTA input, anti-phase
@@ -165,7 +181,10 @@ VTIA tia 0 0.9
 * converges directly. The PMOS-side guesses are fitted to the three corners,
 * where the supply and the PMOS threshold move together. At ff_hot the
 * break-before-make loops of the element cells also need a start, which
-* their code gives.
+* their code gives. Every driver node of the element cells and each logic
+* output cell gets its level from the code and rst_level, because the OTA's
+* own configuration simulates the kit's extracted logic cells, and with
+* fewer guesses every solve there, in reset too, fell back to gmin stepping.
 * KLU factors this matrix faster than the default solver, and the deck has no
 * noise analysis, which KLU breaks.
 .nodeset v(vgp)={vcm} v(vgn)={vcm} v(inp)={vcm} v(inn)={vcm} v(outp)={vcm} v(outn)={vcm}
@@ -174,11 +193,47 @@ VTIA tia 0 0.9
 .nodeset v(xota.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xota.sense)={vcm}
 .nodeset v(xota.tailp)=0.27 v(xota.tailn)=0.27 v(xota.vcasn)=0.99 v(xota.kick)=0.07
-.nodeset v(xth5.one_p)=0 v(xth6.one_p)=0 v(xth8.one_p)=0 v(xth9.one_p)=0 v(xth10.one_p)=0 v(xth12.one_p)=0 v(xth14.one_p)=0 v(xth15.one_p)=0
-.nodeset v(xth16.one_p)=0 v(xth17.one_p)=0 v(xth18.one_p)=0 v(xth20.one_p)=0 v(xth21.one_p)=0 v(xth22.one_p)=0 v(xth24.one_p)=0 v(xth25.one_p)=0
+.nodeset v(xth5.one_p)={rst_level} v(xth6.one_p)={rst_level} v(xth8.one_p)={rst_level} v(xth9.one_p)={rst_level} v(xth10.one_p)={rst_level} v(xth12.one_p)={rst_level} v(xth14.one_p)={rst_level} v(xth15.one_p)={rst_level}
+.nodeset v(xth16.one_p)={rst_level} v(xth17.one_p)={rst_level} v(xth18.one_p)={rst_level} v(xth20.one_p)={rst_level} v(xth21.one_p)={rst_level} v(xth22.one_p)={rst_level} v(xth24.one_p)={rst_level} v(xth25.one_p)={rst_level}
 .nodeset v(xth0.one_p)={vdd} v(xth1.one_p)={vdd} v(xth2.one_p)={vdd} v(xth3.one_p)={vdd} v(xth4.one_p)={vdd} v(xth7.one_p)={vdd} v(xth11.one_p)={vdd} v(xth13.one_p)={vdd}
 .nodeset v(xth19.one_p)={vdd} v(xth23.one_p)={vdd} v(xth26.one_p)={vdd} v(xth27.one_p)={vdd} v(xth28.one_p)={vdd} v(xth29.one_p)={vdd} v(xth30.one_p)={vdd} v(xlb0.one_p)={vdd}
 .nodeset v(xlb1.one_p)={vdd} v(xlb2.one_p)={vdd} v(xlb3.one_p)={vdd} v(xlb4.one_p)={vdd}
+.nodeset v(xth0.one_n)=0 v(xth0.zero_n)={vdd - rst_level} v(xth0.zero_p)={rst_level} v(xth0.park_n)={rst_level} v(xth0.park_p)={vdd - rst_level} v(xth1.one_n)=0
+.nodeset v(xth1.zero_n)={vdd - rst_level} v(xth1.zero_p)={rst_level} v(xth1.park_n)={rst_level} v(xth1.park_p)={vdd - rst_level} v(xth2.one_n)=0 v(xth2.zero_n)={vdd - rst_level}
+.nodeset v(xth2.zero_p)={rst_level} v(xth2.park_n)={rst_level} v(xth2.park_p)={vdd - rst_level} v(xth3.one_n)=0 v(xth3.zero_n)={vdd - rst_level} v(xth3.zero_p)={rst_level}
+.nodeset v(xth3.park_n)={rst_level} v(xth3.park_p)={vdd - rst_level} v(xth4.one_n)=0 v(xth4.zero_n)={vdd - rst_level} v(xth4.zero_p)={rst_level} v(xth4.park_n)={rst_level}
+.nodeset v(xth4.park_p)={vdd - rst_level} v(xth5.one_n)={vdd - rst_level} v(xth5.zero_n)=0 v(xth5.zero_p)={vdd} v(xth5.park_n)={rst_level} v(xth5.park_p)={vdd - rst_level}
+.nodeset v(xth6.one_n)={vdd - rst_level} v(xth6.zero_n)=0 v(xth6.zero_p)={vdd} v(xth6.park_n)={rst_level} v(xth6.park_p)={vdd - rst_level} v(xth7.one_n)=0
+.nodeset v(xth7.zero_n)={vdd - rst_level} v(xth7.zero_p)={rst_level} v(xth7.park_n)={rst_level} v(xth7.park_p)={vdd - rst_level} v(xth8.one_n)={vdd - rst_level} v(xth8.zero_n)=0
+.nodeset v(xth8.zero_p)={vdd} v(xth8.park_n)={rst_level} v(xth8.park_p)={vdd - rst_level} v(xth9.one_n)={vdd - rst_level} v(xth9.zero_n)=0 v(xth9.zero_p)={vdd}
+.nodeset v(xth9.park_n)={rst_level} v(xth9.park_p)={vdd - rst_level} v(xth10.one_n)={vdd - rst_level} v(xth10.zero_n)=0 v(xth10.zero_p)={vdd} v(xth10.park_n)={rst_level}
+.nodeset v(xth10.park_p)={vdd - rst_level} v(xth11.one_n)=0 v(xth11.zero_n)={vdd - rst_level} v(xth11.zero_p)={rst_level} v(xth11.park_n)={rst_level} v(xth11.park_p)={vdd - rst_level}
+.nodeset v(xth12.one_n)={vdd - rst_level} v(xth12.zero_n)=0 v(xth12.zero_p)={vdd} v(xth12.park_n)={rst_level} v(xth12.park_p)={vdd - rst_level} v(xth13.one_n)=0
+.nodeset v(xth13.zero_n)={vdd - rst_level} v(xth13.zero_p)={rst_level} v(xth13.park_n)={rst_level} v(xth13.park_p)={vdd - rst_level} v(xth14.one_n)={vdd - rst_level} v(xth14.zero_n)=0
+.nodeset v(xth14.zero_p)={vdd} v(xth14.park_n)={rst_level} v(xth14.park_p)={vdd - rst_level} v(xth15.one_n)={vdd - rst_level} v(xth15.zero_n)=0 v(xth15.zero_p)={vdd}
+.nodeset v(xth15.park_n)={rst_level} v(xth15.park_p)={vdd - rst_level} v(xth16.one_n)={vdd - rst_level} v(xth16.zero_n)=0 v(xth16.zero_p)={vdd} v(xth16.park_n)={rst_level}
+.nodeset v(xth16.park_p)={vdd - rst_level} v(xth17.one_n)={vdd - rst_level} v(xth17.zero_n)=0 v(xth17.zero_p)={vdd} v(xth17.park_n)={rst_level} v(xth17.park_p)={vdd - rst_level}
+.nodeset v(xth18.one_n)={vdd - rst_level} v(xth18.zero_n)=0 v(xth18.zero_p)={vdd} v(xth18.park_n)={rst_level} v(xth18.park_p)={vdd - rst_level} v(xth19.one_n)=0
+.nodeset v(xth19.zero_n)={vdd - rst_level} v(xth19.zero_p)={rst_level} v(xth19.park_n)={rst_level} v(xth19.park_p)={vdd - rst_level} v(xth20.one_n)={vdd - rst_level} v(xth20.zero_n)=0
+.nodeset v(xth20.zero_p)={vdd} v(xth20.park_n)={rst_level} v(xth20.park_p)={vdd - rst_level} v(xth21.one_n)={vdd - rst_level} v(xth21.zero_n)=0 v(xth21.zero_p)={vdd}
+.nodeset v(xth21.park_n)={rst_level} v(xth21.park_p)={vdd - rst_level} v(xth22.one_n)={vdd - rst_level} v(xth22.zero_n)=0 v(xth22.zero_p)={vdd} v(xth22.park_n)={rst_level}
+.nodeset v(xth22.park_p)={vdd - rst_level} v(xth23.one_n)=0 v(xth23.zero_n)={vdd - rst_level} v(xth23.zero_p)={rst_level} v(xth23.park_n)={rst_level} v(xth23.park_p)={vdd - rst_level}
+.nodeset v(xth24.one_n)={vdd - rst_level} v(xth24.zero_n)=0 v(xth24.zero_p)={vdd} v(xth24.park_n)={rst_level} v(xth24.park_p)={vdd - rst_level} v(xth25.one_n)={vdd - rst_level}
+.nodeset v(xth25.zero_n)=0 v(xth25.zero_p)={vdd} v(xth25.park_n)={rst_level} v(xth25.park_p)={vdd - rst_level} v(xth26.one_n)=0 v(xth26.zero_n)={vdd - rst_level}
+.nodeset v(xth26.zero_p)={rst_level} v(xth26.park_n)={rst_level} v(xth26.park_p)={vdd - rst_level} v(xth27.one_n)=0 v(xth27.zero_n)={vdd - rst_level} v(xth27.zero_p)={rst_level}
+.nodeset v(xth27.park_n)={rst_level} v(xth27.park_p)={vdd - rst_level} v(xth28.one_n)=0 v(xth28.zero_n)={vdd - rst_level} v(xth28.zero_p)={rst_level} v(xth28.park_n)={rst_level}
+.nodeset v(xth28.park_p)={vdd - rst_level} v(xth29.one_n)=0 v(xth29.zero_n)={vdd - rst_level} v(xth29.zero_p)={rst_level} v(xth29.park_n)={rst_level} v(xth29.park_p)={vdd - rst_level}
+.nodeset v(xth30.one_n)=0 v(xth30.zero_n)={vdd - rst_level} v(xth30.zero_p)={rst_level} v(xth30.park_n)={rst_level} v(xth30.park_p)={vdd - rst_level} v(xlb0.one_n)=0
+.nodeset v(xlb0.zero_n)={vdd - rst_level} v(xlb0.zero_p)={rst_level} v(xlb0.park_n)={rst_level} v(xlb0.park_p)={vdd - rst_level} v(xlb1.one_n)=0 v(xlb1.zero_n)={vdd - rst_level}
+.nodeset v(xlb1.zero_p)={rst_level} v(xlb1.park_n)={rst_level} v(xlb1.park_p)={vdd - rst_level} v(xlb2.one_n)=0 v(xlb2.zero_n)={vdd - rst_level} v(xlb2.zero_p)={rst_level}
+.nodeset v(xlb2.park_n)={rst_level} v(xlb2.park_p)={vdd - rst_level} v(xlb3.one_n)=0 v(xlb3.zero_n)={vdd - rst_level} v(xlb3.zero_p)={rst_level} v(xlb3.park_n)={rst_level}
+.nodeset v(xlb3.park_p)={vdd - rst_level} v(xlb4.one_n)=0 v(xlb4.zero_n)={vdd - rst_level} v(xlb4.zero_p)={rst_level} v(xlb4.park_n)={rst_level} v(xlb4.park_p)={vdd - rst_level}
+.nodeset v(th0)=0 v(th1)=0 v(th2)=0 v(th3)=0 v(th4)=0 v(th5)={vdd} v(th6)={vdd} v(th7)=0
+.nodeset v(th8)={vdd} v(th9)={vdd} v(th10)={vdd} v(th11)=0 v(th12)={vdd} v(th13)=0 v(th14)={vdd} v(th15)={vdd}
+.nodeset v(th16)={vdd} v(th17)={vdd} v(th18)={vdd} v(th20)={vdd} v(th21)={vdd} v(th22)={vdd} v(th23)=0 v(th24)={vdd}
+.nodeset v(th25)={vdd} v(th26)=0 v(th27)=0 v(th28)=0 v(th29)=0 v(th30)=0 v(th19)=0 v(lb0)=0
+.nodeset v(lb1)=0 v(lb2)=0 v(lb3)=0 v(lb4)=0
+.nodeset v(park)={rst_level} v(parkb)={vdd - rst_level} v(rsta)={rst_level} v(rstab)={vdd - rst_level}
 .options klu
 
 .control
@@ -189,12 +244,23 @@ op
 let supply = v(vdd)
 set supply_keep = "$&supply"
 let vg_offset_mv = 1000*max(abs(v(vgp)-v(vcm)), abs(v(vgn)-v(vcm)))
-let tail_run = 1e6*(@m.xota.xmtailp.msky130_fd_pr__nfet_01v8[id] + @m.xota.xmtailn.msky130_fd_pr__nfet_01v8[id])
-* The tail mirrors 3 times the IBN current, so the check also holds with jordac_bias in place.
-let tail_ratio_run = tail_run/(3e6*@m.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id])
+* Tail and supply checks
+* The tail is read at its named nodes. Pulling VG down through the bench path
+* took the tail current to 80% of three times IBN with the tail nodes at 66,
+* 75 and 92 mV at ss_cold, tt and ff_hot, so both must sit above 100 mV.
+* Every OTA branch mirrors IBN or IBP, so by the mirror ratios the OTA draws
+* 22.1 times IBN from its supply and the bias 1.5 times, a ratio of 14.7. That
+* ratio catches a dead OTA or bias, but it fell only to 0.92 of design in the
+* same sweep, so it is no tail check.
+let tail_run_mv = 1000*min(v(xota.tailp), v(xota.tailn))
+let ota_run = -1e6*i(vddota)
+let bias_run = -1e6*i(vddbias)
+let supply_ratio_run = ota_run/(14.7*bias_run)
 set vg_offset_keep = "$&vg_offset_mv"
-set tail_run_keep = "$&tail_run"
-set tail_ratio_run_keep = "$&tail_ratio_run"
+set tail_run_keep = "$&tail_run_mv"
+set ota_run_keep = "$&ota_run"
+set bias_run_keep = "$&bias_run"
+set supply_ratio_run_keep = "$&supply_ratio_run"
 let plate_error_mv = 1000*max(abs(v(botp5)-v(botn5)-v(vrefp)+v(vrefn)), abs(v(botp0)-v(botn0)+v(vrefp)-v(vrefn)))
 set plate_error_keep = "$&plate_error_mv"
 
@@ -273,19 +339,24 @@ set cm_peak_keep = "$&cm_peak"
 save all
 
 * RESET CONFIGURATION, OPERATING POINT
-alter @vcmpin[acmag] = 0
-alter @vinjp[acmag] = 0.5
-alter @vinjn[acmag] = -0.5
-alter @vrsta[dc] = $supply_keep
+* The reset reloads the deck, so the ac drives return to the voltage injection.
+alterparam rst_level = $supply_keep
+reset
 op
 let vg_reset_offset_mv = 1000*max(abs(v(vgp)-v(vcm)), abs(v(vgn)-v(vcm)))
-let tail_rst = 1e6*(@m.xota.xmtailp.msky130_fd_pr__nfet_01v8[id] + @m.xota.xmtailn.msky130_fd_pr__nfet_01v8[id])
-let tail_ratio_rst = tail_rst/(3e6*@m.xota.xmbiasn.msky130_fd_pr__nfet_01v8[id])
+let tail_rst_mv = 1000*min(v(xota.tailp), v(xota.tailn))
+let ota_rst = -1e6*i(vddota)
+let supply_ratio_rst = ota_rst/(-14.7e6*i(vddbias))
 let rsta_v = v(rsta)
+let park_v = v(park)
+let plate_reset_mv = 1000*max(max(abs(v(botp5)-v(vcm)), abs(v(botn5)-v(vcm))), max(abs(v(botp0)-v(vcm)), abs(v(botn0)-v(vcm))))
 set vg_reset_offset_keep = "$&vg_reset_offset_mv"
-set tail_rst_keep = "$&tail_rst"
-set tail_ratio_rst_keep = "$&tail_ratio_rst"
+set tail_rst_keep = "$&tail_rst_mv"
+set ota_rst_keep = "$&ota_rst"
+set supply_ratio_rst_keep = "$&supply_ratio_rst"
 set rsta_keep = "$&rsta_v"
+set park_keep = "$&park_v"
+set plate_reset_keep = "$&plate_reset_mv"
 
 * RESET CONFIGURATION, DIFFERENTIAL LOOP, VOLTAGE INJECTION
 ac dec 20 100 1G
@@ -327,18 +398,30 @@ set cm_rst_keep = "$&cm_ph_rst"
 * OPERATING POINT CHECKS
 let vg_offset_mv = $vg_offset_keep
 let vg_reset_offset_mv = $vg_reset_offset_keep
-let tail_ua = min($tail_run_keep, $tail_rst_keep)
-let tail_ratio = min($tail_ratio_run_keep, $tail_ratio_rst_keep)
+let tail_mv = min($tail_run_keep, $tail_rst_keep)
+let ota_idd_ua = min($ota_run_keep, $ota_rst_keep)
+let bias_idd_ua = $bias_run_keep
+let supply_ratio = min($supply_ratio_run_keep, $supply_ratio_rst_keep)
 let plate_error_mv = $plate_error_keep
-print vg_offset_mv vg_reset_offset_mv tail_ua tail_ratio plate_error_mv
+let plate_reset_mv = $plate_reset_keep
+print vg_offset_mv vg_reset_offset_mv tail_mv ota_idd_ua bias_idd_ua supply_ratio plate_error_mv plate_reset_mv
 if vg_offset_mv > 10
   echo "ERROR: VG of the running configuration sits $&vg_offset_mv mV from VCM, the loop is measured off its operating point"
 end
-if tail_ratio < 0.8
-  echo "ERROR: OTA tail current is $&tail_ua uA, below 80% of three times its IBN current"
+if tail_mv < 100
+  echo "ERROR: the OTA tail sits at $&tail_mv mV, too low to hold its current above 80% of design"
+end
+if supply_ratio < 0.8
+  echo "ERROR: the OTA draws $&ota_idd_ua uA, below 80% of its design share of the bias current"
 end
 if $rsta_keep < 0.9*$supply_keep
   echo "ERROR: RSTA did not rise for the reset configuration"
+end
+if $park_keep < 0.9*$supply_keep
+  echo "ERROR: PARK did not rise for the reset configuration"
+end
+if $plate_reset_keep > 10
+  echo "ERROR: in reset the element cells hold the plates $plate_reset_keep mV off VCM"
 end
 if $plate_error_keep > 10
   echo "ERROR: the element cells hold the plates $plate_error_keep mV off their references"

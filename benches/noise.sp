@@ -43,7 +43,17 @@ XFB vgp vgn outp outn rsta rstab vdd 0 jordac_fb
 XARRAY
 + botp35 botp34 botp33 botp32 botp31 botp30 botp29 botp28 botp27 botp26 botp25 botp24 botp23 botp22 botp21 botp20 botp19 botp18 botp17 botp16 botp15 botp14 botp13 botp12 botp11 botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
 + botn35 botn34 botn33 botn32 botn31 botn30 botn29 botn28 botn27 botn26 botn25 botn24 botn23 botn22 botn21 botn20 botn19 botn18 botn17 botn16 botn15 botn14 botn13 botn12 botn11 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0
-+ vgp vgn vcm rsta 0 jordac_array
++ vgp vgn outp outn vcm rsta 0 jordac_array
+
+* ROUTES BETWEEN BLOCKS
+* The same estimates as the top level's.
+CWIBN ibn 0 30f $ wire estimate, bias to OTA
+CWIBP ibp 0 30f $ wire estimate, bias to OTA
+CWVGP vgp 0 10f $ wire estimate, array to OTA and reset path
+CWVGN vgn 0 10f $ wire estimate
+CWOUTP outp 0 20f $ wire estimate, OTA to CF, reset path and output pin
+CWOUTN outn 0 20f $ wire estimate
+
 XTH0 dlow park parkb vrefp vrefn vcm botp0 botn0 vdd 0 jordac_element
 XTH1 dlow park parkb vrefp vrefn vcm botp1 botn1 vdd 0 jordac_element
 XTH2 dlow park parkb vrefp vrefn vcm botp2 botn2 vdd 0 jordac_element
@@ -112,11 +122,17 @@ let out_noise_lsb = onoise_total/1.5625m
 let out_noise_uv = onoise_total*1e6
 print out_noise_lsb out_noise_uv
 
-* Poly resistors must make noise. The degeneration resistor of the input pair is checked.
-let poly_noise_uv = 1e6*onoise_total_r.xota.xrdegen.rbody
+* POLY RESISTOR NOISE
+* Poly resistors must make noise. The check reads the reset resistor of
+* jordac_fb at its own node, because the OTA's resistors lose their names once
+* the OTA is drawn and the open reset gate hides this one from the output.
+* At tt it reads 24 uV, the 4kTR of its 68 kohm over the band.
+noise v(xfb.resetp, outn) vrefpsrc dec 5 100 500k 1
+setplot noise4
+let poly_noise_uv = 1e6*onoise_total_r.xfb.xrrstp.rbody
 print poly_noise_uv
-if poly_noise_uv < 1
-  echo "ERROR: the res_high_po degeneration resistor shows no noise"
+if poly_noise_uv < 10
+  echo "ERROR: the res_high_po reset resistor shows no noise"
 end
 rusage all
 .endc

@@ -2,13 +2,15 @@ JORDAC OTA block bench
 
 .include ../cells/jordac_ota.spice
 .include ../cells/jordac_fb.spice
+.include ../cells/jordac_array.spice
 
 * Four copies of the OTA, each with its own supply and VCM source: OL open loop, SW open loop
 * at full output swing, FS full-scale step in the capacitive feedback loop and
 * SU start-up in the reset configuration. Bias currents come from bench
 * sources fed by their own supply, so the OTA supply current is read alone.
-* The feedback network and array are kit MIM units made with m, so their
-* equivalent capacitance tracks the cap corner.
+* In OL, SW and FS the feedback capacitors and array are kit MIM units made
+* with m, so their equivalent capacitance tracks the cap corner. SU uses
+* jordac_array, which holds CF, with jordac_fb's reset paths across it.
 
 * SUPPLIES AND REFERENCES
 VBIASSUP vbias 0 {vdd}
@@ -61,6 +63,12 @@ RTIAPOL tiap_ol tia 300
 RTIANOL tian_ol tia 300
 CTIAPOL tiap_ol 0 2p
 CTIANOL tian_ol 0 2p
+CWIBNOL ibn_ol 0 30f $ route estimates of the top level
+CWIBPOL ibp_ol 0 30f
+CWVGPOL vgp_ol 0 10f
+CWVGNOL vgn_ol 0 10f
+CWOUTPOL outp_ol 0 20f
+CWOUTNOL outn_ol 0 20f
 
 * OPEN LOOP AT FULL SWING
 * The sources in the DC feedback hold the outputs at 0.4 V and 1.2 V with the
@@ -86,6 +94,12 @@ RTIAPSW tiap_sw tia 300
 RTIANSW tian_sw tia 300
 CTIAPSW tiap_sw 0 2p
 CTIANSW tian_sw 0 2p
+CWIBNSW ibn_sw 0 30f $ route estimates of the top level
+CWIBPSW ibp_sw 0 30f
+CWVGPSW vgp_sw 0 10f
+CWVGNSW vgn_sw 0 10f
+CWOUTPSW outp_sw 0 20f
+CWOUTNSW outn_sw 0 20f
 
 * FULL-SCALE STEP
 * Array plates step from VCM to the references and back through 10 ohm, the
@@ -109,6 +123,12 @@ RTIAPFS tiap_fs tia 300
 RTIANFS tian_fs tia 300
 CTIAPFS tiap_fs 0 2p
 CTIANFS tian_fs 0 2p
+CWIBNFS ibn_fs 0 30f $ route estimates of the top level
+CWIBPFS ibp_fs 0 30f
+CWVGPFS vgp_fs 0 10f
+CWVGNFS vgn_fs 0 10f
+CWOUTPFS outp_fs 0 20f
+CWOUTNFS outn_fs 0 20f
 
 * START-UP IN RESET
 * The supply and bias ramp from 0 over 100 us with RSTA high, so VG, the
@@ -117,14 +137,25 @@ IBNSU vbias ibn_su pwl(0 0 100u 10u)
 IBPSU ibp_su 0 pwl(0 0 100u 10u)
 XOTASU vgp_su vgn_su outp_su outn_su vcm_su ibn_su ibp_su vdd_su 0 jordac_ota
 XFBSU vgp_su vgn_su outp_su outn_su vdd_su 0 vdd_su 0 jordac_fb
-XCAPSU vgp_su vcm_su sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=32
-XCANSU vgn_su vcm_su sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=32
+* Every plate sits on VCM, as the element cells hold them while PARK is high.
+XARRAYSU
++ vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su
++ vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su
++ vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su
++ vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su vcm_su
++ vgp_su vgn_su outp_su outn_su vcm_su vdd_su 0 jordac_array
 CINJPSU outp_su tiap_su 2p
 CINJNSU outn_su tian_su 2p
 RTIAPSU tiap_su tia 300
 RTIANSU tian_su tia 300
 CTIAPSU tiap_su 0 2p
 CTIANSU tian_su 0 2p
+CWIBNSU ibn_su 0 30f $ route estimates of the top level
+CWIBPSU ibp_su 0 30f
+CWVGPSU vgp_su 0 10f
+CWVGNSU vgn_su 0 10f
+CWOUTPSU outp_su 0 20f
+CWOUTNSU outn_su 0 20f
 
 .control
 set num_threads=1
