@@ -16,6 +16,11 @@ at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(corner_name) $(at_args) --samples $(or $(SAMPLES),0) --out build/sim/$(1) -j $(JOBS)
 
 COSIM := build/cosim/jordac_cosim.vvp build/cosim/tran_codes.vvp
+
+# Make expands prerequisites as it reads them, so the layout's names come before any rule that needs them.
+PDK_ROOT ?= /opt/pdk
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/jordac_array.gds build/layout/jordac_unit.spice
 VENV  := build/venv
 
 # The testbenches' post scripts call python3, so the project's environment goes first.
@@ -99,10 +104,6 @@ $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(eval $(call 
 # DRAWN ARRAY
 # Magic draws the array from the kit's generators and the floorplan, checks its own DRC, and extracts
 # a lone unit for the own-plate figure. Capacitance only is extracted, through signoff.
-PDK_ROOT ?= /opt/pdk
-MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/jordac_array.gds build/layout/jordac_unit.spice
-
 layout: $(LAYOUT)
 
 $(LAYOUT) &: layout/jordac_array.tcl rtl/jordac_order.svh
@@ -119,18 +120,22 @@ array: venv $(LAYOUT)
 
 # MODEL
 # The model testbench at one corner: block runs, the model in Icarus and one transistor dnl record.
+# Both model targets simulate the extracted array; EXTRACTED=0 holds them to the schematic.
+model_view := $(if $(filter 0,$(EXTRACTED)),schematic,extracted)
+
 model: venv $(LAYOUT)
-	$(call sim,model)
+	$(call sim,model) $(if $(filter 0,$(EXTRACTED)),--schematic)
 
 # Long coherent records on the model at every corner, each with its own corner's parameters, outside CI.
-# Every run leaves a log with its date and exit code, and doc/spectrum.md records failed runs too.
+# Every run leaves a log with its date, view and exit code, and doc/spectrum.md records failed runs too.
 SPECTRUM_CORNERS := tt ss_cold ff_hot
 
 spectrum: venv $(LAYOUT)
 	@mkdir -p build/spectrum
 	for corner in $(SPECTRUM_CORNERS); do \
-	  { date -u +'date %Y-%m-%d %H:%M'; \
-	    $(SIGNOFF) sim benches/spectrum.toml spectrum --corner $$corner --out build/spectrum/$$corner -j 1 2>&1; \
+	  { date -u +'date %Y-%m-%d %H:%M'; echo "view $(model_view)"; \
+	    $(SIGNOFF) sim benches/spectrum.toml spectrum --corner $$corner $(if $(filter 0,$(EXTRACTED)),--schematic) \
+	      --out build/spectrum/$$corner -j 1 2>&1; \
 	    echo "exit $$?"; } > build/spectrum/$$corner.log; \
 	done
 	PYTHONPATH=python $(PYTHON) -m jordac.spectrum_record build/spectrum $(SPECTRUM_CORNERS) > build/spectrum/spectrum.md

@@ -128,8 +128,21 @@ CTIAN tian 0 2p
 
 .control
 set num_threads=1
-save outp outn
+save outp outn park vdd xdut.xota.kick
 tran 5n 10u 0 10n
+
+* START-UP KICK
+* The OTA's start-up path must stay off once PARK has fallen, in every mismatch sample.
+meas tran vdd_start FIND v(vdd) AT=0
+let park_half = vdd_start/2
+meas tran park_fall WHEN v(park)=park_half FALL=1
+meas tran kick_running MAX v(xdut.xota.kick) FROM=park_fall TO=10u
+let kick_mv = 1000*kick_running
+print kick_mv
+if kick_running > 0.2
+  echo "ERROR: the OTA's start-up kick rose to $&kick_mv mV after PARK fell"
+end
+
 let vod = v(outp) - v(outn)
 wrdata dnl.dat vod
 rusage all

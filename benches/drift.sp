@@ -54,7 +54,7 @@ XARRAY
 + vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp
 + vrefn vrefn vrefn vrefn botn31 vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn
 + vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn
-+ vgp_array vgn_array vcm rsta_array vss_array jordac_array
++ vgp_array vgn_array outp outn vcm rsta_array vss_array jordac_array
 
 * SOLVER
 * Every junction carries GMIN in parallel, and the default 1 pS would add 0.8 pA

@@ -127,7 +127,7 @@ foreach event 300n 600n 900n 1200n 1500n 1800n
   end
 end
 if failed > 0
-  echo "break not found at $&failed events"
+  echo "ERROR: no break found at $&failed events"
   let break_min = 0
 end
 let break_min_ns = break_min*1e9

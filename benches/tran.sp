@@ -78,6 +78,11 @@ XBLB4 a_lb4 0 0 vdd vdd lb4 sky130_fd_sc_hd__buf_2
 XBPARK a_park_n 0 0 vdd vdd park sky130_fd_sc_hd__inv_4
 XBRSTA a_rsta_n 0 0 vdd vdd rsta sky130_fd_sc_hd__inv_2
 
+* CLOCK TREE LOAD
+* Each phase drives the first buffer of the logic's clock tree.
+XCKPH1 ph1 0 0 vdd vdd ph1_tree sky130_fd_sc_hd__clkbuf_1
+XCKPH2 ph2 0 0 vdd vdd ph2_tree sky130_fd_sc_hd__clkbuf_1
+
 * DAC
 XDUT vdd 0 vrefp vrefn vcm clk ph1 ph2
 + th30 th29 th28 th27 th26 th25 th24 th23 th22 th21 th20 th19 th18 th17 th16 th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0
@@ -100,7 +105,7 @@ CTIAN tian 0 2p
 
 .control
 set num_threads=1
-save outp outn ph1 ph2 rsta park vdd vdd#branch vrefp#branch vrefn#branch vcm#branch
+save outp outn ph1 ph2 rsta park vdd vdd#branch vrefp#branch vrefn#branch vcm#branch xdut.xota.kick
 tran 5n 17u 0 10n
 
 * RESET STATE AT THE OPERATING POINT
@@ -110,9 +115,30 @@ if rsta_start < vdd_start/2
   echo ERROR: RSTA is not high at t = 0
 end
 
-meas tran idd_average AVG vdd#branch FROM=9u TO=17u
-let idd_ua = -idd_average*1e6
-print idd_ua
+* SUPPLY CURRENT
+* The one-LSB codes alone, and the whole sequence from the first code with both full-scale steps.
+* The row holds the larger.
+meas tran idd_codes_average AVG vdd#branch FROM=9u TO=17u
+meas tran idd_full_average AVG vdd#branch FROM=4u TO=17u
+let idd_codes_ua = -idd_codes_average*1e6
+let idd_full_ua = -idd_full_average*1e6
+let idd_ua = idd_codes_ua
+if idd_full_ua > idd_codes_ua
+  let idd_ua = idd_full_ua
+end
+print idd_codes_ua idd_full_ua idd_ua
+
+* START-UP KICK
+* The OTA's start-up path must stay off once the core runs. A kick after PARK falls would pull both
+* first-stage outputs down in the middle of a code, so such a run is void.
+let park_half = vdd_start/2
+meas tran park_fall WHEN v(park)=park_half FALL=1
+meas tran kick_running MAX v(xdut.xota.kick) FROM=park_fall TO=17u
+let kick_mv = 1000*kick_running
+print kick_mv
+if kick_running > 0.2
+  echo "ERROR: the OTA's start-up kick rose to $&kick_mv mV after PARK fell"
+end
 
 * REFERENCE CURRENTS
 * Averages from 4 us, over the full-scale step up and down and the codes 508 to 515. The charge

@@ -17,7 +17,7 @@ XARRAY
 + BOTP17 BOTP16 BOTP15 BOTP14 BOTP13 BOTP12 BOTP11 BOTP10 BOTP9 BOTP8 BOTP7 BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0
 + BOTN35 BOTN34 BOTN33 BOTN32 BOTN31 BOTN30 BOTN29 BOTN28 BOTN27 BOTN26 BOTN25 BOTN24 BOTN23 BOTN22 BOTN21 BOTN20 BOTN19 BOTN18
 + BOTN17 BOTN16 BOTN15 BOTN14 BOTN13 BOTN12 BOTN11 BOTN10 BOTN9 BOTN8 BOTN7 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0
-+ VGP VGN VCM RSTA VSS jordac_array
++ VGP VGN OUTP OUTN VCM RSTA VSS jordac_array
 
 * ELEMENTS
 XTH0 TH0 PARK PARKB VREFP VREFN VCM BOTP0 BOTN0 VDD VSS jordac_element
@@ -64,4 +64,12 @@ CWPARK PARK VSS 60f $ wire estimate, runs past 36 elements
 CWPARKB PARKB VSS 60f $ wire estimate
 CWPH1 PH1 VSS 20f $ wire estimate to the logic
 CWPH2 PH2 VSS 20f $ wire estimate to the logic
+
+* ROUTES BETWEEN BLOCKS
+CWIBN IBN VSS 30f $ wire estimate, bias to OTA
+CWIBP IBP VSS 30f $ wire estimate, bias to OTA
+CWVGP VGP VSS 10f $ wire estimate, array to OTA and reset path
+CWVGN VGN VSS 10f $ wire estimate
+CWOUTP OUTP VSS 20f $ wire estimate, OTA to CF, reset path and output pin
+CWOUTN OUTN VSS 20f $ wire estimate
 .ends jordac

@@ -29,6 +29,4 @@ XMN4 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58
 * WIRE LOADS
 CWN VN VSS 5f $ wire estimate
 CWP VP VSS 5f $ wire estimate
-CWIN IBN VSS 30f $ wire estimate, route to the OTA
-CWIP IBP VSS 30f $ wire estimate, route to the OTA
 .ends

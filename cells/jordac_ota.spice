@@ -86,10 +86,13 @@ XMCMREFDIODE CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 nf=1 ad=0
 * START-UP
 * With VG and the outputs near 0 V the input pair is off and the loads hold the
 * first stage at VDD, a stable dead state that the CMFB cannot leave. KICK rises
-* only while the reference side of the CMFB pair carries nearly all its tail,
-* then pulls both first-stage outputs low. Running, KICK sits below 0.1 V.
-XMKICKSRC KICK CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.6 uA running, 1.2 uA with the whole tail
-XMKICKSINK KICK IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 0.9 uA threshold
+* only while the reference side of the CMFB pair carries most of its tail, then
+* pulls both first-stage outputs low. Running, KICK sits below 0.1 V. The source
+* has the length of the CMREF diode that it copies, so the trip point (0.58 to
+* 0.85 of the tail over corners, 0.51 running) does not rest on a ratio of
+* unequal lengths.
+XMKICKSRC KICK CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode's length, 0.28 of CMREF
+XMKICKSINK KICK IBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.75 L=2 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 $ 2.4 uA, trips at 0.69 of the CMFB tail at tt
 XMKICKP STAGEP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKICKN STAGEN KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

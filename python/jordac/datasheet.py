@@ -436,7 +436,7 @@ CONDITIONS = [
     "| clock | 1 MHz, 50% duty, 1 ns edges, through 50 Ohm and 1 nH |",
     "| load per output | 2 pF into a TIA input of 300 Ohm to 0.9 V in parallel with 2 pF |",
     "| full-scale span | 1.598 V differential, 1 LSB = 1.5625 mV |",
-    "| reset | rst_n low for at least one clock edge; RSTA is released three periods after rst_n rises, PARK one half period later |",
+    "| reset | rst_n low for at least one clock edge; RSTA is released on the fourth PH1 rising edge after rst_n rises (three to four periods), PARK on the next PH2 rising edge |",
     "",
 ]
 

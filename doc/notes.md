@@ -92,6 +92,28 @@ Figures are from schematic runs of the block testbenches (ota, loop, element, cl
   loop fault is a Miller capacitor drawn at the array's unit size, which leaves 11 to 13 degrees.
 - **Tail check with the real bias.** jordac_bias gives about 7.3 uA at ss_cold, so a fixed 24 uA
   limit voided a healthy loop run. The check compares the tail with three times the IBN current.
+- **Operating points in the OTA's own configuration.** That configuration lists only jordac_ota, so
+  signoff simulates the kit's extracted logic cells in loop.sp, and every operating point fell back to
+  gmin stepping (239 s for three corners). Nodesets for every logic output and element driver node,
+  keyed to the code and to the reset configuration, bring it to 37 to 43 s a corner.
+- **Tail check at the ports.** The loop testbench first checked the OTA's share of the supply current
+  in place of the tail device currents. With VG pulled to 0.54 V the tail fell to 55% of design while
+  that ratio fell only to 0.89, so the check could not see a starved tail. The testbench reads the
+  TAILP and TAILN nets, which must sit above 100 mV (the tail reached 80% of design at 66, 75 and
+  92 mV at ss_cold, tt and ff_hot), and keeps the supply ratio as a dead-amplifier check. The OTA's
+  layout must label TAILP, TAILN and KICK.
+- **OTA current at ff_hot.** Biased by jordac_bias, the OTA draws 209.9 uA at tt, inside its 250 uA
+  budget, and 300.7 uA at ff_hot, where the bias gives 21 uA in place of 15 (loop, schematic,
+  2026-12-20). The block testbench ota.sp feeds the OTA from bench current sources and does not show
+  this.
+- **Start-up kick margin.** The kick's source (W = 0.42, L = 2) copied the CMREF diode of L = 1, so
+  its trip point rested on a ratio of unequal lengths, and no testbench watched KICK. The kick
+  testbench (outputs forced from 0 V to VCM, schematic, 2026-12-20) put the trip at 0.596, 0.612 and
+  0.602 of the CMFB tail at tt, ss_cold and ff_hot against 0.51 running, a margin of 9 to 10 points.
+  The source now has the diode's length (W = 0.42, L = 1, a fixed 0.28 copy) and the sink grew from
+  W = 1.8 to 4.75, which moves the trip to 0.693, 0.828 and 0.642 (margins of 18, 32 and 13 points)
+  with KICK at 37 to 91 mV running. tran and dnl now void a run in which KICK rises above 0.2 V
+  after PARK falls, and dnl does so in each of its 20 mismatch samples.
 
 ## Bias and clock generator
 
@@ -115,6 +137,16 @@ Figures are from schematic runs of the block testbenches (ota, loop, element, cl
   because the PMOS threshold is near 1 V.
 - **Edge accuracy.** A 50 ps maximum step overstated the clock edges by 10%. The clkgen testbench
   uses trtol = 1 with a 200 ps step, within 1% of a 20 ps run.
+
+- **Bias start-up read at the nets.** A fixed voltage band on IBN and IBP, set at the steepest corner,
+  held tt and ff_hot to 96 to 97% of the current, and IBP drifting with VDD above 1.62 V scored
+  2.19 us on the 100 us ramp at ff_hot. The startup and bias testbenches now drive a replica of one
+  termination unit from each net through a unity VCVS, which loads nothing, so the replica carries
+  the termination's current. Its final value matches the device probe it replaces (9.904 uA at tt).
+- **Slow ramp's own figure.** Timed from VDD first reaching 1.62 V, the 100 us ramp scores zero at
+  every corner, because the bias is up by about 1.45 V. startup prints its own figures from the start
+  of the ramp with the supply reached then: 95% of the current at 80 us (1.45 V) at tt and 88 us
+  (1.42 V) at ss_cold.
 
 ## Element
 
@@ -181,6 +213,33 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   lsb_feeds_ff (0 fF) did not move. A track in the open part of the gap between the strips read 0.03
   to 0.05 fF more than one under a plate or the shield, so the gap carries only the tracks that these
   cover. The lsb_node_on_met5 fault is still caught, now at ff_hot only (0.532 LSB against 0.5).
+- **VSS split on metal.** The N half's VSS bus stopped 2.7 um short of the axis, so its dummies,
+  shields and guards reached VSS only through the reset switch's tap and the substrate, which Magic
+  merges, and LVS matched. The bus now runs to the axis, CF's dummy ring joins the array's ring on
+  met4, and tests/test_drawn.py traces VSS through the GDS on metal and vias alone. Before the fix it
+  found two VSS nets, one at (52.2, 33.4) um and one at (194.0, 42.3) um.
+- **LSB node, fifth layout.** The printed Cp now counts the reset transistor's drain junction beside
+  the wiring (0.22 fF, the kit's tt junction parameters at 0.8 V). A met4 tab across the emptied guard
+  site below the bridge, in place of the met5 strap, gave 10.1 fF of wiring. Moving the reset switch
+  under that site gave 10.3 fF (10.7 fF with a dummy in the freed site), because its drain then faces
+  grounded dummies instead of the LSB units' own plates, so the switch stays inside the block. Guard
+  columns 2 um off the block instead of 1 um give 9.75 fF of wiring, 9.96 fF in all, against the
+  9 fF budget; a 3 um gap gained only 0.09 fF more. Bit-4 met3 under the tabs over the empty sites
+  gave 9.56 fF but raised lsb_feeds_ff from 0.067 to 0.100 fF, and tabs narrowed to 0.4 um over the
+  empty sites gained 0.055 fF and raised lsb_cc_ff to 0.039 fF, so neither was kept. The budget stays
+  in signoff/pending; array_major_carry_dnl reads 0.221 LSB at ff_hot and major_carry_dnl 0.230 LSB
+  (array and dnl, ff_hot, extracted array with CF).
+- **Layout fault after the lighter LSB node.** The met5 strap fault read 0.482 LSB at ff_hot and
+  passed once the LSB node was lighter. Straps over the whole column height read only 0.408 LSB,
+  because the strap over the bridge adds LSB-to-VG coupling that offsets Cp. The fault is now a met5
+  bus across the half, about 21 fF on the node, and is caught at 0.555 LSB at ff_hot.
+- **CF drawn in the array.** CF is 10 by 4 units in its own dummy ring above each half's VG bus, at
+  the array's pitch, top plates on the VG bus through met5 straps and bottom plates joined on met2.
+  The array testbench reads it from a 0.5 V step of both held outputs: 2.247 pF at tt, 2.579 pF at
+  ss_cold and 1.945 pF at ff_hot, wiring included, against 2.122 pF for 40 schematic units at tt.
+  With drawn units on both sides of the ratio, function_span moved from 1.600 V to 1.590 V at tt
+  (tran, tt, extracted array). The outputs stand about 18 um from the LSB node, beyond the reach of
+  Magic's coupling extraction, so out_lsb_ff reads 0 fF.
 - **Reference for the own-plate figure.** A lone unit extracted hierarchically read 0.1% off the
   flattened array's own figure, so the lone unit is flattened before extraction, as sign-off does to
   the array.
@@ -207,6 +266,13 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   copies, and on its own under `ngbehavior=hsa`. It now has its own deck and the loop testbench's
   nodesets, and converges at once. The model testbench stops when a log says that source stepping
   failed, since an ac run on a transient start is meaningless.
+- **Transfer sweep at ss_cold.** The sweep starts with the outputs 0.94 V apart, and under `signoff
+  sim` its operating point failed gmin and source stepping at ss_cold, with this OTA and with the
+  previous one. Nodesets like those of the unity-gain deck give the point that the transient start
+  found (outn 1.292 V, outp 0.353 V).
+- **CF moved into the array.** The copy of jordac_fb in model_step.sp would have read no charge once
+  CF left it, and model_sfdr and model_agreement would have failed. The model takes CF from the array
+  testbench's output step (2.247 pF at tt, extracted array, against 2.122 pF on the schematic).
 - **String case in Icarus.** A `case` on the parameter names compiled and then failed in vvp with
   "Net arg not a signal". The parameter reader uses an if chain. The `continue` of the comment
   skip needs Icarus 13; the Icarus 12 in /usr/bin rejects it, and PATH puts version 13 first.
