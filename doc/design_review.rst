@@ -54,7 +54,8 @@ and S2 come from a second reading of the plan.
    * - 6
      - A strong reset switch across CF left about 30 degrees of margin in reset.
      - moderate
-     - A reset path of about 100 kOhm (res_high_po and a minimum gate), RSTA held three cycles.
+     - A reset path of about 100 kOhm (res_high_po and a minimum gate). RSTA is released on the
+       fourth PH1 edge after rst_n rises, three to four periods.
      - ``loop`` runs the reset configuration and reports the worse margin.
    * - 7
      - A CMFB path transconductance equal to gm1 gave 15 to 24 degrees of CM margin.
@@ -168,9 +169,138 @@ work were read again by a reviewer with no part in them. The rows keep that revi
      - Each drawn unit gains about 2.8 fF while CF stays schematic, so the span rises about 4%,
        towards the 1.68 V limit at tt.
      - minor
-     - Until CF is drawn from the same unit, jordac_fb carries an estimate of the same own-plate
-       capacitance across each CF (112 fF, 40 units).
-     - ``function_span`` at tt on the extracted array.
+     - CF is drawn in the array cell from the same unit (row 28), so the own-plate capacitance is on
+       both sides of the ratio. Until then jordac_fb carried a 112 fF estimate across each CF.
+     - ``function_span`` at tt on the extracted array with CF.
+
+Review of the signed-off design
+-------------------------------
+
+Once the specification was signed off, the design was read again against its netlists, testbenches,
+layout and documents (rows 18 to 26), and a reviewer with no part in the changes read the plan to
+draw more blocks (rows 27 to 31). Figures named CI come from the clean-clone ``.ci/run`` that the
+README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The Makefile defined LAYOUT after the rules that use it, so make expanded it empty: ``make
+       test`` as the first command of a fresh clone failed 8 tests, and tran or dnl simulated a stale
+       GDS after a layout edit.
+     - moderate
+     - LAYOUT and the Magic command are defined before the first rule.
+     - ``make test`` as the first command of a fresh clone (251 passed).
+   * - 19
+     - The N half's VSS bus stopped 2.7 um short of the axis, so its dummies, shields and guards
+       reached VSS through one tap and the substrate, which Magic merges.
+     - moderate
+     - The bus runs to the axis, and CF's dummy ring joins the array's ring on met4.
+     - ``tests/test_drawn.py`` traces VSS through the GDS on metal and vias alone and fails on more
+       than one net; it found two nets before the fix.
+   * - 20
+     - lsb_cp_ff summed wiring only and left out the reset transistor's drain junction.
+     - minor
+     - ``make extract`` prints the whole node (wiring and junction) and judges the budget on it. A
+       fifth layout (a met4 tab across an emptied guard site in place of the met5 strap, guard columns
+       2 um off) gives 9.96 fF against 9 fF; the budget stays in ``signoff/pending``.
+     - ``make extract`` and ``tests/test_extraction.py``; ``array_major_carry_dnl`` and
+       ``major_carry_dnl`` at every corner.
+   * - 21
+     - The OTA's start-up kick was unguarded, and its trip point rested on devices of unequal length.
+     - moderate
+     - tran and dnl void a run in which KICK rises above 0.2 V after PARK falls. The kick's source has
+       its diode's length and the sink is wider, which moves the trip from 0.60 to 0.64 to 0.83 of the
+       CMFB tail against 0.51 running (kick testbench, schematic).
+     - ``tran`` at every corner and ``dnl`` at every corner and in its 20 mismatch samples.
+   * - 22
+     - Start-up never ran the chip's order of supplies, references after VDD.
+     - moderate
+     - startup powers a third core with the references rising 10 us after VDD, through the same
+       source impedance, and fails unless its VG and outputs end within 50 mV of VCM.
+     - ``startup`` at every corner.
+   * - 23
+     - The loop's reset configuration raised RSTA with the plates on the references.
+     - minor
+     - PARK rises with RSTA, and the run fails unless the plates sit within 10 mV of VCM.
+     - ``loop`` at every corner (``ota_phase_margin``, ``cmfb_phase_margin``, ``ota_block_phase_margin``).
+   * - 24
+     - The model's SFDR was the quantisation limit of the ideal codes, and neither DC nor the model's
+       settling reached a test.
+     - moderate
+     - The model testbench prints ``ideal_sfdr_dbc`` beside ``sfdr_dbc`` and the largest bin of its own
+       error after a gain and offset fit (``error_spur_dbc``). A tone with a DC offset larger than its
+       harmonic tests the DC bin, and an Icarus testbench reads the model mid-step against slew and one
+       time constant. A missing reference voltage fails the model testbench.
+     - ``model`` at every corner, ``tests/test_spectrum.py`` and ``tests/test_model_bench.py`` (each new
+       test fails with the line it guards removed).
+   * - 25
+     - Break-before-make was checked only outside CI.
+     - minor
+     - ``element_break_before_make``, a row of the project's own configuration, holds the time that two
+       gates of a plate are on together to zero, and a break that is not found voids the run.
+     - ``element`` at every corner in ``signoff run signoff/jordac.toml``.
+   * - 26
+     - supply_current averaged the one-LSB codes only, and PH1 and PH2 carried wire estimates only.
+     - minor
+     - tran prints the average over the codes and over the whole sequence with both full-scale steps,
+       and holds the row to the larger. Each phase drives a sky130_fd_sc_hd__clkbuf_1 input.
+     - ``tran`` at tt (``supply_current``).
+   * - 27
+     - startup, loop and noise read device currents inside the OTA and bias, which extraction
+       renumbers, so the rows would fail once those blocks are drawn.
+     - serious
+     - startup and the bias testbench read IBN and IBP at the top level's nets through a replica of
+       one termination behind a unity VCVS. loop reads the OTA's supply at its own source and its
+       TAILP and TAILN nets, which the OTA's layout must label. noise checks resistor noise on
+       jordac_fb's reset resistor. Old and new figures side by side are in the design notes.
+     - ``startup``, ``loop`` and ``noise`` at every corner.
+   * - 28
+     - With CF in the array, model_step's copy of jordac_fb would read no charge and both model rows
+       would fail.
+     - moderate
+     - The array testbench steps both held outputs by 0.5 V after the element steps and reads CF,
+       wiring included, and the model testbench takes CF from there.
+     - ``array`` and ``model`` at every corner (``cfp_ff``, ``cfn_ff``, ``cf_pf``).
+   * - 29
+     - A multi-tone figure on a longer grid would show quantisation, and on a coherent 256-sample
+       grid the ideal codes leave the worst non-tone bin 59 to 65 dB under the smallest tone.
+     - moderate
+     - Not built yet; it is the next work, with the ideal codes' figure printed beside the model's and
+       the comparison made on the error after a gain and offset fit.
+     - listed in ``signoff/pending``.
+   * - 30
+     - Drawing a block would drop the route estimates that it carried for its neighbours.
+     - minor
+     - The bias, VG and output route estimates moved into cells/jordac.spice, and the benches that
+       assemble blocks themselves (loop, noise, ota, model) carry the same loads.
+     - ``tran``, ``dnl``, ``loop`` and ``noise`` at every corner.
+   * - 31
+     - Without a fit, the span and finite-gain error of the model would stand as a -58 dBc line at the
+       carrier of its error spectrum.
+     - minor
+     - A least-squares fit of gain and offset to the codes before the error spectrum.
+     - ``model`` at every corner and ``tests/test_spectrum.py``.
+   * - R6
+     - The 100 us ramp never scored in bias_startup, because its bias is up before VDD reaches
+       1.62 V.
+     - minor
+     - startup prints the slow ramp's own figures from the start of the ramp, with the supply reached
+       then, and bias_startup stays timed from 1.62 V on the worse ramp, which is the 1 us ramp.
+     - ``startup`` at every corner (``slow_start_us``, ``half_slow_us``).
+   * - R7
+     - The documents said that RSTA is released three periods after rst_n rises, and the model's c_vg
+       comment claimed all capacitance on VG.
+     - minor
+     - Corrected: the fourth PH1 edge, three to four periods, and CF with the array's charge
+       capacitance.
+     - ``benches/logic_tb.sv`` checks the release sequence cycle by cycle.
 
 Repairs of the first cut
 ------------------------

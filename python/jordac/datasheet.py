@@ -2,7 +2,8 @@
 
     python -m jordac.datasheet SIGNOFF_FOLDER DRIFT_FOLDER DOC_FOLDER
 
-SIGNOFF_FOLDER holds jordac/ and jordac_array/ as `signoff run` leaves them (build/signoff), and
+SIGNOFF_FOLDER holds jordac/, jordac_array/, jordac_ota/ and jordac_bias/ as `signoff run` leaves them
+(build/signoff), and
 DRIFT_FOLDER the drift runs of `make drift` (build/sim/drift).
 """
 
@@ -41,7 +42,10 @@ VIEWS = {
     "model_agreement": "model against extracted", "array_major_carry_dnl": "extracted array alone",
     "logic_bench": "RTL in Icarus", "logic_reset": "RTL in Icarus",
     "flow_setup_slack": "routed logic", "flow_hold_slack": "routed logic", "flow_violations": "routed logic",
+    "element_break_before_make": "element cells, schematic",
+    "ota_block_phase_margin": "OTA schematic, not drawn yet", "bias_block_startup": "bias schematic, not drawn yet",
 }
+BLOCK_CONFIGS = ["jordac_array", "jordac_ota", "jordac_bias"]
 
 
 class Missing(MeasurementError):
@@ -182,11 +186,10 @@ def corner_cell(entries, corner):
     return f"{number(statistic[0])} to {number(statistic[-1])} ({label})"
 
 
-def row_table(limits, values, array_values):
+def row_table(limits, values):
     lines = ["| row | limit | tt | ss_cold | ff_hot | view |", "|---|---|---|---|---|---|"]
     for row in limits:
-        source = array_values if row["name"] == "array_major_carry_dnl" else values
-        found = source.get(row["name"], [])
+        found = values.get(row["name"], [])
         unit = row.get("unit", "")
         if "min" in row and "max" in row:
             bound = f"{row['min']:g} to {row['max']:g} {unit}"
@@ -205,7 +208,7 @@ def row_table(limits, values, array_values):
 def limits_of(path):
     import tomllib
 
-    return tomllib.loads(path.read_text())["spec"]
+    return tomllib.loads(path.read_text()).get("spec", [])
 
 
 def main(argv=None):
@@ -224,14 +227,18 @@ def main(argv=None):
 
 
 def write(signoff, drift_folder, out):
-    core, array = signoff / "jordac", signoff / "jordac_array"
-    report, array_report = read_report(core), read_report(array)
-    values, array_values = read_values(core), read_values(array)
+    core = signoff / "jordac"
+    report, values = read_report(core), read_values(core)
+    blocks = {name: read_report(signoff / name) for name in BLOCK_CONFIGS}
+    for name in BLOCK_CONFIGS:
+        values.update(read_values(signoff / name))
+    array_report = blocks["jordac_array"]
     spec = core / "spec"
-    limits = limits_of(pathlib.Path("signoff/jordac.limits.toml")) + limits_of(
-        pathlib.Path("signoff/jordac_array.limits.toml"))
+    limits = limits_of(pathlib.Path("signoff/jordac.limits.toml")) + limits_of(pathlib.Path("signoff/jordac.toml"))
+    for name in BLOCK_CONFIGS:
+        limits += limits_of(pathlib.Path(f"signoff/{name}.limits.toml"))
     runs = {corner: {bench: run_figures(spec / bench / corner) for bench in ("tran", "dnl", "loop", "noise", "model",
-                                                                            "startup")}
+                                                                            "startup", "element")}
             for corner in CORNERS}
     commit = commit_of(signoff)
     finished = report["finished"].strftime("%Y-%m-%d %H:%M UTC")
@@ -262,8 +269,9 @@ def write(signoff, drift_folder, out):
     def figure(corner, bench, name, digits=3):
         return number(runs[corner][bench].get(name), digits)
 
-    run_name = (f"`signoff run` of signoff/jordac.toml and signoff/jordac_array.toml on {commit}, "
-                f"finished {finished}, verdicts {report['verdict']} and {array_report['verdict']}")
+    verdicts = ", ".join(f"{blocks[name]['verdict']} for {name}" for name in BLOCK_CONFIGS)
+    run_name = (f"`signoff run` of the four configurations in signoff/ on {commit}, finished {finished}, "
+                f"with verdicts {report['verdict']} for jordac, {verdicts}")
     lines = DESIGN + [
         "",
         f"Every figure below names its view. Unless a line says otherwise it comes from the {run_name}.",
@@ -274,10 +282,12 @@ def write(signoff, drift_folder, out):
         "Each row of the specification at the three corners of the sign-off (tt at 1.8 V and 27 C, ss_cold at",
         "1.62 V and -20 C with high resistors and capacitors, ff_hot at 1.98 V and 85 C with low ones). The",
         "mismatch rows run 20 fixed-seed samples of the kit's capacitor and transistor mismatch at tt.",
-        "\"extracted\" means the transistor-level core with the extracted capacitor array (capacitance only)",
-        "and the other blocks as hand-written schematics with junction areas and estimated wire loads.",
+        "\"extracted\" means the transistor-level core with the extracted capacitor array and its feedback",
+        "capacitors (capacitance only), and the other blocks as hand-written schematics with junction areas",
+        "and estimated wire loads. The OTA and bias rows of their own configurations stay pending until those",
+        "blocks are drawn, and are given here on their schematics.",
         "",
-        row_table(limits, values, array_values),
+        row_table(limits, values),
         "",
         "| further figure | tt | ss_cold | ff_hot | view |",
         "|---|---|---|---|---|",
@@ -297,6 +307,15 @@ def write(signoff, drift_folder, out):
         + " | extracted array as load |",
         "| model major-carry DNL (LSB) | " + " | ".join(figure(c, "model", "model_major_carry_dnl_lsb")
                                                    for c in CORNERS) + " | model |",
+        "| CF per side, wiring included (pF) | " + " | ".join(figure(c, "model", "cf_pf") for c in CORNERS)
+        + " | extracted array, array testbench |",
+        "| start-up kick after PARK falls, peak (mV) | " + " | ".join(figure(c, "tran", "kick_mv") for c in CORNERS)
+        + " | extracted, void above 200 mV |",
+        "| break between gates, shortest (ns) | " + " | ".join(figure(c, "element", "break_min_ns") for c in CORNERS)
+        + " | element cells, schematic |",
+        "| bias at 95% on the 100 us ramp, from its start (us) | " + " | ".join(
+            f"{figure(c, 'startup', 'slow_start_us')} (VDD {figure(c, 'startup', 'slow_start_vdd')} V)" for c in CORNERS)
+        + " | extracted |",
         "",
         "## DNL and INL of the extracted array",
         "",
@@ -318,14 +337,20 @@ def write(signoff, drift_folder, out):
         "## Model spectrum",
         "",
         "The real-number model (rtl/jordac_model.sv) runs the chip's own logic with 36 element weights a",
-        "side from the extracted array alone, the OTA's static transfer from a slow sweep, and one time",
+        "side and CF from the extracted array alone, the OTA's static transfer from a slow sweep, and one time",
         "constant with a slew limit, all from block runs at the corner. In CI it plays 8,192 samples holding",
         "409 cycles (49.93 kHz) at 0.9 full scale.",
         "",
-        "| corner | SFDR (dBc) | SNDR (dB) | THD (dBc) | model against transistors, major carries (LSB) |",
-        "|---|---|---|---|---|",
-    ] + [f"| {c} | {figure(c, 'model', 'sfdr_dbc')} | {figure(c, 'model', 'sndr_db')} | "
-         f"{figure(c, 'model', 'thd_dbc')} | {figure(c, 'model', 'dnl_agreement_lsb')} |" for c in CORNERS] + [
+        "A coherent tone quantised to 10 bits already has spurs near -82 dBc, so the model's SFDR is given",
+        "beside that of the ideal codes. What the circuit adds is read from the model's own error, its output",
+        "minus the ideal codes after a least-squares fit of gain and offset, whose largest bin is given",
+        "relative to the carrier.",
+        "",
+        "| corner | SFDR (dBc) | ideal codes' SFDR (dBc) | largest error bin (dBc, bin) | SNDR (dB) | model against transistors, major carries (LSB) |",
+        "|---|---|---|---|---|---|",
+    ] + [f"| {c} | {figure(c, 'model', 'sfdr_dbc')} | {figure(c, 'model', 'ideal_sfdr_dbc')} | "
+         f"{figure(c, 'model', 'error_spur_dbc')}, {figure(c, 'model', 'error_spur_bin', 5)} | "
+         f"{figure(c, 'model', 'sndr_db')} | {figure(c, 'model', 'dnl_agreement_lsb')} |" for c in CORNERS] + [
         "",
         f"The plot is the {worst} record (model, SFDR {spectrum.sfdr_dbc:.1f} dBc). The SNDR is close to the",
         "10-bit quantisation limit of a 0.9 full-scale tone. Longer records from `make spectrum`, recorded in",
@@ -337,14 +362,16 @@ def write(signoff, drift_folder, out):
         "",
         "## Supply and reference currents",
         "",
-        "Averages from the tran testbench (extracted). The supply current is averaged from 9 us to 17 us, over",
-        "the codes 508 to 515 at 1 MS/s. The reference currents are averaged from 4 us to 17 us, over a",
-        "full-scale step up and down and the same codes, so they hold for that sequence only. A positive",
-        "current flows out of the source.",
+        "Averages from the tran testbench (extracted) at 1 MS/s. The supply current is averaged over the",
+        "codes 508 to 515 (9 us to 17 us) and over the whole sequence from the first code, with both",
+        "full-scale steps (4 us to 17 us), and supply_current holds the larger. The reference currents are",
+        "averaged from 4 us to 17 us, so they hold for that sequence only. A positive current flows out of",
+        "the source.",
         "",
         "| current (uA) | tt | ss_cold | ff_hot |",
         "|---|---|---|---|",
-        "| VDD | " + " | ".join(figure(c, "tran", "idd_ua") for c in CORNERS) + " |",
+        "| VDD, codes 508 to 515 | " + " | ".join(figure(c, "tran", "idd_codes_ua") for c in CORNERS) + " |",
+        "| VDD, from the first code | " + " | ".join(figure(c, "tran", "idd_full_ua") for c in CORNERS) + " |",
         "| VREFP | " + " | ".join(figure(c, "tran", "irefp_ua") for c in CORNERS) + " |",
         "| VREFN | " + " | ".join(figure(c, "tran", "irefn_ua") for c in CORNERS) + " |",
         "| VCM | " + " | ".join(figure(c, "tran", "ivcm_ua") for c in CORNERS) + " |",
@@ -358,11 +385,12 @@ def write(signoff, drift_folder, out):
         "",
         "## Layout",
         "",
-        f"The capacitor array is drawn (layout/jordac_array.tcl). Its own sign-off (signoff/jordac_array.toml,"
-        f" {array_report['verdict']}) checks DRC ({array_report['checks']['drc']['status']}) and LVS "
-        f"({array_report['checks']['lvs']['status']}) on it, and its area is "
-        f"{array_report['figures'].get('jordac_array.area_um2', float('nan')):.0f} um². The other blocks are"
-        " not drawn yet.",
+        f"The capacitor array and its feedback capacitors are drawn (layout/jordac_array.tcl). Its own sign-off"
+        f" (signoff/jordac_array.toml, {array_report['verdict']}) checks DRC"
+        f" ({array_report['checks']['drc']['status']}) and LVS ({array_report['checks']['lvs']['status']}) on"
+        f" it, and its area is {array_report['figures'].get('jordac_array.area_um2', float('nan')):.0f} um². The"
+        " OTA, bias, element cells and clock generator are not drawn yet. The OTA and bias have their own"
+        " configurations, whose rows are held on their schematics until they are drawn.",
         "",
         "![drawn array](array_layout.png)",
         "",
@@ -389,7 +417,7 @@ def drift_text(rows, interval, date):
         f"We hold the drift within {drift.BUDGET_LSB:g} LSB, the bar of the static linearity, because the same",
         "array will also drive the excitation, where the output's DC level matters. The reset interval is",
         f"therefore {interval[37]:.2g} s at 37 C and {interval[85] * 1e3:.2g} ms at 85 C, set by the fast corner.",
-        "Each reset moves each output by up to 0.4 V and interrupts the carrier for the reset and three",
+        "Each reset moves each output by up to 0.4 V and interrupts the carrier for the reset and three to four",
         "clock periods, so reset belongs in the receiver's idle time.",
     ]
 

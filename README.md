@@ -16,84 +16,109 @@ ground.
  CLK ─► clkgen ─► PH1, PH2 ─► jordac_logic: input register (PH1), decoder, output register (PH2), reset sequencer
                                  ▲ code[9:0], rst_n   │ TH[30:0], LB[4:0], PARK, RSTA
                                                       ▼
-                       36 × jordac_element ─► BOTP/BOTN ─► jordac_array (bridge = 1 unit)
-                                                                 │ VGP, VGN
- jordac_bias ─► jordac_ota (two-stage Miller, resistive-sense CMFB) ◄─ jordac_fb: CF = 40 units, 100 kOhm reset
+                       36 × jordac_element ─► BOTP/BOTN ─► jordac_array (bridge = 1 unit, CF = 40 units)
+                                                                 │ VGP, VGN          ▲ OUTP, OUTN
+ jordac_bias ─► jordac_ota (two-stage Miller, resistive-sense CMFB) ◄─ jordac_fb: 100 kOhm reset paths
                     └─► OUTP, OUTN ─► Cinj = 2 pF ─► TIA input (300 Ohm to 0.9 V ∥ 2 pF)
 ```
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit 99d94c0 (2026-12-20): `signoff run
-signoff/jordac.toml` and `signoff run signoff/jordac_array.toml`. Both ended SIGNOFF PASS. The
-capacitor array is drawn and simulated from its extracted netlist (capacitance only) in every
-testbench. Every other block is a hand-written transistor netlist with junction areas and estimated
-wire loads. signoff labels the rows of the models configuration "on the schematic" because the
-blocks around the array are not drawn; the column "view" below says what was simulated. The worst
-corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The
+All figures below come from the clean clone's `.ci/run` on commit 5a1a5d2 (2026-12-20), which runs
+`signoff run` on the four configurations in signoff/. jordac and jordac_array ended SIGNOFF PASS,
+jordac_ota and jordac_bias SIGNOFF OPEN with only their undrawn layouts pending. The capacitor array
+and its feedback capacitors are drawn and simulated from their extracted netlist (capacitance only)
+in every testbench. Every other block is a hand-written transistor netlist with junction areas and
+estimated wire loads. signoff labels the rows of the models configuration "on the schematic" because
+the blocks around the array are not drawn; the column "view" below says what was simulated. The
+worst corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The
 [datasheet](doc/datasheet.md) gives every row at every corner, with its plots.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| supply_current (tran.idd_ua) | ≤ 470 uA | 224.6 uA | tt | extracted array | met |
-| fs_settling (tran.settle_ns) | ≤ 400 ns | 221.8 ns | ss_cold | extracted array | met |
-| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.232 LSB | ff_hot | extracted array | met |
-| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.600 V | tt | extracted array | met |
-| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.283 LSB | ff_hot | extracted array | met |
-| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.321 LSB | tt, sample 16 of 20 | extracted array, kit mismatch on every device | met |
-| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.3 mV | tt, 20 samples | extracted array, kit mismatch on every device | met |
-| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 77.0 deg | ff_hot, reset configuration | extracted array | met |
-| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 77.7 deg | ff_hot | extracted array | met |
-| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.42 us | ss_cold, 1 us ramp | extracted array | met |
-| model_sfdr (model.sfdr_dbc) | ≥ 60 dBc | 81.7 dBc | ff_hot | model, parameters from the extracted array and schematic OTA | met |
+| supply_current (tran.idd_ua) | ≤ 470 uA | 226.1 uA | tt | extracted array | met |
+| fs_settling (tran.settle_ns) | ≤ 400 ns | 224.4 ns | ss_cold | extracted array | met |
+| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.208 LSB | ff_hot | extracted array | met |
+| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.590 V | tt | extracted array | met |
+| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.230 LSB | ff_hot | extracted array | met |
+| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.271 LSB | tt, sample 11 of 20 | extracted array, kit mismatch on every device | met |
+| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.5 mV | tt, 20 samples | extracted array, kit mismatch on every device | met |
+| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 76.5 deg | ff_hot | extracted array | met |
+| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 77.3 deg | ff_hot | extracted array | met |
+| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.52 us | ss_cold, 1 us ramp | extracted array | met |
+| model_sfdr (model.sfdr_dbc) | ≥ 60 dBc | 81.7 dBc (ideal codes 81.9 dBc) | ff_hot | model, parameters from the extracted array and schematic OTA | met |
 | model_sfdr_stretch (model.sfdr_dbc) | ≥ 66 dBc | 81.7 dBc | ff_hot | model | met |
-| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.0097 LSB | ss_cold | model against extracted array | met |
+| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.0090 LSB | ff_hot | model against extracted array | met |
 | output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted array | met |
 | logic_bench (logic.failures) | 0 | 0 | once | RTL in Icarus | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | once | RTL in Icarus | met |
 | flow_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | 17.63 ns | slow corner | routed logic, sky130hd | met |
 | flow_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | 0.285 ns | fast corner | routed logic, sky130hd | met |
 | flow_violations (flow.violations) | 0 | 0 | once | routed logic, sky130hd | met |
-| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.273 LSB | ff_hot | extracted array alone | met |
+| element_break_before_make (element.overlap_ns), the project's own | 0 ns | 0 ns | every corner | schematic element cells | met |
+| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.221 LSB | ff_hot | extracted array alone | met |
+| ota_block_phase_margin (ota.dm_pm_deg) | ≥ 55 deg | 77.4 deg | ff_hot | OTA schematic, extracted array | pending until the OTA is drawn |
+| bias_block_startup (bias.bias_start_us) | ≤ 10 us | 0.67 us | ss_cold, 1 us ramp | bias schematic | pending until the bias is drawn |
+
+supply_current holds the larger of two averages, over the codes 508 to 515 (225.6 uA) and over the
+whole sequence from the first code with both full-scale steps (226.1 uA). bias_startup times both
+supply ramps from VDD first reaching 1.62 V and takes the worse. The bias on the 100 us ramp is up
+before that point at every corner, so the row rests on the 1 us ramp, and the slow ramp's own
+figures are timed from its start: 95% of the bias current at 80.4 us (VDD 1.45 V) at tt and 87.7 us
+(1.42 V) at ss_cold, well before the supply stops rising at 100 us.
 
 Four planted faults are caught in the same run, each a patch that signoff applies to a copy:
-a Miller capacitor drawn at unit size (ota_phase_margin 10.8 to 12.7 deg), both halves of the
+a Miller capacitor drawn at unit size (ota_phase_margin 10.7 to 13.2 deg), both halves of the
 element cell's VREFP gates cut to minimum width and a long channel (model_agreement 1.28 to 20.3
-LSB, because the 16-unit plate has not settled 250 ns after it switches while the array alone
-does not see it), a decoder that skips the last slot of the order (logic_bench 851 failures), and
-the LSB node strapped on met5 in the layout (array_major_carry_dnl 0.532 LSB at ff_hot, caught
+LSB, because the 16-unit plate has not settled 250 ns after it switches while the array
+alone does not see it), a decoder that skips the last slot of the order (logic_bench 851 failures),
+and a met5 bus across the LSB block in the layout (array_major_carry_dnl 0.555 LSB at ff_hot, caught
 there only).
 
-The same run gives, at tt: settling of 153 ns (96 ns at ff_hot), a hold error of 0.0001 LSB
-between the end of PH2 and the end of PH1, major-carry DNL of 0.24 LSB with no mismatch, and a
-midscale offset of 0.13 mV. Most of the major-carry error is the LSB section coming out about
-0.2 LSB light (30.78 LSB against 31 in the array testbench at tt), the effect of the 11.8 fF of
-parasitic capacitance on each LSB node (see Drawn array). The model follows the transistors to
-0.01 LSB at every major carry, and its long records (`make spectrum`, doc/spectrum.md) give 82.1
-to 83.0 dBc of SFDR. Their largest spurs, near -82 dBc, are spurs of the carry pattern and, at
-ff_hot, the second harmonic.
+The same run gives, at tt: settling of 154 ns (98 ns at ff_hot), major-carry DNL of 0.19 LSB with no
+mismatch, CF of 2.25 pF a side with its wiring (array testbench), and a start-up kick of at most
+109 mV after PARK falls (120 mV at ff_hot, where a run is void above 200 mV). Most of the
+major-carry error is the LSB section coming out about 0.2 LSB light (30.80 LSB against 31 in the
+array testbench at tt), the effect of the 9.96 fF of parasitic capacitance on each LSB node (see
+Drawn array). The model follows the transistors to 0.01 LSB at every major carry.
+
+A coherent tone quantised to 10 bits has spurs near -82 dBc even from a perfect DAC, so the model's
+SFDR (81.7 to 81.8 dBc) sits at the ideal codes' 81.9 dBc and says little about the circuit. What the
+circuit adds is read from the model's own error, its output minus the ideal codes after a fit of gain
+and offset: its largest bin is the second harmonic at -83.4 dBc at tt, -84.6 dBc at ss_cold and
+-82.1 dBc at ff_hot. The long records of `make spectrum` (doc/spectrum.md, model, extracted array)
+give 82.1 to 83.0 dBc against the ideal codes' 83.0 dBc, with the same second harmonic.
 
 Two budgets of the architecture are not met and stay in `signoff/pending` with their best figures
-and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance, and the OTA's
-gain at the fs, 1.62 V, 85 C crossing. The rows that they protect are met.
+and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance (9.96 fF against
+9 fF after five layouts), and the OTA's gain at the fs, 1.62 V, 85 C crossing. The rows that they
+protect are met. The multi-tone excitation is not built yet and is listed there too.
 
 ## Blocks
 
-| block | file | what it contains |
-|---|---|---|
-| jordac_element | cells/jordac_element.spice | six transmission gates and a 20-device break-before-make driver, one per element |
-| jordac_array | cells/jordac_array.spice, layout/jordac_array.tcl | 2 × 63 cap_mim_m3_1 units, the bridges and the LSB-node reset switches to VCM; drawn |
-| jordac_fb | cells/jordac_fb.spice | 2 × 40 feedback units and the reset paths (res_high_po and an lvt gate) |
-| jordac_ota | cells/jordac_ota.spice | lvt input pair with split tail, lvt PMOS second stage, cascoded sink, CMFB, start-up path |
-| jordac_bias | cells/jordac_bias.spice | beta multiplier on res_high_po with its start-up, 10 uA into each OTA termination |
-| jordac_clkgen | cells/jordac_clkgen.spice | cross-coupled NAND non-overlap generator with NMOS-delay feedback |
-| jordac | cells/jordac.spice | top level that the testbenches include, with the PARKB and RSTAB inverters |
-| jordac_logic | rtl/jordac_logic.sv | code register, thermometer decoder in the array's switching order, output register, reset sequencer |
-| jordac_model | rtl/jordac_model.sv | real-number model of the core around jordac_logic, for the spectrum and the model rows |
+| block | file | what it contains | view in the testbenches |
+|---|---|---|---|
+| jordac_element | cells/jordac_element.spice | six transmission gates and a 20-device break-before-make driver, one per element | schematic |
+| jordac_array | cells/jordac_array.spice, layout/jordac_array.tcl | 2 × 63 cap_mim_m3_1 units, the bridges, the LSB-node reset switches to VCM, and 2 × 40 feedback units CF | drawn and extracted |
+| jordac_fb | cells/jordac_fb.spice | the two reset paths across CF (res_high_po and an lvt gate) | schematic |
+| jordac_ota | cells/jordac_ota.spice | lvt input pair with split tail, lvt PMOS second stage, cascoded sink, CMFB, start-up path | schematic, its own configuration set up |
+| jordac_bias | cells/jordac_bias.spice | beta multiplier on res_high_po with its start-up, 10 uA into each OTA termination | schematic, its own configuration set up |
+| jordac_clkgen | cells/jordac_clkgen.spice | cross-coupled NAND non-overlap generator with NMOS-delay feedback | schematic |
+| jordac | cells/jordac.spice | top level that the testbenches include, with the PARKB and RSTAB inverters and the wire estimates of the routes between blocks | schematic |
+| jordac_logic | rtl/jordac_logic.sv | code register, thermometer decoder in the array's switching order, output register, reset sequencer | RTL |
+| jordac_model | rtl/jordac_model.sv | real-number model of the core around jordac_logic, for the spectrum and the model rows | model |
 
 Thermometer slot k of the array is the element on TH[k], BOTP[k] and BOTN[k]. The slot positions and
 the switching order are in `rtl/jordac_order.svh`, written by `python -m jordac.floorplan`. Only the
 decoder applies the order: after every pair of steps the switched units have the array's centroid.
+
+Each block has one sign-off configuration in signoff/. jordac (kind models) holds every row of the
+specification on the whole circuit, and the project's own break-before-make row. jordac_array,
+jordac_ota and jordac_bias (kind analog) each hold one locked row on that block alone, with DRC and
+LVS once it is drawn. The OTA and bias are not drawn yet, so their rows are held on their schematics
+and stay in `signoff/pending`; their testbenches read them only at ports and named nets, so that
+they still measure once the blocks are extracted. The OTA's layout must label TAILP, TAILN and KICK,
+which the loop, tran and dnl testbenches read.
 
 ## Drawn array
 
@@ -101,18 +126,19 @@ decoder applies the order: after every pair of steps the switched units have the
 cap_mim_m3_1 and nfet_01v8 generators, places every slot at its site in `rtl/jordac_order.svh`,
 mirrors the P half into the N half and labels every port on metal in the top cell.
 
-![drawn array, P half on the left](doc/array_layout.png)
+![drawn array, P half on the left, CF above each half](doc/array_layout.png)
 
 - Each half is a 12 × 12 grid at 8.0 × 6.6 um, the closest pitch that capm.11 allows, with a ring
   of dummy units. The 31 thermometer units fill two column pairs at the sides and the 31 LSB units
-  a compact 4 × 8 block in the middle, 1 um further from their guard columns of dummies. Both blocks
+  a compact 4 × 8 block in the middle, 2 um further from their guard columns of dummies. Both blocks
   are point-symmetric about one centre, so the thermometer pairs and every LSB bit from 1 to 4 share
   its centroid.
 - The bridge sits above the block behind a row of dummies and is ringed by dummies. VG reaches its
   bottom plate on met2 under the ring dummy above it.
 - The LSB units join on met4 alone: each unit's tab runs on into the pad of the unit above it, and
-  one link in a row gap joins the columns. Met5 crosses only the guard dummy to the bridge. The LSB
-  node's reset switch lies under an empty site inside the block, so the node never leaves it.
+  one link in a row gap joins the columns. The guard site below the bridge is left empty, and a met4
+  tab crosses it to the bridge, so no met5 runs on the LSB node. Its reset switch lies under an empty
+  site inside the block, so the node never leaves it.
 - Thermometer top plates reach VG through met5 straps over their columns to a bus above the ring.
   The right column of each pair is drawn mirrored, so that the two bottom-plate strips face each
   other and every VG pad faces a dummy column. A grounded met4 line runs over the middle of the gap
@@ -120,24 +146,35 @@ mirrors the P half into the N half and labels every port on metal in the top cel
 - Every bottom plate leaves on its own met2 track, down past the ring to a port. In the thermometer
   columns the lower four rows run under their own column beside a grounded met2 guard, and the upper
   four between the strips of their pair.
+- CF is a block of 10 × 4 units in its own dummy ring above each half's VG bus, at the same pitch.
+  Its top plates join the VG bus through met5 straps and its bottom plates join on met2 and leave at
+  the top, where OUTN (P half) and OUTP (N half) are labelled. The outputs stand about 18 um from the
+  LSB block.
+- VSS is one net on metal: the bus runs across the axis, and CF's ring joins the array's ring on met4.
+  tests/test_drawn.py traces VSS through the GDS on metal and vias alone and fails on a second net.
 
-`make extract` extracts the array through signoff (capacitance only) and prints the LSB node and
-feed figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF), which the
-layout script extracts in the same flat way. The table gives what `make extract` printed in the CI
-run above (extracted layout, commit 99d94c0).
+`make extract` extracts the array through signoff (capacitance only) and prints the LSB node, feed
+and output figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF),
+which the layout script extracts in the same flat way. The LSB node's capacitance is the whole node,
+wiring and the reset transistor's drain junction. The table gives what `make extract` printed in
+the CI run above (extracted layout, commit 5a1a5d2).
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
-| Cp of the LSB node (lsb_cp_ff) | ≤ 9 fF | 11.8 fF, unmet |
-| Cc from the LSB node to VG beyond a unit's own plates (lsb_cc_ff) | ≤ 0.15 fF | 0.048 fF |
+| Cp of the LSB node, wiring and junction (lsb_cp_ff) | ≤ 9 fF | 9.96 fF (9.75 fF wiring, 0.22 fF junction), unmet |
+| Cc from the LSB node to VG beyond a unit's own plates (lsb_cc_ff) | ≤ 0.15 fF | 0.006 fF |
 | worst thermometer feed to VG outside its own unit (thermo_feed_ff) | ≤ 0.15 fF | 0.105 fF |
-| five LSB feeds to VG, summed (lsb_feeds_ff) | ≤ 0.15 fF | 0 fF |
+| five LSB feeds to VG, summed (lsb_feeds_ff) | ≤ 0.15 fF | 0.067 fF |
+| output to the LSB node (out_lsb_ff) | ≤ 0.15 fF | 0 fF, beyond Magic's coupling range |
 
 The unmet budget is in `signoff/pending`; the rows that it protects, major_carry_dnl and
 array_major_carry_dnl, are met. The array's own configuration (signoff/jordac_array.toml, kind
 analog) requires a clean DRC and an LVS match, and holds array_major_carry_dnl on the array alone:
-the array testbench steps each element's plates through 500 Ohm with VG held at VCM and reads the
-charge into VG.
+the array testbench steps each element's plates through 500 Ohm with VG held at VCM and both outputs
+held at VCM through 500 Ohm, and reads the charge into VG. It then steps both outputs by 0.5 V and
+reads CF from the charge (2.25 pF at tt, 2.58 pF at ss_cold, 1.94 pF at ff_hot, wiring included),
+which the model takes. With drawn units on both sides of the ratio, function_span moved from
+1.600 V to 1.590 V at tt against the earlier CF estimate in jordac_fb.
 
 ## Set-up
 
@@ -154,7 +191,7 @@ among them, to trace the drawn layout in the tests) runs the measurements and th
 ```
 make tran       # whole circuit at tt; CORNER=ss VDD=1.62 TEMP=-20 selects another corner
 make test       # measurement, floorplan and drawn-layout tests
-make layout     # the drawn array, build/layout/jordac_array.gds
+make layout     # the drawn array with CF, build/layout/jordac_array.gds
 make extract    # its extracted netlist and parasitic figures
 make model      # the model testbench at one corner (CORNER=ss or ff for the others)
 make logic      # the logic testbench and reset test
@@ -164,45 +201,50 @@ make datasheet  # doc/datasheet.md and its plots from the last signoff run
 ```
 
 Other targets: `make dnl loop startup noise ota element clkgen array drift`, `make signoff` and
-`make crossings`. tran and dnl simulate the extracted array, and `EXTRACTED=0` holds them to the
+`make crossings`. `signoff sim signoff/jordac.toml kick --corner tt --schematic` sweeps the output
+common mode and prints where the OTA's start-up path trips. tran and dnl simulate the extracted array, and `EXTRACTED=0` holds them to the
 schematic; `make dnl CORNER=ff EXTRACTED=1` is the specification's run. `make datasheet` reads
 build/signoff, so it follows a `make signoff` or a `.ci/run`, and runs `make drift` first.
 `.ci/run` installs the Python
 packages in `build/venv`, builds the logic for d_cosim and the layout, runs `make test` and `make
-extract`, then `signoff run` on each configuration in `signoff/`, and prints the CPU time of every
-testbench run.
+extract`, then `signoff run` on each of the four configurations in `signoff/`, and prints the CPU
+time of every testbench run.
 
 ## Testbenches
 
 | bench | what it runs | figures |
 |---|---|---|
-| tran | whole circuit, logic in d_cosim: reset, full-scale step up and down held two periods each, codes 508 to 515 | settle_ns, level_error_lsb, fs_span_v, idd_ua, hold_error_lsb |
-| dnl | core without logic: 500 ns baseline after PARK falls, then each element switched on, 250 ns a step | major_carry_dnl_lsb, worst_dnl_lsb, worst_inl_lsb, offset_mv, step_residual_lsb |
-| loop | OTA, feedback, array and element cells at code 512, running and then in reset, double injection | dm_pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db, step_overshoot_pct |
-| startup | a whole core in reset on 1 us and 100 us ramps, its bias currents read in the OTA terminations | bias_start_us, core_error_mv |
-| array | the extracted array alone, each element stepped through 500 Ohm, charge into VG held at VCM | major_carry_dnl_lsb, lsb_section_lsb, thermo_spread_lsb |
-| noise | .noise of the running core, 100 Hz to 500 kHz (an estimate) | out_noise_lsb |
-| model | command: the array alone for the charge weights, the OTA's transfer from a slow sweep, its unity-gain frequency and slew with the array and CF as load, CF itself; then the model in Icarus (a code ramp and 8,192 samples of a 409-cycle tone) and one transistor dnl record | sfdr_dbc, sndr_db, dnl_agreement_lsb, model_major_carry_dnl_lsb, ugf_mhz, slew_v_per_us, gain_mid_db, gain_edge_db |
+| tran | whole circuit, logic in d_cosim, a clock-buffer input on each phase: reset, full-scale step up and down held two periods each, codes 508 to 515; void if the OTA's start-up kick rises above 0.2 V after PARK falls | settle_ns, level_error_lsb, fs_span_v, idd_ua (the larger of idd_codes_ua and idd_full_ua), hold_error_lsb, kick_mv |
+| dnl | core without logic: 500 ns baseline after PARK falls, then each element switched on, 250 ns a step; the same kick check in every sample | major_carry_dnl_lsb, worst_dnl_lsb, worst_inl_lsb, offset_mv, step_residual_lsb, kick_mv |
+| loop | OTA, array and feedback paths, element cells at code 512, running and then in reset with PARK and RSTA high, double injection; the OTA and bias on their own supplies; void unless VG sits at VCM, the tail nets sit above 100 mV and the OTA draws 80% of its design share | dm_pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db, step_overshoot_pct |
+| startup | three whole cores in reset: on 1 us and 100 us ramps, and on a 1 us ramp with the references 10 us behind; the bias read at the IBN and IBP nets through a replica of one termination behind a unity VCVS | bias_start_us, slow_start_us, half_slow_us, core_error_mv |
+| element | a one-unit and a sixteen-unit element through six switching events | overlap_ns, break_min_ns, settle16_ns |
+| array | the extracted array alone, each element stepped through 500 Ohm, charge into VG held at VCM, then both outputs stepped by 0.5 V | major_carry_dnl_lsb, lsb_section_lsb, thermo_spread_lsb, cfp_ff, cfn_ff |
+| noise | .noise of the running core, 100 Hz to 500 kHz (an estimate), and the noise of jordac_fb's reset resistor as a check that poly resistors make noise | out_noise_lsb |
+| model | command: the array alone for the charge weights and CF, the OTA's transfer from a slow sweep, its unity-gain frequency and slew with the array and CF as load; then the model in Icarus (a code ramp and 8,192 samples of a 409-cycle tone) and one transistor dnl record | sfdr_dbc, ideal_sfdr_dbc, error_spur_dbc, sndr_db, dnl_agreement_lsb, model_major_carry_dnl_lsb, ugf_mhz, slew_v_per_us, gain_mid_db, gain_edge_db, cf_pf |
+| ota (jordac_ota) | the loop testbench, with only the OTA listed in its configuration | dm_pm_deg |
+| bias (jordac_bias) | two biases, each feeding an OTA held in reset, on 1 us and 100 us ramps, read as in startup | bias_start_us |
 | logic | command: self-checking Icarus testbench of jordac_logic against its reference model, and the reset test | failures, unknown_outputs |
 | flow | command: jordac_logic through the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate, then OpenSTA one corner at a time | setup_slack_ns, hold_slack_ns, violations |
-| ota, element, clkgen, drift | block testbenches, not run by `signoff run` | gain, GBW, slew, start-up; break and settling; non-overlap gap; leakage into VG |
+| ota, kick, clkgen, drift | block testbenches, not run by `signoff run` | gain, GBW, slew, start-up; the kick's trip point; non-overlap gap; leakage into VG |
 
 The real-number model is rtl/jordac_model.sv. It instantiates jordac_logic, so the registers and
 the switching order are the chip's, and computes each held output from the element charges over CF,
 the OTA's static transfer (vod + (C_VG/CF) vid(vod) equals the charge over CF), one time constant
 and a slew limit, with parameters read from a file that the model testbench writes at its corner.
 The SFDR measurement (python/jordac/spectrum.py) takes a coherent record and refuses one that is
-not.
+not, and the error spectrum fits gain and offset to the ideal codes before it takes the difference.
 
 Every testbench prints `run_s`, the CPU time of its one-thread run, and `.ci/run` prints them all
 and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
 runs. ngspice reports its elapsed time, which exceeds the CPU time on a loaded machine; the model
-testbench reports the CPU time of its children. In the run above the testbenches took 106.6
-minutes by that count: tran 3 runs of 504 to 534 s, dnl 23 runs of 111 to 141 s, startup 3 of 141
-to 157 s, model 3 of 133 to 146 s, flow 164 s, loop 3 of 39 to 42 s, noise 3 of 37 to 52 s, the
-array 3 of 1 to 2 s, logic 2 s, and the four faults' reruns 10.4 minutes. The whole `.ci/run` took
-21 minutes on 8 cores and 108.5 CPU minutes (user and system time of the script and its children),
-which on a 2-core machine comes to roughly 55 minutes (an estimate, not a run).
+testbench reports the CPU time of its children. In the run above the testbenches took 105.4
+minutes by that count: tran 3 runs of 476 to 515 s, dnl 23 runs of 104 to 136 s, startup 3 of 210
+to 226 s, model 3 of 130 to 138 s, flow 118 s, loop 3 of 41 to 49 s, noise 3 of 22 to 65 s, element
+3 of 19 to 21 s, the array 3 of 1 s, logic 2 s, the OTA's configuration 3 of 32 to 39 s and the bias's
+3 of 3 to 4 s, and the four faults' reruns 8.4 minutes. The whole `.ci/run` took 19 minutes on 8
+cores and 106.9 CPU minutes (user and system time of the script and its children), within the
+budget of 120.
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 

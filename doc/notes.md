@@ -307,6 +307,33 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   circuit definition and circuit call: 6 expected, got 7" at sky130_fd_sc_hd__macro_sparecell in the
   platform's CDL. The flow script leaves it out; the logic is not drawn into the IP yet.
 
+## Testbenches read at ports and named nets
+
+Extraction renumbers devices, so once the OTA or bias is drawn a probe such as
+`@m.xota.xmbiasn...[id]` fails to measure and voids its run. startup, loop and noise were rewritten
+to read those blocks at ports and named nets while both were still schematics. The table gives the
+figures of the earlier testbenches and of the rewritten ones, both on schematics, and of the
+rewritten ones on the extracted array with CF (`signoff sim`, tt / ss_cold / ff_hot, 2026-12-20).
+
+| figure | earlier testbench | rewritten | rewritten, extracted array |
+|---|---|---|---|
+| bias_start_us | 0.367 / 0.420 / 0.357 | 0.373 / 0.494 / 0.351 | 0.373 / 0.517 / 0.316 |
+| core_error_mv | 3.97 / 22.3 / 14.7 | 3.97 / 22.3 / 14.7 | 3.97 / 22.3 / 14.7 |
+| dm_pm_deg | 82.53 / 87.72 / 77.53 | 82.43 / 89.11 / 77.37 | 81.59 / 88.27 / 76.51 |
+| cm_pm_deg | 80.70 / 83.47 / 78.12 | 80.55 / 83.37 / 77.92 | 79.97 / 82.89 / 77.31 |
+| out_noise_lsb | 0.0514 / 0.0484 / 0.0547 | 0.0516 / 0.0486 / 0.0549 | 0.0526 / 0.0494 / 0.0561 |
+
+- **Bias start-up at ss_cold.** bias_start_us moved from 0.42 to 0.49 us at ss_cold, though the
+  replica and the termination itself cross 95% within 1 ns of each other in one run (1.4917 and
+  1.4928 us) and removing the third core changes nothing. At ss_cold IBN overshoots to 150% of its
+  final current and comes back through 105% at the crossing, so the extra nodes move the time steps
+  enough to shift it.
+- **Loop margins.** The running configuration moved by 0.14 to 0.21 degrees, which is the route
+  loads that moved into the top level and that the loop testbench now carries itself. The reset
+  configuration moved with PARK: dm_pm_deg from 87.72 to 89.55 degrees at ss_cold in reset.
+- **Noise check.** The earlier check read the OTA's degeneration resistor at the output (19.6 uV at
+  tt); the rewritten one reads jordac_fb's reset resistor at its own node (23.7 uV at tt).
+
 ## Run time
 
 - **Sparse solver.** tran and dnl ran with ngspice's Sparse 1.3 at a 2 ns step limit. With KLU a
