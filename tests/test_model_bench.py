@@ -375,14 +375,19 @@ def test_garbled_parameters_are_not_written(tmp_path, change):
 
 
 # MODEL RUN
-@pytest.fixture(scope="module")
-def model(tmp_path_factory):
+def compile_model_bench(folder, top):
+    """The model and the logic under the Icarus testbench benches/TOP.sv, compiled into FOLDER."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "the model needs Icarus Verilog (iverilog, vvp)"
-    program = tmp_path_factory.mktemp("model") / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_tb", "-o", str(program),
-                    str(ROOT / "benches/model_tb.sv"), str(ROOT / "rtl/jordac_model.sv"),
+    program = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(program),
+                    str(ROOT / f"benches/{top}.sv"), str(ROOT / "rtl/jordac_model.sv"),
                     str(ROOT / "rtl/jordac_logic.sv")], check=True)
     return program
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return compile_model_bench(tmp_path_factory.mktemp("model"), "model_tb")
 
 
 def run_model(program, folder):
@@ -421,12 +426,7 @@ def test_model_refuses_a_parameter_file_short_of_weights(model, tmp_path):
 # SETTLING
 @pytest.fixture(scope="module")
 def settle_model(tmp_path_factory):
-    assert shutil.which("iverilog") and shutil.which("vvp"), "the model needs Icarus Verilog (iverilog, vvp)"
-    program = tmp_path_factory.mktemp("settle") / "settle.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_settle_tb", "-o", str(program),
-                    str(ROOT / "benches/model_settle_tb.sv"), str(ROOT / "rtl/jordac_model.sv"),
-                    str(ROOT / "rtl/jordac_logic.sv")], check=True)
-    return program
+    return compile_model_bench(tmp_path_factory.mktemp("settle"), "model_settle_tb")
 
 
 def settle_readings(program, folder):
