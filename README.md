@@ -24,7 +24,7 @@ ground.
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit 5a1a5d2 (2026-12-20), which runs
+All figures below come from the clean clone's `.ci/run` on commit a6225cf (2026-12-20), which runs
 `signoff run` on the four configurations in signoff/. jordac and jordac_array ended SIGNOFF PASS,
 jordac_ota and jordac_bias SIGNOFF OPEN with only their undrawn layouts pending. The capacitor array
 and its feedback capacitors are drawn and simulated from their extracted netlist (capacitance only)
@@ -57,8 +57,8 @@ worst corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C, ff_hot 1.
 | flow_violations (flow.violations) | 0 | 0 | once | routed logic, sky130hd | met |
 | element_break_before_make (element.overlap_ns), the project's own | 0 ns | 0 ns | every corner | schematic element cells | met |
 | array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.221 LSB | ff_hot | extracted array alone | met |
-| ota_block_phase_margin (ota.dm_pm_deg) | ≥ 55 deg | 77.4 deg | ff_hot | OTA schematic, extracted array | pending until the OTA is drawn |
-| bias_block_startup (bias.bias_start_us) | ≤ 10 us | 0.67 us | ss_cold, 1 us ramp | bias schematic | pending until the bias is drawn |
+| ota_block_phase_margin (ota.dm_pm_deg) | ≥ 55 deg | 77.4 deg | ff_hot | OTA and every block around it on schematics | pending until the OTA is drawn |
+| bias_block_startup (bias.bias_start_us) | ≤ 10 us | 0.67 us | ss_cold, 1 us ramp | bias and its loads on schematics | pending until the bias is drawn |
 
 supply_current holds the larger of two averages, over the codes 508 to 515 (225.6 uA) and over the
 whole sequence from the first code with both full-scale steps (226.1 uA). bias_startup times both
@@ -157,7 +157,7 @@ mirrors the P half into the N half and labels every port on metal in the top cel
 and output figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF),
 which the layout script extracts in the same flat way. The LSB node's capacitance is the whole node,
 wiring and the reset transistor's drain junction. The table gives what `make extract` printed in
-the CI run above (extracted layout, commit 5a1a5d2).
+the CI run above (extracted layout, commit a6225cf).
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
@@ -238,13 +238,14 @@ not, and the error spectrum fits gain and offset to the ideal codes before it ta
 Every testbench prints `run_s`, the CPU time of its one-thread run, and `.ci/run` prints them all
 and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
 runs. ngspice reports its elapsed time, which exceeds the CPU time on a loaded machine; the model
-testbench reports the CPU time of its children. In the run above the testbenches took 105.4
-minutes by that count: tran 3 runs of 476 to 515 s, dnl 23 runs of 104 to 136 s, startup 3 of 210
-to 226 s, model 3 of 130 to 138 s, flow 118 s, loop 3 of 41 to 49 s, noise 3 of 22 to 65 s, element
-3 of 19 to 21 s, the array 3 of 1 s, logic 2 s, the OTA's configuration 3 of 32 to 39 s and the bias's
-3 of 3 to 4 s, and the four faults' reruns 8.4 minutes. The whole `.ci/run` took 19 minutes on 8
-cores and 106.9 CPU minutes (user and system time of the script and its children), within the
-budget of 120.
+testbench reports the CPU time of its children. In the run above the testbenches took 100.2
+minutes by that count: tran 3 runs of 469 to 479 s, dnl 23 runs of 98 to 121 s, startup 3 of 190
+to 213 s, model 3 of 130 to 133 s, flow 114 s, loop 3 of 36 to 48 s, noise 3 of 18 to 56 s, element
+3 of 18 to 20 s, the array 3 of 1 s, logic 2 s, the OTA's configuration 3 of 40 to 47 s and the bias's
+3 of 3 to 4 s, and the four faults' reruns 7.5 minutes. The whole `.ci/run` took 18 minutes on 8
+cores and 102.0 CPU minutes (user and system time of the script and its children), within the
+budget of 120. An earlier clean-clone run on 5a1a5d2 gave the same figures in
+105.4 and 106.9 CPU minutes.
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 

@@ -12,7 +12,7 @@ top plates at virtual ground, so each output holds a code for a whole period and
 per sample follows the code change. The input register takes the code on PH1, the decoder turns the
 thermometer slots on in a common-centroid order, and the output register switches the array on PH2.
 
-Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of signoff/jordac.toml and signoff/jordac_array.toml on commit 99d94c0, finished 2026-12-20 09:38 UTC, verdicts PASS and PASS.
+Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of the four configurations in signoff/ on commit a6225cf, finished 2026-12-20 13:27 UTC, with verdicts PASS for jordac, PASS for jordac_array, OPEN for jordac_ota, OPEN for jordac_bias.
 
 ## Pins
 
@@ -43,42 +43,51 @@ Every figure below names its view. Unless a line says otherwise it comes from th
 Each row of the specification at the three corners of the sign-off (tt at 1.8 V and 27 C, ss_cold at
 1.62 V and -20 C with high resistors and capacitors, ff_hot at 1.98 V and 85 C with low ones). The
 mismatch rows run 20 fixed-seed samples of the kit's capacitor and transistor mismatch at tt.
-"extracted" means the transistor-level core with the extracted capacitor array (capacitance only)
-and the other blocks as hand-written schematics with junction areas and estimated wire loads.
+"extracted" means the transistor-level core with the extracted capacitor array and its feedback
+capacitors (capacitance only), and the other blocks as hand-written schematics with junction areas
+and estimated wire loads. The OTA and bias rows of their own configurations stay pending until those
+blocks are drawn, and are given here on their schematics.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| supply_current | ≤ 470 uA | 224.6 |  |  | extracted |
-| fs_settling | ≤ 400 ns | 152.5 | 221.8 | 96.29 | extracted |
-| function_levels | ≤ 1 LSB | 0.19 | 0.1576 | 0.2317 | extracted |
-| function_span | 1.52 to 1.68 V | 1.6 |  |  | extracted |
-| major_carry_dnl | ≤ 0.5 LSB | 0.2393 | 0.2106 | 0.2825 | extracted |
-| mismatch_dnl | ≤ 0.8 LSB | 0.3206, worst of 20 samples (sample 16) |  |  | extracted |
-| midscale_offset | -20 to 20 mV | -12.31 to 9.497 (3sigma of 20 samples) |  |  | extracted |
-| ota_phase_margin | ≥ 55 deg | 82.06 | 87.2 | 77.04 | extracted |
-| cmfb_phase_margin | ≥ 55 deg | 80.33 | 83.17 | 77.74 | extracted |
-| bias_startup | ≤ 10 us | 0.367 | 0.4228 | 0.3596 | extracted |
-| model_sfdr | ≥ 60 dBc | 81.75 | 81.76 | 81.72 | model |
-| model_agreement | ≤ 0.15 LSB | 0.003761 | 0.009719 | 0.009505 | model against extracted |
-| model_sfdr_stretch | ≥ 66 dBc, stretch | 81.75 | 81.76 | 81.72 | model |
-| output_noise | ≤ 0.25 LSB rms, stretch | 0.05231 | 0.04917 | 0.05577 | extracted, a .noise estimate |
+| supply_current | ≤ 470 uA | 226.1 |  |  | extracted |
+| fs_settling | ≤ 400 ns | 153.9 | 224.4 | 98.35 | extracted |
+| function_levels | ≤ 1 LSB | 0.1681 | 0.1403 | 0.2085 | extracted |
+| function_span | 1.52 to 1.68 V | 1.59 |  |  | extracted |
+| major_carry_dnl | ≤ 0.5 LSB | 0.194 | 0.1721 | 0.2299 | extracted |
+| mismatch_dnl | ≤ 0.8 LSB | 0.2709, worst of 20 samples (sample 11) |  |  | extracted |
+| midscale_offset | -20 to 20 mV | -12.49 to 9.671 (3sigma of 20 samples) |  |  | extracted |
+| ota_phase_margin | ≥ 55 deg | 81.59 | 88.27 | 76.51 | extracted |
+| cmfb_phase_margin | ≥ 55 deg | 79.97 | 82.89 | 77.31 | extracted |
+| bias_startup | ≤ 10 us | 0.3728 | 0.5172 | 0.3163 | extracted |
+| model_sfdr | ≥ 60 dBc | 81.77 | 81.78 | 81.75 | model |
+| model_agreement | ≤ 0.15 LSB | 0.002961 | 0.004983 | 0.00898 | model against extracted |
+| model_sfdr_stretch | ≥ 66 dBc, stretch | 81.77 | 81.78 | 81.75 | model |
+| output_noise | ≤ 0.25 LSB rms, stretch | 0.05259 | 0.0494 | 0.05611 | extracted, a .noise estimate |
 | logic_bench | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | ≥ 0 ns | 17.63 |  |  | routed logic |
 | flow_hold_slack | ≥ 0 ns | 0.285 |  |  | routed logic |
 | flow_violations | ≤ 0 count | 0 |  |  | routed logic |
-| array_major_carry_dnl | ≤ 0.5 LSB | 0.2372 | 0.2072 | 0.2735 | extracted array alone |
+| element_break_before_make | ≤ 0 ns | 0 | 0 | 0 | element cells, schematic |
+| array_major_carry_dnl | ≤ 0.5 LSB | 0.1921 | 0.1679 | 0.2214 | extracted array alone |
+| ota_block_phase_margin | ≥ 55 deg | 82.43 | 89.11 | 77.37 | OTA schematic, not drawn yet |
+| bias_block_startup | ≤ 10 us | 0.3647 | 0.6714 | 0.3428 | bias schematic, not drawn yet |
 
 | further figure | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| settling up / down, ns | 152 / 153 | 222 / 222 | 96.3 / 96.2 | extracted |
-| worst INL (LSB) | 0.229 | 0.215 | 0.282 | extracted |
-| worst DNL, no mismatch (LSB) | 0.239 | 0.211 | 0.283 | extracted |
-| loop crossover (MHz) | 11.3 | 9.28 | 13.8 | extracted |
-| DC loop gain (dB) | 65.1 | 65.2 | 61.9 | extracted |
+| settling up / down, ns | 154 / 154 | 224 / 224 | 98.4 / 98 | extracted |
+| worst INL (LSB) | 0.198 | 0.18 | 0.251 | extracted |
+| worst DNL, no mismatch (LSB) | 0.194 | 0.172 | 0.23 | extracted |
+| loop crossover (MHz) | 11.2 | 9.19 | 13.7 | extracted |
+| DC loop gain (dB) | 65.1 | 65.2 | 61.8 | extracted |
 | OTA gain at VCM and at VCM ± 0.4 V (dB) | 70.5 and 69.4 | 70.5 and 68.4 | 67.2 and 64 | schematic OTA, model testbench |
-| OTA slew rate, differential (V/us) | 41 | 22 | 70.3 | extracted array as load |
-| model major-carry DNL (LSB) | 0.237 | 0.207 | 0.274 | model |
+| OTA slew rate, differential (V/us) | 41.4 | 21.8 | 69.3 | extracted array as load |
+| model major-carry DNL (LSB) | 0.192 | 0.168 | 0.221 | model |
+| CF per side, wiring included (pF) | 2.25 | 2.58 | 1.94 | extracted array, array testbench |
+| start-up kick after PARK falls, peak (mV) | 109 | 67.3 | 120 | extracted, void above 200 mV |
+| break between gates, shortest (ns) | 0.376 | 0.441 | 0.306 | element cells, schematic |
+| bias at 95% on the 100 us ramp, from its start (us) | 80.4 (VDD 1.45 V) | 87.7 (VDD 1.42 V) | 75.4 (VDD 1.49 V) | extracted |
 
 ## DNL and INL of the extracted array
 
@@ -100,50 +109,57 @@ is 400 ns.
 ## Model spectrum
 
 The real-number model (rtl/jordac_model.sv) runs the chip's own logic with 36 element weights a
-side from the extracted array alone, the OTA's static transfer from a slow sweep, and one time
+side and CF from the extracted array alone, the OTA's static transfer from a slow sweep, and one time
 constant with a slew limit, all from block runs at the corner. In CI it plays 8,192 samples holding
 409 cycles (49.93 kHz) at 0.9 full scale.
 
-| corner | SFDR (dBc) | SNDR (dB) | THD (dBc) | model against transistors, major carries (LSB) |
-|---|---|---|---|---|
-| tt | 81.7 | 60.8 | -80 | 0.00376 |
-| ss_cold | 81.8 | 60.8 | -80.8 | 0.00972 |
-| ff_hot | 81.7 | 60.7 | -79.1 | 0.0095 |
+A coherent tone quantised to 10 bits already has spurs near -82 dBc, so the model's SFDR is given
+beside that of the ideal codes. What the circuit adds is read from the model's own error, its output
+minus the ideal codes after a least-squares fit of gain and offset, whose largest bin is given
+relative to the carrier.
+
+| corner | SFDR (dBc) | ideal codes' SFDR (dBc) | largest error bin (dBc, bin) | SNDR (dB) | model against transistors, major carries (LSB) |
+|---|---|---|---|---|---|
+| tt | 81.8 | 81.9 | -83.4, 818 | 60.9 | 0.00296 |
+| ss_cold | 81.8 | 81.9 | -84.6, 818 | 60.9 | 0.00498 |
+| ff_hot | 81.7 | 81.9 | -82.1, 818 | 60.8 | 0.00898 |
 
 The plot is the ff_hot record (model, SFDR 81.7 dBc). The SNDR is close to the
 10-bit quantisation limit of a 0.9 full-scale tone. Longer records from `make spectrum`, recorded in
 doc/spectrum.md:
 
-| corner | run (UTC) | SFDR (dBc) | SNDR (dB) | THD (dBc) | largest spurs |
-|---|---|---|---|---|---|
-| tt | 2026-12-20 08:58 | 83.0 | 60.8 | -80.6 | bin 7671 at 117050 Hz: -82.99 dBc<br>bin 6546 at 99884 Hz: -83.38 dBc, harmonic 2<br>bin 1125 at 17166.1 Hz: -83.72 dBc |
-| ss_cold | 2026-12-20 08:59 | 83.0 | 60.8 | -81.5 | bin 7671 at 117050 Hz: -82.99 dBc<br>bin 1125 at 17166.1 Hz: -83.71 dBc<br>bin 11967 at 182602 Hz: -84.04 dBc |
-| ff_hot | 2026-12-20 09:00 | 82.1 | 60.7 | -79.6 | bin 6546 at 99884 Hz: -82.12 dBc, harmonic 2<br>bin 29153 at 444839 Hz: -82.85 dBc<br>bin 7671 at 117050 Hz: -82.99 dBc |
+| corner | run (UTC) | array | SFDR (dBc) | ideal codes' SFDR (dBc) | SNDR (dB) | THD (dBc) | largest spurs | largest error bin (dBc at bin) | largest error bins |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2026-12-20 13:07 | extracted | 83.0 | 83.0 | 60.9 | -81.4 | bin 7671 at 117050 Hz: -82.98 dBc<br>bin 6546 at 99884 Hz: -83.38 dBc, harmonic 2<br>bin 1125 at 17166.1 Hz: -83.67 dBc | -83.4 at 6546 | bin 6546 at 99884 Hz: -83.39 dBc, harmonic 2<br>bin 29153 at 444839 Hz: -87.16 dBc<br>bin 29229 at 445999 Hz: -89.75 dBc |
+| ss_cold | 2026-12-20 13:07 | extracted | 83.0 | 83.0 | 60.9 | -82.4 | bin 7671 at 117050 Hz: -82.98 dBc<br>bin 1125 at 17166.1 Hz: -83.67 dBc<br>bin 11967 at 182602 Hz: -84.04 dBc | -84.6 at 6546 | bin 6546 at 99884 Hz: -84.59 dBc, harmonic 2<br>bin 29153 at 444839 Hz: -88.32 dBc<br>bin 29229 at 445999 Hz: -90.92 dBc |
+| ff_hot | 2026-12-20 13:08 | extracted | 82.1 | 83.0 | 60.8 | -80.3 | bin 6546 at 99884 Hz: -82.12 dBc, harmonic 2<br>bin 7671 at 117050 Hz: -82.98 dBc<br>bin 1125 at 17166.1 Hz: -83.68 dBc | -82.1 at 6546 | bin 6546 at 99884 Hz: -82.13 dBc, harmonic 2<br>bin 29153 at 444839 Hz: -85.93 dBc<br>bin 29229 at 445999 Hz: -88.52 dBc |
 
 ![model spectrum](datasheet_spectrum.png)
 
 ## Supply and reference currents
 
-Averages from the tran testbench (extracted). The supply current is averaged from 9 us to 17 us, over
-the codes 508 to 515 at 1 MS/s. The reference currents are averaged from 4 us to 17 us, over a
-full-scale step up and down and the same codes, so they hold for that sequence only. A positive
-current flows out of the source.
+Averages from the tran testbench (extracted) at 1 MS/s. The supply current is averaged over the
+codes 508 to 515 (9 us to 17 us) and over the whole sequence from the first code, with both
+full-scale steps (4 us to 17 us), and supply_current holds the larger. The reference currents are
+averaged from 4 us to 17 us, so they hold for that sequence only. A positive current flows out of
+the source.
 
 | current (uA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDD | 225 | 164 | 322 |
-| VREFP | 0.875 | 0.936 | 0.822 |
-| VREFN | -0.851 | -0.917 | -0.793 |
-| VCM | 0.00528 | 0.00416 | 0.00601 |
+| VDD, codes 508 to 515 | 226 | 164 | 323 |
+| VDD, from the first code | 226 | 165 | 324 |
+| VREFP | 0.874 | 0.935 | 0.821 |
+| VREFN | -0.85 | -0.917 | -0.793 |
+| VCM | 0.00526 | 0.00416 | 0.00595 |
 
 ## Noise
 
 ngspice has no periodic noise analysis, so the output noise is an estimate from .noise of the
-running core with the array switches on, integrated from 100 Hz to 500 kHz: 0.052 LSB rms at tt, 0.049 LSB rms at ss_cold, 0.056 LSB rms at ff_hot (extracted). The sampled noise of the switches is not in it.
+running core with the array switches on, integrated from 100 Hz to 500 kHz: 0.053 LSB rms at tt, 0.049 LSB rms at ss_cold, 0.056 LSB rms at ff_hot (extracted). The sampled noise of the switches is not in it.
 
 ## Layout
 
-The capacitor array is drawn (layout/jordac_array.tcl). Its own sign-off (signoff/jordac_array.toml, PASS) checks DRC (pass) and LVS (pass) on it, and its area is 19021 um². The other blocks are not drawn yet.
+The capacitor array and its feedback capacitors are drawn (layout/jordac_array.tcl). Its own sign-off (signoff/jordac_array.toml, PASS) checks DRC (pass) and LVS (pass) on it, and its area is 27999 um². The OTA, bias, element cells and clock generator are not drawn yet. The OTA and bias have their own configurations, whose rows are held on their schematics until they are drawn.
 
 ![drawn array](array_layout.png)
 
@@ -154,20 +170,20 @@ feedback capacitors. Equal leakage on both sides is common mode and the CMFB rem
 difference between the sides moves the differential output. The kit has no leakage mismatch, so a
 symmetric schematic shows no drift, and the figures here are an analysis with a stated mismatch of
 10% between the sides. The drift testbench measures the leakage into one VG node
-held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 09:18 UTC, schematic blocks and
+held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 13:30 UTC, schematic blocks and
 extracted array). Nearly all of it comes from the n+ drain of the reset gate in the feedback
 network. A held full-scale code adds the difference between the two reset gates at their two output
 levels.
 
 | temperature (C) | process | leakage per VG (pA) | mismatch | full-scale term (fA) | CF (pF) | drift (mV/s) | drift (LSB/s) | reset interval (s) |
 |---|---|---|---|---|---|---|---|---|
-| 37 | ff | 0.00366 | 10% | 0.045 | 1.93 | 0.213 | 0.136 | 3.67 |
-| 37 | tt | 0.00362 | 10% | 0.0069 | 2.23 | 0.165 | 0.106 | 4.73 |
-| 85 | ff | 0.474 | 10% | 2.8 | 1.93 | 26 | 16.6 | 0.0301 |
-| 85 | tt | 0.471 | 10% | 0.94 | 2.23 | 21.5 | 13.8 | 0.0363 |
+| 37 | ff | 0.0036 | 10% | 0.045 | 1.63e-06 | 2.49e+05 | 1.59e+05 | 3.14e-06 |
+| 37 | tt | 0.00356 | 10% | 0.0069 | 1.29e-07 | 2.8e+06 | 1.79e+06 | 2.79e-07 |
+| 85 | ff | 0.465 | 10% | 2.8 | 1.63e-06 | 3.03e+07 | 1.94e+07 | 2.58e-08 |
+| 85 | tt | 0.463 | 10% | 0.94 | 1.29e-07 | 3.65e+08 | 2.34e+08 | 2.14e-09 |
 
 We hold the drift within 0.5 LSB, the bar of the static linearity, because the same
 array will also drive the excitation, where the output's DC level matters. The reset interval is
-therefore 3.7 s at 37 C and 30 ms at 85 C, set by the fast corner.
-Each reset moves each output by up to 0.4 V and interrupts the carrier for the reset and three
+therefore 2.8e-07 s at 37 C and 2.1e-06 ms at 85 C, set by the fast corner.
+Each reset moves each output by up to 0.4 V and interrupts the carrier for the reset and three to four
 clock periods, so reset belongs in the receiver's idle time.

@@ -245,8 +245,8 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   the array.
 - **Span with the drawn array.** Each extracted unit carries its own-plate capacitance while CF stayed
   schematic, and a dnl run at ff_hot read a span of 1.700 V (dnl, ff_hot, extracted array,
-  2026-12-20). jordac_fb now carries the same 2.8 fF a unit across each CF as an estimate, and
-  function_span reads 1.601 V at tt.
+  2026-12-20). Until CF was drawn in the array, jordac_fb carried the same 2.8 fF a unit across
+  each CF as an estimate, and function_span read 1.601 V at tt.
 - **Integrator of the array testbench.** The first charge integrator, a 1e12 current gain into 1 F,
   had no DC solution and ran from ngspice's transient fallback; its charges were 3% off a fine-step
   run. A unity copy of the VG current into 1 pF converges at DC and agrees with a four-times finer
