@@ -238,7 +238,8 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
   The array testbench reads it from a 0.5 V step of both held outputs: 2.247 pF at tt, 2.579 pF at
   ss_cold and 1.945 pF at ff_hot, wiring included, against 2.122 pF for 40 schematic units at tt.
   With drawn units on both sides of the ratio, function_span moved from 1.600 V to 1.590 V at tt
-  (tran, tt, extracted array). The outputs stand about 18 um from the LSB node, beyond the reach of
+  and major_carry_dnl from 0.283 to 0.230 LSB at ff_hot (tran and dnl on the extracted array, the CI
+  runs of 99d94c0 before and a6225cf after, the latter with the fifth LSB-node layout too). The outputs stand about 18 um from the LSB node, beyond the reach of
   Magic's coupling extraction, so out_lsb_ff reads 0 fF.
 - **Reference for the own-plate figure.** A lone unit extracted hierarchically read 0.1% off the
   flattened array's own figure, so the lone unit is flattened before extraction, as sign-off does to
