@@ -88,9 +88,9 @@ XMCMREFDIODE CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 nf=1 ad=0
 * first stage at VDD, a stable dead state that the CMFB cannot leave. KICK rises
 * only while the reference side of the CMFB pair carries most of its tail, then
 * pulls both first-stage outputs low. Running, KICK sits below 0.1 V. The source
-* has the length of the CMREF diode that it copies, so the trip point (0.58 to
-* 0.85 of the tail over corners, 0.51 running) does not rest on a ratio of
-* unequal lengths.
+* has the length of the CMREF diode that it copies, so the trip point (0.64 to
+* 0.83 of the tail in the kick testbench, 0.51 running) does not rest on a
+* ratio of unequal lengths.
 XMKICKSRC KICK CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode's length, 0.28 of CMREF
 XMKICKSINK KICK IBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.75 L=2 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 $ 2.4 uA, trips at 0.69 of the CMFB tail at tt
 XMKICKP STAGEP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
