@@ -20,7 +20,9 @@ COSIM := build/cosim/jordac_cosim.vvp build/cosim/tran_codes.vvp
 # Make expands prerequisites as it reads them, so the layout's names come before any rule that needs them.
 PDK_ROOT ?= /opt/pdk
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/jordac_array.gds build/layout/jordac_unit.spice
+ARRAY_LAYOUT := build/layout/jordac_array.gds build/layout/jordac_unit.spice
+BLOCK_LAYOUTS := build/layout/jordac_ota.gds build/layout/jordac_bias.gds
+LAYOUT := $(ARRAY_LAYOUT) $(BLOCK_LAYOUTS)
 VENV  := build/venv
 
 # The testbenches' post scripts call python3, so the project's environment goes first.
@@ -61,7 +63,10 @@ tran: venv cosim $(LAYOUT)
 dnl: venv $(LAYOUT)
 	$(call sim,dnl) $(if $(filter 0,$(EXTRACTED)),--schematic)
 
-loop startup noise ota element clkgen: venv
+loop startup noise ota: venv $(LAYOUT)
+	$(call sim,$@)
+
+element clkgen: venv
 	$(call sim,$@)
 
 # TESTS AND SIGN-OFF
@@ -101,12 +106,17 @@ build/crossings/$(1)/$(2).log: benches/$(2).sp benches/crossings.toml signoff/jo
 endef
 $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,$(corner),$(bench)))))
 
-# DRAWN ARRAY
-# Magic draws the array from the kit's generators and the floorplan, checks its own DRC, and extracts
-# a lone unit for the own-plate figure. Capacitance only is extracted, through signoff.
+# DRAWN BLOCKS
+# Magic draws each block from the kit's generators and checks its own DRC. The array script also
+# extracts a lone unit for the own-plate figure. Capacitance only is extracted, through signoff.
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/jordac_array.tcl rtl/jordac_order.svh
+$(BLOCK_LAYOUTS): build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep "^DRC errors: 0$$" build/layout/$*.log || { grep "^DRC" build/layout/$*.log; exit 1; }
+
+$(ARRAY_LAYOUT) &: layout/jordac_array.tcl rtl/jordac_order.svh
 	@mkdir -p build/layout
 	$(MAGIC) layout/jordac_array.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "^DRC errors: 0$$" build/layout/magic.log || { grep "^DRC" build/layout/magic.log; exit 1; }

@@ -57,6 +57,7 @@ meas tran ph1_rise_3 when v(ph1)=$&half rise=1 td=2.1u
 let gap12_ns = min(ph2_rise_2 - ph1_fall_2, ph2_rise_3 - ph1_fall_3)*1e9
 let gap21_ns = min(ph1_rise_2 - ph2_fall_2, ph1_rise_3 - ph2_fall_3)*1e9
 let gap_min_ns = min(gap12_ns, gap21_ns)
+let gap_max_ns = max(max(ph2_rise_2 - ph1_fall_2, ph2_rise_3 - ph1_fall_3), max(ph1_rise_2 - ph2_fall_2, ph1_rise_3 - ph2_fall_3))*1e9
 
 * EDGES, 10 TO 90 PERCENT
 meas tran ph1_rise_low when v(ph1)=$&low rise=1 td=2.1u
@@ -74,7 +75,7 @@ let fall_ns = max(ph1_fall_low - ph1_fall_high, ph2_fall_low - ph2_fall_high)*1e
 meas tran idd avg i(vdd) from=1.1u to=4.1u
 let idd_ua = -idd*1e6
 
-print gap12_ns gap21_ns gap_min_ns rise_ns fall_ns idd_ua
+print gap12_ns gap21_ns gap_min_ns gap_max_ns rise_ns fall_ns idd_ua
 rusage all
 .endc
 
