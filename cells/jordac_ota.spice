@@ -96,10 +96,4 @@ XMKICKSINK KICK IBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.75 L=2 nf=1 ad=1.3775 as
 XMKICKP STAGEP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKICKN STAGEN KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRING
-CWSTAGEP STAGEP VSS 5f $ wire estimate
-CWSTAGEN STAGEN VSS 5f $ wire estimate
-CWOUTP OUTP VSS 20f $ wire estimate
-CWOUTN OUTN VSS 20f $ wire estimate
-CWSENSE SENSE VSS 5f $ wire estimate
 .ends jordac_ota

@@ -65,9 +65,14 @@ CONDUCTORS = {"li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44)
 TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
 
-def metal_nets(gds_path, cell="jordac_array"):
-    """Flat connectivity of the drawn metal, with no substrate, well or diffusion path. Returns the
-    extractor and its layers by name."""
+# Substrate taps reach li through licon. A tap outside the n-well is a substrate tap.
+TAPS = {"tap": (65, 44), "licon": (66, 44), "nwell": (64, 20)}
+
+
+def metal_nets(gds_path, cell="jordac_array", taps=False):
+    """Flat connectivity of the drawn metal, with no substrate, well or diffusion path. With taps,
+    the substrate taps join their li through licon as well. Returns the extractor and its layers by
+    name."""
     layout = db.Layout()
     try:
         layout.read(str(gds_path))
@@ -85,6 +90,12 @@ def metal_nets(gds_path, cell="jordac_array"):
     extractor.register(layers["via3_m3"], "via3_m3")
     stack = [("li", "mcon", "m1"), ("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3_m3", "m4"),
              ("capm", "via3_capm", "m4"), ("m4", "via4", "m5")]
+    if taps:
+        found = {name: extractor.make_layer(layout.layer(*spec), name) for name, spec in TAPS.items()}
+        layers["substrate_tap"] = found["tap"] - found["nwell"]
+        layers["licon"] = found["licon"]
+        extractor.register(layers["substrate_tap"], "substrate_tap")
+        stack.append(("substrate_tap", "licon", "li"))
     for lower, cut, upper in stack:
         extractor.connect(layers[lower], layers[cut])
         extractor.connect(layers[cut], layers[upper])
@@ -97,10 +108,11 @@ def metal_nets(gds_path, cell="jordac_array"):
     return extractor, layers
 
 
-def vss_nets(gds_path, cell="jordac_array"):
-    """Every metal net that must be VSS: the one labelled VSS and those of the dummy units, whose two
-    plates are joined. Returns [(net name, (x, y) of one point on it in um)], one entry a net."""
-    extractor, layers = metal_nets(gds_path, cell)
+def vss_nets(gds_path, cell="jordac_array", taps=False):
+    """Every metal net that must be VSS: the one labelled VSS, those of the dummy units, whose two
+    plates are joined, and with taps every net on a substrate tap. Returns [(net name, (x, y) of one
+    point on it in um)], one entry a net."""
+    extractor, layers = metal_nets(gds_path, cell, taps)
     dbu = extractor.internal_layout().dbu
     found = {}
     circuit = extractor.netlist().circuit_by_name(cell)
@@ -111,6 +123,13 @@ def vss_nets(gds_path, cell="jordac_array"):
             found[net.cluster_id] = ("VSS", (centre.x * dbu, centre.y * dbu))
     if not found:
         raise ValueError(f"{gds_path} has no metal labelled VSS")
+
+    if taps:
+        for net in circuit.each_net():
+            tapped = extractor.shapes_of_net(net, layers["substrate_tap"], True)
+            if not tapped.is_empty():
+                centre = next(tapped.each()).bbox().center()
+                found.setdefault(net.cluster_id, (net.name or "", (centre.x * dbu, centre.y * dbu)))
 
     units = 0
     for plate in layers["capm"].merged().each():
