@@ -9,7 +9,7 @@ set pitch 6.3
 set p_row_x 3.15
 set p_row_y 8.0
 set n_row {DUMMY MN1 MN2 M2A M2B M1 M2C M2D MN3 MN4 DUMMY}
-set p_row {DUMMY MP1 MP2 M3A M4A M4B M3B MP3 MP4 DUMMY}
+set p_row {DUMMY MP1 MP2 M3 M4 MP3 MP4 DUMMY}
 
 # Offsets inside one W = 4 or 8 um, L = 4 um unit, from the generator's origin
 set left_strip 0.57
@@ -119,15 +119,15 @@ set n_end [expr {($index - 1) * $pitch}]
 rect m1 [expr {$pitch + $gate_low}] 4.945 [expr {$n_end - $pitch + $gate_high}] 5.175
 
 # PFET ROW
-# M3 and M4 are split into two W = 4 um halves each and placed M3 M4 M4 M3 in the middle, with the
-# output mirrors MP1 to MP4 off VP outside them. The gates are VP, joined on the lower contacts,
-# where M4's drains join them too.
+# M3 and M4 sit in the middle with the output mirrors MP1 to MP4 off VP two on each side, so the
+# output units share the centroid of the pair. Every unit is W = 8 um: halves of M3 and M4 would
+# fall in another model bin than MP1 to MP4 and cut IBN by 12%. The gates are VP, joined on the
+# lower contacts, where M4's drain joins them too.
 set index 0
 foreach role $p_row {
     set x [expr {$p_row_x + $index * $pitch}]
     set name [expr {$role eq "DUMMY" ? "DP$index" : "X$role"}]
-    set width [expr {[string match M3* $role] || [string match M4* $role] ? 4 : 8}]
-    place_device $name pfet_01v8 $x $p_row_y w $width l 4 nf 1 guard 1
+    place_device $name pfet_01v8 $x $p_row_y w 8 l 4 nf 1 guard 1
     switch -glob $role {
         DUMMY { set nets {VDD VDD} }
         MP*   { set nets {VDD IBN} }
@@ -207,7 +207,7 @@ rect m1 -1.0 1.3 -0.7 [expr {$vp_track + $track_half}]
 via1_at -0.85 $vp_track
 
 # BUSES
-set vn_x [expr {5 * $pitch + 2.715}]         ;# over M1, between M4A and M4B
+set vn_x [expr {5 * $pitch + 2.715}]         ;# over M1, between M4 and MP3
 set vp_x [expr {$p_row_x + 2 * $pitch + 2.715}] ;# over MP2, between MN2 and M2A
 bus $n_bus(VSS) [expr {$ms2_x - 0.2}] [expr {$resistor_x + $resistor_right + 0.3}]
 bus $n_bus(VR) [expr {3 * $pitch + $left_strip - 0.3}] [expr {$resistor_x + $resistor_left + 0.3}]
@@ -217,8 +217,8 @@ set p_bus_y(VDD) [expr {$p_row_y + $p_bus(VDD)}]
 set p_bus_y(VN) [expr {$p_row_y + $p_bus(VN)}]
 set p_bus_y(IBN) [expr {$p_row_y + $p_bus(IBN)}]
 bus $p_bus_y(VDD) [expr {$st_x - 0.2}] [expr {$p_end + $ring_right + 0.3}]
-bus $p_bus_y(VN) [expr {$p_row_x + 3 * $pitch + $right_strip - 0.3}] [expr {$p_row_x + 6 * $pitch + $right_strip + 0.3}]
-bus $p_bus_y(IBN) [expr {$p_row_x + $pitch + $right_strip - 0.3}] [expr {$p_row_x + 8 * $pitch + $right_strip + 0.3}]
+bus $p_bus_y(VN) [expr {$p_row_x + 3 * $pitch + $right_strip - 0.3}] [expr {$vn_x + 0.3}]
+bus $p_bus_y(IBN) [expr {$p_row_x + $pitch + $right_strip - 0.3}] [expr {$p_row_x + 6 * $pitch + $right_strip + 0.3}]
 bus $vp_track -1.1 [expr {$vp_x + 0.3}] $track_half
 bus $vn_track -7.1 [expr {$vn_x + 0.3}] $track_half
 
@@ -240,7 +240,7 @@ m3_riser $vp_x $n_bus(VP) [expr {$p_row_y + $p_gate_y}]
 net_label VSS m2 [expr {$ms2_x - 0.2}] [expr {$n_bus(VSS) - 0.2}] [expr {$ms2_x + 0.2}] [expr {$n_bus(VSS) + 0.2}]
 net_label VDD m2 [expr {$st_x + 0.3}] [expr {$p_bus_y(VDD) - 0.2}] [expr {$st_x + 0.7}] [expr {$p_bus_y(VDD) + 0.2}]
 net_label IBP m2 [expr {9 * $pitch + $right_strip - 0.3}] [expr {$n_bus(IBP) - 0.2}] [expr {9 * $pitch + $right_strip + 0.3}] [expr {$n_bus(IBP) + 0.2}]
-net_label IBN m2 [expr {$p_row_x + 8 * $pitch + $right_strip - 0.3}] [expr {$p_bus_y(IBN) - 0.2}] [expr {$p_row_x + 8 * $pitch + $right_strip + 0.3}] [expr {$p_bus_y(IBN) + 0.2}]
+net_label IBN m2 [expr {$p_row_x + 6 * $pitch + $right_strip - 0.3}] [expr {$p_bus_y(IBN) - 0.2}] [expr {$p_row_x + 6 * $pitch + $right_strip + 0.3}] [expr {$p_bus_y(IBN) + 0.2}]
 net_label VR m2 [expr {$resistor_x - 0.3}] [expr {$n_bus(VR) - 0.2}] [expr {$resistor_x + 0.3}] [expr {$n_bus(VR) + 0.2}]
 net_label VP m2 -1.1 [expr {$vp_track - $track_half}] -0.6 [expr {$vp_track + $track_half}]
 net_label VN m2 -5.0 [expr {$vn_track - $track_half}] -4.5 [expr {$vn_track + $track_half}]
