@@ -29,7 +29,7 @@ VENV  := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim tran dnl loop startup noise ota element clkgen array test signoff \
-        layout extract spectrum model datasheet logic flow clean crossings drift
+        layout extract spectrum model datasheet logic flow clean crossings drift multitone
 
 all: venv cosim layout
 
@@ -173,3 +173,23 @@ datasheet: drift $(LAYOUT)
 
 clean:
 	rm -rf build
+
+# MULTITONE
+# The 256 multi-tone codes on the model and on the transistor core at tt, outside CI. The core runs in
+# segments, MULTITONE_JOBS at a time. The log holds the run's date, commit and exit code, and
+# doc/multitone.md records a failed run too.
+MULTITONE_JOBS ?= 4
+
+benches/multitone_codes.txt: python/jordac/multitone.py | venv
+	PYTHONPATH=python $(VENV)/bin/python -m jordac.multitone
+
+multitone: venv $(LAYOUT) benches/multitone_codes.txt
+	@mkdir -p build/multitone
+	{ date -u +'date %Y-%m-%d %H:%M'; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
+	  MULTITONE_JOBS=$(MULTITONE_JOBS) /usr/bin/time -f 'cpu_s %U %S' \
+	    $(SIGNOFF) sim benches/multitone.toml multitone --corner tt --out build/multitone/tt -j 1 2>&1; \
+	  echo "exit $$?"; } > build/multitone/tt.log
+	PYTHONPATH=python $(VENV)/bin/python -m jordac.multitone_record build/multitone tt > build/multitone/multitone.md
+	cp build/multitone/multitone.md doc/multitone.md
+	@grep -q "^exit 0$$" build/multitone/tt.log

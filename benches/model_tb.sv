@@ -1,4 +1,4 @@
-// Code ramp and coherent sine record of the real-number JORDAC model.
+// Code ramp, coherent sine and multi-tone records of the real-number JORDAC model.
 `timescale 1ns / 1ps
 module model_tb;
 
@@ -80,8 +80,51 @@ module model_tb;
     $fclose(record_file);
   endtask
 
-  int samples;
-  int cycles;
+  // MULTI-TONE
+  // The record is periodic, so its last codes are played unrecorded first and every recorded sample
+  // follows the code that precedes it in the period.
+  localparam int LEAD = 4;
+
+  int tone_codes [$];
+
+  task automatic play_file(string codes_path, string path);
+    int    file;
+    int    index;
+    int    value;
+    int    count;
+    string line;
+    tone_codes.delete();
+    file = $fopen(codes_path, "r");
+    if (file == 0) $fatal(1, "can't open %s", codes_path);
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line.substr(0, 0) == "#") continue;
+      if ($sscanf(line, "%d %d", index, value) != 2 || index != tone_codes.size() || value < 0 || value > 1023)
+        $fatal(1, "%s: garbled line %s", codes_path, line);
+      tone_codes.push_back(value);
+    end
+    $fclose(file);
+    count = tone_codes.size();
+    if (count < LEAD) $fatal(1, "%s holds %0d codes", codes_path, count);
+
+    record_file = $fopen(path, "w");
+    if (record_file == 0) $fatal(1, "can't write %s", path);
+    record_index = 0;
+    for (int sample = -LEAD; sample < count; sample++) begin
+      @(posedge ph2);
+      #(PERIOD_NS / 4);
+      code = 10'(sample < 0 ? tone_codes[count + sample] : tone_codes[sample]);
+      code_valid = sample >= 0;
+    end
+    @(posedge ph2);
+    #(PERIOD_NS / 4);
+    code_valid = 1'b0;
+    wait (record_index == count);
+    $fclose(record_file);
+  endtask
+
+  int    samples;
+  int    cycles;
+  string multitone;
 
   initial begin
     if (!$value$plusargs("samples=%d", samples)) samples = 8192;
@@ -93,6 +136,7 @@ module model_tb;
 
     play("model_ramp.rec", 1024, 0);
     play("model_sine.rec", samples, cycles);
+    if ($value$plusargs("multitone=%s", multitone)) play_file(multitone, "model_multitone.rec");
     $finish;
   end
 

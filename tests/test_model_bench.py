@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from jordac import array_post, floorplan, model_bench
+from jordac import array_post, floorplan, model_bench, multitone
 from jordac.measure import THERMO, MeasurementError, code_levels
 from jordac.spectrum import read_record
 
@@ -421,6 +421,73 @@ def test_model_refuses_a_parameter_file_short_of_weights(model, tmp_path):
     done = run_model(model, tmp_path)
     assert done.returncode != 0
     assert "holds 474 values, expected 480" in done.stdout + done.stderr
+
+
+# MULTI-TONE RECORD
+def play_multitone(program, folder, values=None, codes=multitone.CODES_FILE):
+    model_bench.write_parameters(folder / "jordac_model.par", values or ideal_parameters(), "tt")
+    return subprocess.run(["vvp", "-n", str(program), "+samples=64", "+cycles=3", f"+multitone={codes}"], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_model_plays_the_multitone_codes_after_their_last_ones(model, tmp_path):
+    done = play_multitone(model, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    planned, bins = multitone.read_codes()
+    codes, vod = read_record(tmp_path / "model_multitone.rec")
+    assert list(codes) == list(planned)
+
+    # With no DNL and a linear OTA the held output is a line through the codes, settled to 1e-6 of a step.
+    lsb = (vod[-1] - vod[0]) / (codes[-1] - codes[0])
+    assert vod - vod[0] - lsb * (codes - codes[0]) == pytest.approx(np.zeros(256), abs=1e-6)
+    result = model_bench.multitone_figures(tmp_path / "model_multitone.rec")
+    assert result.spur_dbc < -110
+    assert result.ideal_spur_dbc == pytest.approx(-63.52, abs=0.01)
+    assert result.worst_gain_error_db < 1e-4 and result.worst_phase_error_deg < 1e-3
+
+
+def test_multitone_record_follows_the_last_codes_of_its_period(model, tmp_path):
+    # At 1 MHz the step decays by 0.03 in a period, so each held output still shows the code before it.
+    # The record must match the periodic steady state, which it does only if the last codes lead it.
+    values = ideal_parameters()
+    fast, slow = tmp_path / "fast", tmp_path / "slow"
+    for folder, ugf in ((fast, 15e6), (slow, 1e6)):
+        folder.mkdir()
+        done = play_multitone(model, folder, {**values, "ugf_hz": ugf, "slew": 1e9})
+        assert done.returncode == 0, done.stdout + done.stderr
+    _, settled = read_record(fast / "model_multitone.rec")
+    _, measured = read_record(slow / "model_multitone.rec")
+
+    tau = values["c_vg"] / CF / (2 * np.pi * 1e6)
+    start = settled[-1]
+    for _ in range(3):
+        expected = []
+        for level in settled:
+            expected.append(level + (start - level) * np.exp(-998e-9 / tau))
+            start = level + (start - level) * np.exp(-1000e-9 / tau)
+    assert measured == pytest.approx(expected, abs=1e-5)
+    assert abs(measured[0] - settled[0]) > 1e-3
+
+
+def test_multitone_record_of_other_codes_fails(model, tmp_path):
+    done = play_multitone(model, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    path = tmp_path / "model_multitone.rec"
+    lines = path.read_text().splitlines()
+    index, code, value = lines[100].split()
+    lines[100] = f"{index} {int(code) ^ 1} {value}"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="codes"):
+        model_bench.multitone_figures(path)
+    path.unlink()
+    with pytest.raises(MeasurementError):
+        model_bench.multitone_figures(path)
+
+
+def test_model_without_its_multitone_codes_fails(model, tmp_path):
+    done = play_multitone(model, tmp_path, codes=tmp_path / "absent.txt")
+    assert done.returncode != 0
+    assert "can't open" in done.stdout + done.stderr
 
 
 # SETTLING

@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import drift, floorplan, plots  # noqa: E402
+from . import drift, floorplan, multitone, plots  # noqa: E402
 from .dnl_post import levels  # noqa: E402
 from .measure import CODES, MeasurementError, linearity, read_wrdata  # noqa: E402
 from .spectrum import analyse, read_record  # noqa: E402
@@ -360,6 +360,8 @@ def write(signoff, drift_folder, out):
         "",
         "![model spectrum](datasheet_spectrum.png)",
         "",
+    ] + multitone_text(runs, run_name, pathlib.Path("doc/multitone.md")) + [
+        "",
         "## Supply and reference currents",
         "",
         "Averages from the tran testbench (extracted) at 1 MS/s. The supply current is averaged over the",
@@ -398,6 +400,63 @@ def write(signoff, drift_folder, out):
         "",
     ] + drift_text(drift_rows, interval, max(drift_dates).strftime("%Y-%m-%d %H:%M UTC"))
     return "\n".join(lines) + "\n"
+
+
+def multitone_text(runs, run_name, record):
+    """The multi-tone section: the model bench's figures at each corner and the transistor record's comparison."""
+    def figure(corner, name, digits=3):
+        return number(runs[corner]["model"].get(name), digits)
+
+    try:
+        plan = multitone.make_plan()
+    except MeasurementError as error:
+        raise Missing(f"no multi-tone plan: {error}") from None
+    lines = [
+        "## Multi-tone excitation",
+        "",
+        f"For bioimpedance spectroscopy the DAC plays a multi-tone of {len(plan.bins)} tones on the grid of a",
+        f"{multitone.SAMPLES}-sample record at 1 MS/s, at "
+        + ", ".join(f"{frequency / 1e3:.1f}" for frequency in plan.frequencies)
+        + " kHz (bins " + ", ".join(str(value) for value in plan.bins) + ").",
+        "No second- or third-order product of the tones, aliases included, lands on a tone. The phases are",
+        f"Schroeder's (crest factor {plan.crest:.2f}), and the sum peaks at 0.9 full scale about midscale",
+        "before it is rounded to 10-bit codes (benches/multitone_codes.txt).",
+        "",
+        "Ideal 10-bit codes of such a record already leave their worst bin off the tones little more than",
+        "60 dB below the smallest tone, so that figure is given beside the model's. What the circuit adds",
+        "is read from the error, the output minus the codes after a fit of gain and offset. Its worst bin",
+        "at a product is given relative to the smallest tone, and each tone's gain and phase against the",
+        "ideal zero-order hold as the worst of the five. No row of the specification holds these figures.",
+        "",
+        f"The model testbench plays the record at every corner, in the {run_name}:",
+        "",
+        "| figure | tt | ss_cold | ff_hot | view |",
+        "|---|---|---|---|---|",
+        "| worst error bin at a product (dBc, bin) | " + " | ".join(
+            f"{figure(c, 'multitone_spur_dbc')}, {figure(c, 'multitone_spur_bin')}" for c in CORNERS) + " | model |",
+        "| ideal codes' worst bin off the tones (dBc) | "
+        + " | ".join(figure(c, "multitone_ideal_spur_dbc") for c in CORNERS) + " | ideal codes |",
+        "| worst tone gain error (dB) | " + " | ".join(figure(c, "multitone_gain_error_db", 2) for c in CORNERS)
+        + " | model |",
+        "| worst tone phase error (deg) | " + " | ".join(figure(c, "multitone_phase_error_deg", 2) for c in CORNERS)
+        + " | model |",
+        "",
+    ]
+    text = record.read_text() if record.exists() else ""
+    run = dict(re.findall(r"^\| (date \(UTC\)|commit|corner|view) \| (.*) \|$", text, re.M))
+    table = [line for line in text.splitlines() if line.startswith("| multitone_")
+             or line.startswith("| largest difference")]
+    if len(run) != 4 or len(table) != 5:
+        return lines + ["doc/multitone.md holds no finished transistor record, so none is quoted."]
+    view = run["view"].split(";")[0]
+    return lines + [
+        "`make multitone` plays the same codes on the transistor core, outside CI, and compares its error",
+        f"with the model's bin by bin (doc/multitone.md, run {run['date (UTC)']} UTC on {run['commit']} at",
+        f"{run['corner']}):",
+        "",
+        f"| figure | model | transistors ({view}) |",
+        "|---|---|---|",
+    ] + table
 
 
 def drift_text(rows, interval, date):

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import array_post, floorplan
+from . import array_post, floorplan, multitone
 from .dnl_post import levels
 from .measure import LSB_BITS, THERMO, MeasurementError, linearity, major_carries, read_wrdata, sample, worst
 from .spectrum import analyse, error_spectrum, read_record, spur_line
@@ -177,6 +177,26 @@ def parameters(folder, ugf_log):
     }
 
 
+def block_runs(folder, header, netlist, corner):
+    """The model's parameters from the array and OTA block runs, also written to jordac_model.par."""
+    ngspice(prepare_deck(ROOT / "benches/array.sp", folder, header, netlist), folder)
+    ngspice(prepare_deck(ROOT / "benches/model_transfer.sp", folder, header, netlist), folder)
+    ugf_log = ngspice(prepare_deck(ROOT / "benches/model_ugf.sp", folder, header, netlist), folder)
+    ngspice(prepare_deck(ROOT / "benches/model_step.sp", folder, header, netlist), folder)
+    values = parameters(folder, ugf_log)
+    write_parameters(folder / "jordac_model.par", values, corner)
+    return values
+
+
+def play_model(folder, samples, cycles):
+    """The model testbench in Icarus: the ramp, the sine record and the multi-tone record."""
+    run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_tb", "-o", "model.vvp",
+         str(ROOT / "benches/model_tb.sv"), str(ROOT / "rtl/jordac_model.sv"),
+         str(ROOT / "rtl/jordac_logic.sv")], folder, "iverilog.log")
+    run(["vvp", "-n", "model.vvp", f"+samples={samples}", f"+cycles={cycles}", f"+multitone={multitone.CODES_FILE}"],
+        folder, "vvp.log")
+
+
 def write_parameters(path, values, corner):
     sizes = {"weight_p": ELEMENTS, "weight_n": ELEMENTS, "transfer": TRANSFER_POINTS}
     for name in ("weight_p", "weight_n", "transfer", "cf_p", "cf_n", "c_vg", "vod_first", "vod_step", "ugf_hz",
@@ -210,6 +230,15 @@ def transistor_carries(path, order):
     return major_carries(dnl)
 
 
+def multitone_figures(path, codes_file=multitone.CODES_FILE):
+    """The multi-tone record measured on the tones of its codes file, which it must have played."""
+    planned, bins = multitone.read_codes(codes_file)
+    codes, vod = read_record(path)
+    if not np.array_equal(codes, planned):
+        raise MeasurementError(f"{path} does not hold the {len(planned)} codes of {codes_file}")
+    return multitone.measure(codes, vod, bins)
+
+
 def agreement(model, transistors):
     model, transistors = np.asarray(model, float), np.asarray(transistors, float)
     if model.shape != (THERMO,) or transistors.shape != (THERMO,):
@@ -232,24 +261,16 @@ def main(argv=None):
     figures = {}
     try:
         # BLOCK RUNS
-        ngspice(prepare_deck(ROOT / "benches/array.sp", folder, header, netlist), folder)
-        ngspice(prepare_deck(ROOT / "benches/model_transfer.sp", folder, header, netlist), folder)
-        ugf_log = ngspice(prepare_deck(ROOT / "benches/model_ugf.sp", folder, header, netlist), folder)
-        ngspice(prepare_deck(ROOT / "benches/model_step.sp", folder, header, netlist), folder)
-        values = parameters(folder, ugf_log)
-        write_parameters(folder / "jordac_model.par", values, corner)
+        values = block_runs(folder, header, netlist, corner)
 
         # MODEL
-        run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_tb", "-o", "model.vvp",
-             str(ROOT / "benches/model_tb.sv"), str(ROOT / "rtl/jordac_model.sv"),
-             str(ROOT / "rtl/jordac_logic.sv")], folder, "iverilog.log")
-        run(["vvp", "-n", "model.vvp", f"+samples={args.samples}", f"+cycles={args.cycles}"],
-            folder, "vvp.log")
+        play_model(folder, args.samples, args.cycles)
         codes, vod = read_record(folder / "model_sine.rec")
         spectrum = analyse(vod, args.cycles, fs=SAMPLE_RATE)
         ideal = analyse(codes, args.cycles, fs=SAMPLE_RATE)
         error = error_spectrum(vod, codes, args.cycles, fs=SAMPLE_RATE)
         carries = model_carries(folder / "model_ramp.rec")
+        tones = multitone_figures(folder / "model_multitone.rec")
 
         figures.update({
             "sfdr_dbc": spectrum.sfdr_dbc,
@@ -268,6 +289,7 @@ def main(argv=None):
             "gain_mid_db": gain_db(values["grid"], values["transfer"], 0.0),
             "gain_edge_db": min(gain_db(values["grid"], values["transfer"], edge) for edge in (-0.8, 0.8)),
         })
+        figures.update(multitone.figures(tones))
 
         # TRANSISTORS
         if not args.no_transistors:
@@ -293,6 +315,7 @@ def main(argv=None):
         print(spur_line(spur, label="ideal spur"))
     for spur in error.spurs:
         print(spur_line(spur, label="error spur"))
+    print("\n".join(multitone.detail_lines(tones)))
     return 0
 
 
