@@ -9,10 +9,14 @@ XMBIASP2 IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.7
 * The resistor between the two tail sources cuts Gm to a third without a DC
 * drop, so Cc can be small for the GBW and the slew rate per side (I/2Cc)
 * stays above 10 V/us.
-XMTAILP TAILP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMTAILN TAILN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMINP STAGEP INP TAILP VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, leaves the tail 0.22 V at ss_cold
-XMINN STAGEN INN TAILN VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMTAILP1 TAILP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ two fingers a tail, as drawn
+XMTAILP2 TAILP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMTAILN1 TAILN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMTAILN2 TAILN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMINP1 STAGEP INP TAILP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, leaves the tail 0.22 V at ss_cold
+XMINP2 STAGEP INP TAILP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ halves of a common-centroid quad
+XMINN1 STAGEN INN TAILN VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMINN2 STAGEN INN TAILN VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRDEGEN TAILP TAILN VSS sky130_fd_pr__res_high_po W=0.35 L=11.5 $ 12 kohm
 
 * FIRST STAGE LOADS
@@ -23,14 +27,18 @@ XRDEGEN TAILP TAILN VSS sky130_fd_pr__res_high_po W=0.35 L=11.5 $ 12 kohm
 XMLOADREF LOADREF IBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLOADCASC LOADBIAS VCASN LOADREF VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds XMLOADREF near the tail's drain voltage at every supply
 XMLOADDIODE LOADBIAS LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMLOADP STAGEP LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ trimmed to center the output common mode
-XMLOADN STAGEN LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XMLOADP1 STAGEP LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 9.6 um a side, trimmed to center the output common mode
+XMLOADP2 STAGEP LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMLOADN1 STAGEN LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMLOADN2 STAGEN LOADBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMCMLOADP STAGEP CMGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.25 L=1 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ small gate keeps the CMGATE pole above 100 MHz
 XMCMLOADN STAGEN CMGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.25 L=1 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * SECOND STAGE
-XMOUTP OUTP STAGEP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=54 L=1.2 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
-XMOUTN OUTN STAGEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=54 L=1.2 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMOUTP1 OUTP STAGEP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=27 L=1.2 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 54 um a side
+XMOUTP2 OUTP STAGEP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=27 L=1.2 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMOUTN1 OUTN STAGEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=27 L=1.2 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMOUTN2 OUTN STAGEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=27 L=1.2 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMSINKP1 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8 units, 80 uA into about 3.5 pF
 XMSINKP2 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMSINKP3 CASCP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -51,8 +59,10 @@ XMSINKN8 CASCN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 p
 * SINK CASCODE
 * The sink needs a cascode for DC gain because nfet_01v8 output resistance
 * hardly grows with L. The gain holds with an output at 0.4 V.
-XMCASCP OUTP VCASN CASCP VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCASCN OUTN VCASN CASCN VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCASCP1 OUTP VCASN CASCP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 um a side
+XMCASCP2 OUTP VCASN CASCP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCASCN1 OUTN VCASN CASCN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCASCN2 OUTN VCASN CASCN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCASBIAS VCASN IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCASDIODE VCASN VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.0 V
 

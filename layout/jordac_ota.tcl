@@ -14,7 +14,7 @@ set mirror_row [list \
     [list MBIASN $nfet 20 2 1 {rail IBN} {IBN}] \
     [list MTAIL $nfet 15 2 4 {TAILP rail TAILN rail TAILP} {IBN IBN IBN IBN}] \
     [list MLOADREF $nfet 10 2 1 {rail LOADREF} {IBN}] \
-    [list MCMTAIL $nfet 5 2 4 {CMTAILS rail CMTAILR rail CMTAILS} {IBN IBN IBN IBN}] \
+    [list MCMTAIL $nfet 10 2 2 {CMTAILS rail CMTAILR} {IBN IBN}] \
     [list MKICKSINK $nfet 4.75 2 1 {rail KICK} {IBN}] \
     [list MSINK $nfet 20 2 16 {CASCP rail CASCN rail CASCP rail CASCN rail CASCP rail CASCN rail CASCP rail CASCN rail CASCP} \
         {IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN}] \
@@ -26,10 +26,8 @@ set mirror_row [list \
 # CMFB pair here and its diodes in the PMOS row stand next to the link columns, which keeps the
 # CMGATE wiring to about 40 fF.
 set input_row [list \
-    [list MCMSENSE1 $nlvt 2 1 1 {CMTAILS CMGATE} {SENSE}] \
-    [list MCMREF1 $nlvt 2 1 1 {CMREF CMTAILR} {VCM}] \
-    [list MCMREF2 $nlvt 2 1 1 {CMTAILR CMREF} {VCM}] \
-    [list MCMSENSE2 $nlvt 2 1 1 {CMGATE CMTAILS} {SENSE}] \
+    [list MCMSENSE $nlvt 4 1 1 {CMTAILS CMGATE} {SENSE}] \
+    [list MCMREF $nlvt 4 1 1 {CMREF CMTAILR} {VCM}] \
     [list MDUMMYL $nlvt 20 1 1 {rail rail} {VSS}] \
     [list MINP1 $nlvt 20 1 1 {TAILP STAGEP} {INP}] \
     [list MINN1 $nlvt 20 1 1 {STAGEN TAILN} {INN}] \
