@@ -95,7 +95,7 @@ crossings: venv
 
 define crossing_run
 build/crossings/$(1)/$(2).log: benches/$(2).sp benches/crossings.toml signoff/jordac.toml signoff/jordac.limits.toml \
-                               $(wildcard cells/*.spice build/layout/jordac_array.gds) | venv
+                               $(wildcard cells/*.spice build/layout/*.gds) | venv
 	@mkdir -p $$(@D)
 	cp benches/$(2).sp $$(@D)/$(2).sp
 	{ date -u +'date %Y-%m-%d %H:%M'; \

@@ -51,6 +51,16 @@ CWVGNFS vgn_fs 0 10f
 CWOUTPFS outp_fs 0 20f
 CWOUTNFS outn_fs 0 20f
 
+* The nodesets start the bias, OTA and floating LSB nodes near their reset solution, as in the loop
+* testbench. Without them the operating point of the extracted OTA did not converge at ss_cold.
+.nodeset v(xarrayfs.lsbp)={vcm} v(xarrayfs.lsbn)={vcm} v(vgp_fs)={vcm} v(vgn_fs)={vcm}
+.nodeset v(outp_fs)={vcm} v(outn_fs)={vcm}
+.nodeset v(ibn_fs)=0.63 v(ibp_fs)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xotafs.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotafs.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
+.nodeset v(xotafs.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xotafs.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xotafs.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xotafs.sense)={vcm}
+.nodeset v(xotafs.tailp)=0.27 v(xotafs.tailn)=0.27 v(xotafs.vcasn)=0.99 v(xotafs.kick)=0.07
+
 * SOLVER
 .option klu
 

@@ -98,6 +98,17 @@ CINJN outn tian 2p
 RTIAN tian tia_bias 300
 CTIAN tian 0 2p
 
+* OPERATING POINT
+* The nodesets start the bias, OTA and floating LSB nodes near their reset solution, as in the loop
+* testbench. Without them the operating point of the extracted OTA did not converge at ss_cold.
+.nodeset v(xdut.xarray.lsbp)={vcm} v(xdut.xarray.lsbn)={vcm} v(xdut.vgp)={vcm} v(xdut.vgn)={vcm}
+.nodeset v(outp)={vcm} v(outn)={vcm}
+.nodeset v(xdut.ibn)=0.63 v(xdut.ibp)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xdut.xota.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xdut.xota.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
+.nodeset v(xdut.xota.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xdut.xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xdut.xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xdut.xota.sense)={vcm}
+.nodeset v(xdut.xota.tailp)=0.27 v(xdut.xota.tailn)=0.27 v(xdut.xota.vcasn)=0.99 v(xdut.xota.kick)=0.07
+
 * SOLVER
 * KLU factors this matrix several times faster than Sparse 1.3. Most time points fall in the 25 ns
 * after each clock edge, so the 10 ns step limit only thins the flat stretches between edges.

@@ -50,24 +50,29 @@ and S2 come from a second reading of the plan.
      - A bench path from VG to VCM, and a bench that fails unless VG is within 10 mV of VCM and the
        tail carries 80% of its design current. The path is 1 GOhm, because through 1 TOhm junction
        leakage at ff_hot pulled VG 0.45 V low.
-     - ``loop`` and ``noise`` at every corner.
+     - ``loop`` and ``noise`` at every corner, with the extracted OTA and bias since both were
+       drawn, and ``ota`` (``ota_block_phase_margin``) on the extracted OTA.
    * - 6
      - A strong reset switch across CF left about 30 degrees of margin in reset.
      - moderate
      - A reset path of about 100 kOhm (res_high_po and a minimum gate). RSTA is released on the
        fourth PH1 edge after rst_n rises, three to four periods.
-     - ``loop`` runs the reset configuration and reports the worse margin.
+     - ``loop`` runs the reset configuration and reports the worse margin, at every corner in
+       ``signoff/jordac.toml`` and ``signoff/jordac_ota.toml`` (extracted OTA); the reset
+       configuration is the worse at every corner.
    * - 7
      - A CMFB path transconductance equal to gm1 gave 15 to 24 degrees of CM margin.
      - moderate
      - CMFB path transconductance at most 0.4 gm1, its poles above 100 MHz.
-     - ``loop`` prints ``cm_pm_deg`` at every corner.
+     - ``loop`` prints ``cm_pm_deg`` at every corner, on the extracted OTA since it was drawn
+       (about 8 degrees below the schematic, see the design notes).
    * - 8
      - Timed from the ramp start, a 100 us supply ramp fails start-up at every corner.
      - moderate
      - Both ramps are timed from VDD first reaching 1.62 V, and the slow ramp must pass 50% while
        VDD is still rising.
-     - ``startup`` at every corner, both ramps.
+     - ``startup`` at every corner, both ramps, and ``bias`` (``bias_block_startup``) on the
+       extracted bias in ``signoff/jordac_bias.toml``.
    * - 9
      - Leakage mismatch between the two VG nodes drifts the output by about 55 mV/s at 85 C.
      - moderate
@@ -245,7 +250,9 @@ README names.
      - minor
      - ``element_break_before_make``, a row of the project's own configuration, holds the time that two
        gates of a plate are on together to zero, and a break that is not found voids the run.
-     - ``element`` at every corner in ``signoff run signoff/jordac.toml``.
+     - ``element`` at every corner in ``signoff run signoff/jordac_element.toml``, the element
+       cell's own configuration, where the row moved when its locked file was copied; it stays
+       pending there until the cell is drawn.
    * - 26
      - supply_current averaged the one-LSB codes only, and PH1 and PH2 carried wire estimates only.
      - minor
@@ -260,7 +267,9 @@ README names.
        one termination behind a unity VCVS. loop reads the OTA's supply at its own source and its
        TAILP and TAILN nets, which the OTA's layout must label. noise checks resistor noise on
        jordac_fb's reset resistor. Old and new figures side by side are in the design notes.
-     - ``startup``, ``loop`` and ``noise`` at every corner.
+     - ``startup``, ``loop`` and ``noise`` at every corner, with the extracted OTA and bias since both
+       were drawn. Their layouts label TAILP, TAILN, KICK and the nodeset nets of the OTA, and VN, VP
+       and VR of the bias. ``kick`` probes device currents and runs with ``--schematic``.
    * - 28
      - With CF in the array, model_step's copy of jordac_fb would read no charge and both model rows
        would fail.
@@ -272,14 +281,18 @@ README names.
      - A multi-tone figure on a longer grid would show quantisation, and on a coherent 256-sample
        grid the ideal codes leave the worst non-tone bin 59 to 65 dB under the smallest tone.
      - moderate
-     - Not built yet; it is the next work, with the ideal codes' figure printed beside the model's and
-       the comparison made on the error after a gain and offset fit.
-     - listed in ``signoff/pending``.
+     - Five tones on the 256-sample grid (bins 3, 7, 12, 25 and 51) with no second- or third-order
+       product on a tone. The model testbench prints ``multitone_ideal_spur_dbc`` beside
+       ``multitone_spur_dbc``, which is read on the error after a gain and offset fit, and the
+       transistor record is compared with the model on that error, bin by bin.
+     - ``model`` at every corner, ``make multitone`` (``doc/multitone.md``) and
+       ``tests/test_multitone.py``.
    * - 30
      - Drawing a block would drop the route estimates that it carried for its neighbours.
      - minor
      - The bias, VG and output route estimates moved into cells/jordac.spice, and the benches that
-       assemble blocks themselves (loop, noise, ota, model) carry the same loads.
+       assemble blocks themselves (loop, noise, ota, model) carry the same loads. The OTA and bias
+       lost only their own wiring estimates when they were drawn.
      - ``tran``, ``dnl``, ``loop`` and ``noise`` at every corner.
    * - 31
      - Without a fit, the span and finite-gain error of the model would stand as a -58 dBc line at the
@@ -339,7 +352,8 @@ Repairs of the first cut
      - moderate
      - IBN and IBP are read in the OTA terminations of each core's own jordac_bias, and must settle
        to 95% of their final values.
-     - ``startup`` at every corner, both ramps.
+     - ``startup`` at every corner, both ramps, and ``bias`` (``bias_block_startup``) on the
+       extracted bias in ``signoff/jordac_bias.toml``.
    * - R5
      - A clean clone's CI took 155 CPU minutes on a quiet machine and 242 on a loaded one.
      - serious

@@ -345,3 +345,97 @@ rewritten ones on the extracted array with CF (`signoff sim`, tt / ss_cold / ff_
   margin: settle_ns by 0.8 ns at tt and 1.0 ns at ss_cold, major_carry_dnl_lsb by 0.0007 LSB at tt,
   the rest less. step_residual_lsb rose from about 0.01 to 0.017 LSB, because the flat part of each
   step is now read between points 10 ns apart.
+
+## Drawn OTA
+
+layout/jordac_ota.tcl places the OTA in three transistor rows (current sinks and mirrors, the input
+quad with cascodes and CMFB pair, the PMOS loads and second stage) under a row of resistors and MIM
+units. Each net leaves its devices on met2 into the channel between rows, runs along it on met3 and
+joins the other rows through one met4 column on the left. The attempts, all on the extracted OTA in
+its own configuration (`signoff run signoff/jordac_ota.toml`, dm_pm_deg at tt / ss_cold / ff_hot):
+
+1. **Guard rings.** Magic refused the overlapping rings of unequal neighbours, and overlapped rings
+   put their contact arrays out of step (mcon and met1 spacing). Only neighbours of the same model
+   and size with W of 5 um or more now share a ring edge, and only every other one carries the
+   ring's contacts, bridged by a met1 strip. Other neighbours stand 0.4 um apart (NMOS) or 0.3 um
+   apart (PMOS, where 0.4 um broke the n-well spacing and 0.2 um the tap spacing).
+2. **Second stage at half width.** LVS gave XMOUTP and XMOUTN at W = 27 against 54, because the
+   fingers had been drawn 13.5 um wide. With 27 um fingers DRC and LVS passed (80.2 / 86.4 / 75.6 deg).
+3. **Resistor heads.** Every resistor was drawn in segments, and each segment adds about 0.97 um of
+   contact head, so the nulling resistors came out 7.5% high and the degeneration resistors 3.7 to
+   7.8% high. Shortened segments failed LVS, which compares resistor length within 1%. The short
+   resistors are now single segments (exact), and the 1 MOhm sense resistors stay at 10 x 100 um,
+   0.9% high at every resistor corner (78.2 / 84.5 / 73.8 deg).
+4. **Coupling between channel tracks.** Side by side on met3, STAGEP and STAGEN coupled 27 fF, OUTP
+   and OUTN 21 fF and CMGATE and CMREF 20 fF. A wider track pitch alone gave 22 fF. The tracks and
+   link columns now follow one net order in which the two halves of a differential net never lie
+   side by side, with a grounded track between where needed, and the cascodes and sense units are
+   drawn ABBA (couplings of 8.9, 7.5 and 6.3 fF; 79.4 / 85.5 / 75.0 deg).
+5. **CMGATE wiring.** With the CMFB pair and its diodes moved to the row ends beside the link
+   columns, CMGATE fell from 52 fF to 39 fF and cm_pm_deg rose by about 1.6 degrees. DRC clean, LVS
+   matched, 79.4 / 85.5 / 75.0 deg.
+6. **Start-up at ss_cold.** With that layout the model testbench failed at ss_cold: in model_step the
+   extracted OTA never left the dead state, while the schematic did. The CMFB pair had been drawn
+   as ABBA halves of W = 2 um and the CMFB tails as four fingers of 5 um, and those widths fall in
+   other model bins than the schematic's W = 4 um and 10 um devices. With both outputs held at 0 V,
+   KICK reached only 0.49 V at ss_cold against 0.98 V on the schematic, too little to turn on the
+   pull-downs. The CMFB pair is now drawn as two whole W = 4 um devices and each CMFB tail as one
+   10 um finger, and KICK reaches 0.98 / 1.43 / 1.55 V from the dead state at ss_cold / tt / ff_hot
+   in both views (0.04 / 0.06 / 0.09 V running). The other devices that the layout draws in halves
+   or fingers (input pair, tails, loads, second stage, cascodes) are now listed as those halves in
+   the schematic too, so that both views simulate the same model bins.
+7. **Operating point.** The extracted OTA's operating point then failed to converge at ss_cold in
+   model_step and dnl ("source stepping failed"), which the model testbench rejects. model_step,
+   dnl and tran now carry the loop testbench's nodesets on the bias, the OTA's inner nets and the
+   floating LSB nodes.
+
+This is the layout that landed: DRC clean, LVS matched, 44,428 um2, about 1.07 pF of extracted
+wiring in all.
+
+The extracted OTA holds 58 transistors against 56 in the schematic (the two dummies), 24 resistor
+segments against 6 and the same 10 MIM units. The OTA configuration's figures before and after
+extraction (`signoff sim signoff/jordac_ota.toml ota --schematic` against `signoff run
+signoff/jordac_ota.toml`, both on commit 54c999a, 2026-12-20):
+
+| corner | dm_pm_deg | cm_pm_deg | ugf_mhz | dc_gain_db |
+|---|---|---|---|---|
+| tt | 82.83 / 81.66 | 81.17 / 73.45 | 11.59 / 11.07 | 65.42 / 65.43 |
+| ss_cold | 89.41 / 88.36 | 83.71 / 76.59 | 9.43 / 9.08 | 65.63 / 65.64 |
+| ff_hot | 77.78 / 76.66 | 78.89 / 70.66 | 14.16 / 13.46 | 61.57 / 61.58 |
+
+- **Common-mode margin.** Extraction costs the common-mode loop 7 to 8 degrees at every corner, and
+  its step overshoot rose from 5.6% to 12.5% at tt in attempt 5. Most of it is the wiring on SENSE
+  (87 fF) and CMGATE (39 fF), largely the met3 runs from the capacitor row to the link columns. The
+  margin stays above 70 degrees, so the layout was kept. A SENSE node beside the sense capacitors is the first
+  change to make if the margin is needed.
+- **Miller fault.** A schematic-only patch moves nothing once the extracted OTA is simulated, so the
+  fault is planted in the schematic and the script alike. It gives 11.4 / 13.2 / 11.4 degrees, and
+  the patched copy is still DRC clean and LVS matched.
+- **Kick testbench.** benches/kick.sp reads the drain currents of XMCMREF and XMCMSENSE, which the
+  extracted OTA renumbers, so it runs with `--schematic`.
+
+## Drawn bias
+
+layout/jordac_bias.tcl places an NMOS row (dummy, MN1, MN2, M2A, M2B, M1, M2C, M2D, MN3, MN4,
+dummy), so that M1, the four M2 units and the IBP mirror share one centre, and a PMOS row (dummy,
+MP1, MP2, M3, M4, MP3, MP4, dummy), with the start-up devices on the left and the resistor beside
+the NMOS row.
+
+- **Tap rings.** The generator's rings are 0.17 um wide with contacts across their whole width, so
+  two abutted rings put their contacts edge to edge. The units stand 0.7 um apart, ring to ring,
+  and one n-well covers the PMOS row.
+- **Resistor length.** XR1 sets the current. A snake of 4 x 14.5 um extracted as l = 58.57 (1% high),
+  and separate segments joined on metal would add about 390 Ohm of head each. A snake of 4 x 14.36 um
+  extracts as l = 58.01 against 58.
+- **M3 and M4 in halves.** The first layout split M3 and M4 into two W = 4 um halves each, drawn
+  M3 M4 M4 M3, and the schematic with them. It passed DRC, LVS and the row, but IBN fell from
+  9.90 uA to 8.66 uA at tt and the OTA's supply current in the loop testbench from 210 uA to
+  186 uA. A W = 4 um pfet falls in another model bin than the W = 8 um output units MP1 to MP4, so
+  the mirror ratio moved by 12%. The whole core's supply current in tran at tt read 199.7 uA
+  against 226.1 uA, and the settling slowed from 154 ns to 177 ns. M3 and M4 are whole W = 8 um
+  units again, between the output units, and IBN is 9.90 uA, as on the earlier schematic.
+- Extraction adds about 200 fF of wiring, mostly on VN and VP (each about 50 fF against the 5 fF
+  estimates), which slows the start-up and leaves the currents unchanged. bias_start_us on the bias
+  testbench (schematic / extracted, `signoff sim ... --schematic` and `signoff run
+  signoff/jordac_bias.toml`, 2026-12-20): 0.363 / 0.435 us at tt, 0.669 / 0.756 us at ss_cold,
+  0.337 / 0.398 us at ff_hot.
