@@ -2,7 +2,7 @@
 
     python -m jordac.datasheet SIGNOFF_FOLDER DRIFT_FOLDER DOC_FOLDER
 
-SIGNOFF_FOLDER holds jordac/, jordac_array/, jordac_ota/ and jordac_bias/ as `signoff run` leaves them
+SIGNOFF_FOLDER holds jordac/ and one folder for each block configuration, as `signoff run` leaves them
 (build/signoff), and
 DRIFT_FOLDER the drift runs of `make drift` (build/sim/drift).
 """
@@ -42,10 +42,12 @@ VIEWS = {
     "model_agreement": "model against extracted", "array_major_carry_dnl": "extracted array alone",
     "logic_bench": "RTL in Icarus", "logic_reset": "RTL in Icarus",
     "flow_setup_slack": "routed logic", "flow_hold_slack": "routed logic", "flow_violations": "routed logic",
-    "element_break_before_make": "element cells, schematic",
-    "ota_block_phase_margin": "OTA schematic, not drawn yet", "bias_block_startup": "bias schematic, not drawn yet",
+    "element_break_before_make": "element cells, schematic, not drawn yet",
+    "clkgen_gap_min": "clock generator, schematic, not drawn yet",
+    "clkgen_gap_max": "clock generator, schematic, not drawn yet",
+    "ota_block_phase_margin": "extracted OTA", "bias_block_startup": "extracted bias",
 }
-BLOCK_CONFIGS = ["jordac_array", "jordac_ota", "jordac_bias"]
+BLOCK_CONFIGS = ["jordac_array", "jordac_ota", "jordac_bias", "jordac_element", "jordac_clkgen"]
 
 
 class Missing(MeasurementError):
@@ -236,7 +238,7 @@ def write(signoff, drift_folder, out):
     spec = core / "spec"
     limits = limits_of(pathlib.Path("signoff/jordac.limits.toml")) + limits_of(pathlib.Path("signoff/jordac.toml"))
     for name in BLOCK_CONFIGS:
-        limits += limits_of(pathlib.Path(f"signoff/{name}.limits.toml"))
+        limits += limits_of(pathlib.Path(f"signoff/{name}.limits.toml")) + limits_of(pathlib.Path(f"signoff/{name}.toml"))
     runs = {corner: {bench: run_figures(spec / bench / corner) for bench in ("tran", "dnl", "loop", "noise", "model",
                                                                             "startup", "element")}
             for corner in CORNERS}
@@ -246,6 +248,7 @@ def write(signoff, drift_folder, out):
     dnl_plot(spec, out)
     step_plot(spec, out)
     plots.array_layout(pathlib.Path("build/layout/jordac_array.gds"), out)
+    plots.block_layout(pathlib.Path("build/layout/jordac_ota.gds"), out)
     worst = min(CORNERS, key=lambda corner: runs[corner]["model"].get("sfdr_dbc", np.inf))
     spectrum = spectrum_plot(spec, worst, out)
 
@@ -270,7 +273,7 @@ def write(signoff, drift_folder, out):
         return number(runs[corner][bench].get(name), digits)
 
     verdicts = ", ".join(f"{blocks[name]['verdict']} for {name}" for name in BLOCK_CONFIGS)
-    run_name = (f"`signoff run` of the four configurations in signoff/ on {commit}, finished {finished}, "
+    run_name = (f"`signoff run` of the six configurations in signoff/ on {commit}, finished {finished}, "
                 f"with verdicts {report['verdict']} for jordac, {verdicts}")
     lines = DESIGN + [
         "",
@@ -283,9 +286,10 @@ def write(signoff, drift_folder, out):
         "1.62 V and -20 C with high resistors and capacitors, ff_hot at 1.98 V and 85 C with low ones). The",
         "mismatch rows run 20 fixed-seed samples of the kit's capacitor and transistor mismatch at tt.",
         "\"extracted\" means the transistor-level core with the extracted capacitor array and its feedback",
-        "capacitors (capacitance only), and the other blocks as hand-written schematics with junction areas",
-        "and estimated wire loads. The OTA and bias rows of their own configurations stay pending until those",
-        "blocks are drawn, and are given here on their schematics.",
+        "capacitors, OTA and bias (capacitance only), and the element cells, clock generator and reset paths",
+        "as hand-written schematics with junction areas and estimated wire loads. The rows of the element",
+        "cell and the clock generator stay pending in their own configurations until those blocks are drawn,",
+        "and are given here on their schematics.",
         "",
         row_table(limits, values),
         "",
@@ -302,7 +306,7 @@ def write(signoff, drift_folder, out):
         + " | extracted |",
         "| OTA gain at VCM and at VCM ± 0.4 V (dB) | " + " | ".join(
             f"{figure(c, 'model', 'gain_mid_db')} and {figure(c, 'model', 'gain_edge_db')}" for c in CORNERS)
-        + " | schematic OTA, model testbench |",
+        + " | extracted OTA, model testbench |",
         "| OTA slew rate, differential (V/us) | " + " | ".join(figure(c, "model", "slew_v_per_us") for c in CORNERS)
         + " | extracted array as load |",
         "| model major-carry DNL (LSB) | " + " | ".join(figure(c, "model", "model_major_carry_dnl_lsb")
@@ -391,10 +395,16 @@ def write(signoff, drift_folder, out):
         f" (signoff/jordac_array.toml, {array_report['verdict']}) checks DRC"
         f" ({array_report['checks']['drc']['status']}) and LVS ({array_report['checks']['lvs']['status']}) on"
         f" it, and its area is {array_report['figures'].get('jordac_array.area_um2', float('nan')):.0f} um². The"
-        " OTA, bias, element cells and clock generator are not drawn yet. The OTA and bias have their own"
-        " configurations, whose rows are held on their schematics until they are drawn.",
+        f" OTA (layout/jordac_ota.tcl, {blocks['jordac_ota']['verdict']}, "
+        f"{blocks['jordac_ota']['figures'].get('jordac_ota.area_um2', float('nan')):.0f} um²) and the bias"
+        f" (layout/jordac_bias.tcl, {blocks['jordac_bias']['verdict']}, "
+        f"{blocks['jordac_bias']['figures'].get('jordac_bias.area_um2', float('nan')):.0f} um²) are drawn too,"
+        " each with DRC, LVS and its own row in its configuration. The element cells and the clock generator"
+        " are not drawn yet, and their configurations hold the project's own rows on their schematics.",
         "",
         "![drawn array](array_layout.png)",
+        "",
+        "![drawn OTA](ota_layout.png)",
         "",
         "## Drift and reset interval",
         "",
@@ -466,8 +476,8 @@ def drift_text(rows, interval, date):
         "difference between the sides moves the differential output. The kit has no leakage mismatch, so a",
         "symmetric schematic shows no drift, and the figures here are an analysis with a stated mismatch of",
         f"{drift.MISMATCH:.0%} between the sides. The drift testbench measures the leakage into one VG node",
-        f"held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run {date}, schematic blocks and",
-        "extracted array). Nearly all of it comes from the n+ drain of the reset gate in the feedback",
+        f"held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run {date}, extracted array, OTA",
+        "and bias). Nearly all of it comes from the n+ drain of the reset gate in the feedback",
         "network. A held full-scale code adds the difference between the two reset gates at their two output",
         "levels.",
         "",
