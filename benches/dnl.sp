@@ -140,6 +140,9 @@ CTIAN tian 0 2p
 .control
 set num_threads=1
 save outp outn park vdd xdut.xota.kick
+* When Newton and gmin stepping both fail, as they can at ss_cold, the operating point comes from a
+* 2 us transient with every source on, which settles the bias and the OTA from the nodesets.
+optran 1 1 0 50n 2u 0
 tran 5n 10u 0 10n
 
 * START-UP KICK

@@ -387,7 +387,14 @@ its own configuration (`signoff run signoff/jordac_ota.toml`, dm_pm_deg at tt / 
 7. **Operating point.** The extracted OTA's operating point then failed to converge at ss_cold in
    model_step and dnl ("source stepping failed"), which the model testbench rejects. model_step,
    dnl and tran now carry the loop testbench's nodesets on the bias, the OTA's inner nets and the
-   floating LSB nodes.
+   floating LSB nodes. With them every corner converged, but in the clean-clone CI run of ecf8a11
+   the element fault's dnl record at ss_cold still failed gmin and source stepping, so the fault
+   gave no value there and was not caught. Nodesets on the 72 plates made the fault-free run fail
+   too, and a 100 TOhm shunt on every node (`rshunt`) mended the fault's run and broke the
+   fault-free one. dnl now names its fallback: when Newton and gmin stepping fail, the operating
+   point comes from a 2 us transient with every source on (`optran 1 1 0 50n 2u 0`), whose failure
+   is still an error. The fault-free run at ss_cold keeps its gmin-stepping solution
+   (major_carry_dnl_lsb 0.171418 as before), and the fault reads 20.67 LSB of model_agreement there.
 
 This is the layout that landed: DRC clean, LVS matched, 44,428 um2, about 1.07 pF of extracted
 wiring in all.
