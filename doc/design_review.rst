@@ -223,7 +223,9 @@ README names.
      - tran and dnl void a run in which KICK rises above 0.2 V after PARK falls. The kick's source has
        its diode's length and the sink is wider, which moves the trip from 0.60 to 0.64 to 0.83 of the
        CMFB tail against 0.51 running (kick testbench, schematic).
-     - ``tran`` at every corner and ``dnl`` at every corner and in its 20 mismatch samples.
+     - ``tran`` at every corner and ``dnl`` at every corner and in its 20 mismatch samples, with the
+       extracted OTA since it was drawn (146, 115 and 164 mV in tran at tt, ss_cold and ff_hot in the
+       clean-clone CI run of d5a272c, against the 200 mV at which a run is void).
    * - 22
      - Start-up never ran the chip's order of supplies, references after VDD.
      - moderate

@@ -24,86 +24,126 @@ ground.
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit a6225cf (2026-12-20), which runs
-`signoff run` on the four configurations in signoff/. jordac and jordac_array ended SIGNOFF PASS,
-jordac_ota and jordac_bias SIGNOFF OPEN with only their undrawn layouts pending. The capacitor array
-and its feedback capacitors are drawn and simulated from their extracted netlist (capacitance only)
-in every testbench. Every other block is a hand-written transistor netlist with junction areas and
-estimated wire loads. signoff labels the rows of the models configuration "on the schematic" because
-the blocks around the array are not drawn; the column "view" below says what was simulated. The
-worst corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C, ff_hot 1.98 V and 85 C. The
-[datasheet](doc/datasheet.md) gives every row at every corner, with its plots.
+All figures below come from the clean clone's `.ci/run` on commit d5a272c (2026-12-20), which runs
+`signoff run` on the six configurations in signoff/. jordac, jordac_array, jordac_ota and
+jordac_bias ended SIGNOFF PASS, jordac_element and jordac_clkgen SIGNOFF OPEN with only their
+undrawn layouts pending. The capacitor array with its feedback capacitors, the OTA and the bias are
+drawn and simulated from their extracted netlists (capacitance only) in every testbench. The element
+cells, the clock generator and the reset paths are hand-written transistor netlists with junction
+areas and estimated wire loads. signoff labels the rows of the models configuration "on the
+schematic" because some blocks around the drawn ones are not drawn; the column "view" below says
+what was simulated. The worst corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C,
+ff_hot 1.98 V and 85 C. The [datasheet](doc/datasheet.md) gives every row at every corner, with its
+plots.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| supply_current (tran.idd_ua) | ≤ 470 uA | 226.1 uA | tt | extracted array | met |
-| fs_settling (tran.settle_ns) | ≤ 400 ns | 224.4 ns | ss_cold | extracted array | met |
-| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.208 LSB | ff_hot | extracted array | met |
-| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.590 V | tt | extracted array | met |
-| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.230 LSB | ff_hot | extracted array | met |
-| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.271 LSB | tt, sample 11 of 20 | extracted array, kit mismatch on every device | met |
-| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.5 mV | tt, 20 samples | extracted array, kit mismatch on every device | met |
-| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 76.5 deg | ff_hot | extracted array | met |
-| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 77.3 deg | ff_hot | extracted array | met |
-| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.52 us | ss_cold, 1 us ramp | extracted array | met |
-| model_sfdr (model.sfdr_dbc) | ≥ 60 dBc | 81.7 dBc (ideal codes 81.9 dBc) | ff_hot | model, parameters from the extracted array and schematic OTA | met |
+| supply_current (tran.idd_ua) | ≤ 470 uA | 225.9 uA | tt | extracted array, OTA and bias | met |
+| fs_settling (tran.settle_ns) | ≤ 400 ns | 236.2 ns | ss_cold | extracted array, OTA and bias | met |
+| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.193 LSB | ff_hot | extracted array, OTA and bias | met |
+| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.590 V | tt | extracted array, OTA and bias | met |
+| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.229 LSB | ff_hot | extracted array, OTA and bias | met |
+| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.253 LSB | tt, sample 9 of 20 | extracted, kit mismatch on every device | met |
+| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.9 mV | tt, 20 samples | extracted, kit mismatch on every device | met |
+| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 75.9 deg | ff_hot | extracted array, OTA and bias | met |
+| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 70.1 deg | ff_hot | extracted array, OTA and bias | met |
+| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.61 us | ss_cold, 1 us ramp | extracted array, OTA and bias | met |
+| model_sfdr (model.sfdr_dbc) | ≥ 60 dBc | 81.7 dBc (ideal codes 81.9 dBc) | ff_hot | model, parameters from the extracted blocks | met |
 | model_sfdr_stretch (model.sfdr_dbc) | ≥ 66 dBc | 81.7 dBc | ff_hot | model | met |
-| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.0090 LSB | ff_hot | model against extracted array | met |
-| output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted array | met |
+| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.0076 LSB | ff_hot | model against extracted | met |
+| output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted array, OTA and bias | met |
 | logic_bench (logic.failures) | 0 | 0 | once | RTL in Icarus | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | once | RTL in Icarus | met |
 | flow_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | 17.63 ns | slow corner | routed logic, sky130hd | met |
 | flow_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | 0.285 ns | fast corner | routed logic, sky130hd | met |
 | flow_violations (flow.violations) | 0 | 0 | once | routed logic, sky130hd | met |
-| element_break_before_make (element.overlap_ns), the project's own | 0 ns | 0 ns | every corner | schematic element cells | met |
 | array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.221 LSB | ff_hot | extracted array alone | met |
-| ota_block_phase_margin (ota.dm_pm_deg) | ≥ 55 deg | 77.4 deg | ff_hot | OTA and every block around it on schematics | pending until the OTA is drawn |
-| bias_block_startup (bias.bias_start_us) | ≤ 10 us | 0.67 us | ss_cold, 1 us ramp | bias and its loads on schematics | pending until the bias is drawn |
+| ota_block_phase_margin (ota.dm_pm_deg) | ≥ 55 deg | 76.7 deg | ff_hot | extracted OTA, schematic blocks around it | met |
+| bias_block_startup (bias.bias_start_us) | ≤ 10 us | 0.78 us | ss_cold, 1 us ramp | extracted bias | met |
+| element_break_before_make (element.overlap_ns), the project's own | 0 ns | 0 ns | every corner | element schematic | pending until the element is drawn |
+| clkgen_gap_min (clkgen.gap_min_ns), the project's own | ≥ 2 ns | 3.62 ns | ff_hot | clock generator schematic | pending until it is drawn |
+| clkgen_gap_max (clkgen.gap_max_ns), the project's own | ≤ 10 ns | 6.54 ns | ss_cold | clock generator schematic | pending until it is drawn |
 
-supply_current holds the larger of two averages, over the codes 508 to 515 (225.6 uA) and over the
-whole sequence from the first code with both full-scale steps (226.1 uA). bias_startup times both
+supply_current holds the larger of two averages, over the codes 508 to 515 (225.4 uA) and over the
+whole sequence from the first code with both full-scale steps (225.9 uA). bias_startup times both
 supply ramps from VDD first reaching 1.62 V and takes the worse. The bias on the 100 us ramp is up
 before that point at every corner, so the row rests on the 1 us ramp, and the slow ramp's own
-figures are timed from its start: 95% of the bias current at 80.4 us (VDD 1.45 V) at tt and 87.7 us
+figures are timed from its start: 95% of the bias current at 80.3 us (VDD 1.44 V) at tt and 87.7 us
 (1.42 V) at ss_cold, well before the supply stops rising at 100 us.
 
-Four planted faults are caught in the same run, each a patch that signoff applies to a copy:
-a Miller capacitor drawn at unit size (ota_phase_margin 10.7 to 13.2 deg), both halves of the
-element cell's VREFP gates cut to minimum width and a long channel (model_agreement 1.28 to 20.3
-LSB, because the 16-unit plate has not settled 250 ns after it switches while the array
-alone does not see it), a decoder that skips the last slot of the order (logic_bench 851 failures),
-and a met5 bus across the LSB block in the layout (array_major_carry_dnl 0.555 LSB at ff_hot, caught
-there only).
+Four planted faults are caught in the same run, each a patch that signoff applies to a copy: the
+Miller capacitors drawn at unit size in the OTA's schematic and layout script alike, which still
+pass LVS (ota_block_phase_margin 12.1 to 14.1 deg in the OTA's configuration), both halves of the
+element cell's VREFP gates cut to minimum width and a long channel (model_agreement fails at every
+corner, 20.7 LSB at ss_cold, because the 16-unit plate has not settled 250 ns after it switches
+while the array alone does not see it), a decoder that skips the last slot of the order
+(logic_bench), and a met5 bus across the LSB block in the layout (array_major_carry_dnl 0.555 LSB at
+ff_hot, caught there only).
 
-The same run gives, at tt: settling of 154 ns (98 ns at ff_hot), major-carry DNL of 0.19 LSB with no
-mismatch, CF of 2.25 pF a side with its wiring (array testbench), and a start-up kick of at most
-109 mV after PARK falls (120 mV at ff_hot, where a run is void above 200 mV). Most of the
-major-carry error is the LSB section coming out about 0.2 LSB light (30.80 LSB against 31 in the
-array testbench at tt), the effect of the 9.96 fF of parasitic capacitance on each LSB node (see
-Drawn array). The model follows the transistors to 0.01 LSB at every major carry.
+The same run gives, at tt: settling of 166 ns (108 ns at ff_hot), major-carry DNL of 0.195 LSB with
+no mismatch, CF of 2.25 pF a side with its wiring (array testbench), and an OTA unity-gain frequency
+of 21.2 MHz with the array and CF as load (model testbench). The OTA's start-up kick peaks at 146 mV
+after PARK falls (164 mV at ff_hot, 115 mV at ss_cold), where a run is void above 200 mV. That is
+37 mV (tt) and 44 mV (ff_hot) more than before the OTA and bias were drawn, so the margin at ff_hot is
+now 36 mV (see the design notes). Most of the major-carry error is the LSB section coming out about 0.2 LSB light,
+the effect of the 9.96 fF of parasitic capacitance on each LSB node (see Drawn blocks). The model
+follows the transistors to 0.008 LSB at every major carry.
 
 A coherent tone quantised to 10 bits has spurs near -82 dBc even from a perfect DAC, so the model's
 SFDR (81.7 to 81.8 dBc) sits at the ideal codes' 81.9 dBc and says little about the circuit. What the
 circuit adds is read from the model's own error, its output minus the ideal codes after a fit of gain
 and offset: its largest bin is the second harmonic at -83.4 dBc at tt, -84.6 dBc at ss_cold and
--82.1 dBc at ff_hot. The long records of `make spectrum` (doc/spectrum.md, model, extracted array)
-give 82.1 to 83.0 dBc against the ideal codes' 83.0 dBc, with the same second harmonic.
+-82.1 dBc at ff_hot. The long records of `make spectrum` (doc/spectrum.md, model, extracted array,
+run before the OTA and bias were drawn) give 82.1 to 83.0 dBc against the ideal codes' 83.0 dBc,
+with the same second harmonic.
 
 Two budgets of the architecture are not met and stay in `signoff/pending` with their best figures
 and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance (9.96 fF against
 9 fF after five layouts), and the OTA's gain at the fs, 1.62 V, 85 C crossing. The rows that they
-protect are met. The multi-tone excitation is not built yet and is listed there too.
+protect are met.
+
+## Multi-tone excitation
+
+For bioimpedance spectroscopy the DAC also plays a coherent multi-sine on the grid of a 256-sample
+record at 1 MS/s (3.906 kHz a bin). Five tones sit at bins 3, 7, 12, 25 and 51 (11.7 kHz to
+199.2 kHz), placed so that no second- or third-order product, aliases included, lands on a tone.
+Their Schroeder phases (0, -72, 144, -72 and 0 degrees) give a crest factor of 2.64, and the sum
+peaks at 0.9 full scale about midscale, 110.2 codes a tone, before it is rounded to 10-bit codes.
+`python -m jordac.multitone` writes the 256 codes to benches/multitone_codes.txt, which the model
+testbench, the transistor record and the tests read.
+
+Ideal 10-bit codes of this record already leave the worst bin off the tones only 63.5 dB under the
+smallest tone, so the circuit is judged on its error: the output minus the codes after a fit of
+gain and offset, at the product bins, and each tone's gain and phase against the ideal zero-order
+hold. The model testbench prints these figures at every corner. They are the project's own and gate
+nothing yet.
+
+| figure (model, parameters from the extracted blocks, CI run of d5a272c) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst error product over the smallest tone, multitone_spur_dbc (bin 54) | -77.1 dBc | -78.2 dBc | -75.8 dBc |
+| ideal codes' worst bin off the tones, multitone_ideal_spur_dbc | -63.5 dBc | -63.5 dBc | -63.5 dBc |
+| worst tone gain error, multitone_gain_error_db | 0.0009 dB | 0.0008 dB | 0.0011 dB |
+| worst tone phase error, multitone_phase_error_deg | 0.0040 deg | 0.0035 deg | 0.0046 deg |
+
+`make multitone` plays the same 256 codes on the transistor core at tt, outside CI, with the
+extracted array, OTA and bias, and compares its error with the model's at every tone and product
+bin. The core's held output follows the current code alone once it has settled, so the record runs
+as eight segments side by side, each from the same reset and replaying three earlier codes. The run
+of commit 1726d67 (doc/multitone.md, 1,607 CPU seconds) gives -77.1 dBc at bin 54 on the transistors
+as on the model, tone errors of 0.0009 dB and 0.004 degrees on both, and a largest difference
+between the two errors of -103.5 dBc (bin 38), so the model carries the core's static error to well
+below its own error floor.
 
 ## Blocks
 
 | block | file | what it contains | view in the testbenches |
 |---|---|---|---|
-| jordac_element | cells/jordac_element.spice | six transmission gates and a 20-device break-before-make driver, one per element | schematic |
+| jordac_element | cells/jordac_element.spice | six transmission gates and a 20-device break-before-make driver, one per element | schematic, its own configuration set up |
 | jordac_array | cells/jordac_array.spice, layout/jordac_array.tcl | 2 × 63 cap_mim_m3_1 units, the bridges, the LSB-node reset switches to VCM, and 2 × 40 feedback units CF | drawn and extracted |
 | jordac_fb | cells/jordac_fb.spice | the two reset paths across CF (res_high_po and an lvt gate) | schematic |
-| jordac_ota | cells/jordac_ota.spice | lvt input pair with split tail, lvt PMOS second stage, cascoded sink, CMFB, start-up path | schematic, its own configuration set up |
-| jordac_bias | cells/jordac_bias.spice | beta multiplier on res_high_po with its start-up, 10 uA into each OTA termination | schematic, its own configuration set up |
-| jordac_clkgen | cells/jordac_clkgen.spice | cross-coupled NAND non-overlap generator with NMOS-delay feedback | schematic |
+| jordac_ota | cells/jordac_ota.spice, layout/jordac_ota.tcl | lvt input pair with split tail, lvt PMOS second stage, cascoded sink, CMFB, start-up path | drawn and extracted |
+| jordac_bias | cells/jordac_bias.spice, layout/jordac_bias.tcl | beta multiplier on res_high_po with its start-up, 10 uA into each OTA termination | drawn and extracted |
+| jordac_clkgen | cells/jordac_clkgen.spice | cross-coupled NAND non-overlap generator with NMOS-delay feedback | schematic, its own configuration set up |
 | jordac | cells/jordac.spice | top level that the testbenches include, with the PARKB and RSTAB inverters and the wire estimates of the routes between blocks | schematic |
 | jordac_logic | rtl/jordac_logic.sv | code register, thermometer decoder in the array's switching order, output register, reset sequencer | RTL |
 | jordac_model | rtl/jordac_model.sv | real-number model of the core around jordac_logic, for the spectrum and the model rows | model |
@@ -113,16 +153,23 @@ the switching order are in `rtl/jordac_order.svh`, written by `python -m jordac.
 decoder applies the order: after every pair of steps the switched units have the array's centroid.
 
 Each block has one sign-off configuration in signoff/. jordac (kind models) holds every row of the
-specification on the whole circuit, and the project's own break-before-make row. jordac_array,
-jordac_ota and jordac_bias (kind analog) each hold one locked row on that block alone, with DRC and
-LVS once it is drawn. The OTA and bias are not drawn yet, so their rows are held on their schematics
-and stay in `signoff/pending`; their testbenches read them only at ports and named nets, so that
-they still measure once the blocks are extracted. The OTA's layout must label TAILP, TAILN and KICK,
-which the loop, tran and dnl testbenches read.
+specification on the whole circuit. jordac_array, jordac_ota and jordac_bias (kind analog) each hold
+one locked row on that drawn block alone, with DRC and LVS. jordac_element and jordac_clkgen (kind
+analog) include their locked files, which give only the corners, and hold the project's own rows:
+no overlap between an element's gates (element_break_before_make, moved there from jordac) and the
+smaller and larger gap between PH1 and PH2, 2 ns to 10 ns. Those two blocks are not drawn yet, so
+their rows are held on their schematics and stay in `signoff/pending`. The testbenches read every
+drawn block only at its ports and named nets, which its layout labels on metal.
 
-## Drawn array
+## Drawn blocks
 
-`make layout` runs layout/jordac_array.tcl in Magic, which builds jordac_array from the kit's
+`make layout` runs one Magic Tcl script a block in layout/, each building its cell from the kit's
+device generators with plain placement and hand-written wires, checking Magic's DRC and writing its
+GDS under build/layout. `make extract` extracts the array through signoff.
+
+### Array
+
+layout/jordac_array.tcl builds jordac_array from the kit's
 cap_mim_m3_1 and nfet_01v8 generators, places every slot at its site in `rtl/jordac_order.svh`,
 mirrors the P half into the N half and labels every port on metal in the top cell.
 
@@ -176,6 +223,55 @@ reads CF from the charge (2.25 pF at tt, 2.58 pF at ss_cold, 1.94 pF at ff_hot, 
 which the model takes. With drawn units on both sides of the ratio, function_span moved from
 1.600 V to 1.590 V at tt against the earlier CF estimate in jordac_fb.
 
+### OTA
+
+layout/jordac_ota.tcl places the OTA in three transistor rows under a row of resistors and MIM
+units. Each net leaves its devices on met2 into the channel between two rows, runs along it on met3,
+and joins the other rows through one met4 column on the left. Every port and the inner nets that
+testbenches read or set (TAILP, TAILN, KICK, STAGEP, STAGEN, LOADBIAS, CMGATE, CMREF, SENSE and
+VCASN) are labelled on met4.
+
+![drawn OTA, resistors and MIM units on top](doc/ota_layout.png)
+
+- The input pair is a common-centroid quad of W = 20 um halves, ABBA between two shorted dummies
+  inside one guard ring. The tails, fixed loads and second-stage PMOS are interdigitated fingers, the
+  sixteen sink units alternate PNNPPNNP and the cascodes are ABBA.
+- The CMFB pair and its tails are drawn whole, as the schematic has them, because halves fall in
+  other model bins and weakened the start-up kick at ss_cold (design notes, Drawn OTA).
+- The schematic lists the halves and fingers that the layout draws, so both views simulate the same
+  devices. The extracted OTA has two more transistors (the dummies).
+- Every resistor is the kit's res_high_po. The two 1 MOhm sense resistors stand side by side as ten
+  100 um segments each (0.9% high from the segment heads), the others are single segments.
+- The Miller capacitors (19 x 19 um) and the eight sense units (5 x 5 um, PNNPPNNP) are
+  cap_mim_m3_1.
+- Extraction adds about 1.07 pF of wiring. It costs the differential loop about 1 degree and the
+  common-mode loop 7 to 8 degrees at every corner (design notes).
+
+### Bias
+
+layout/jordac_bias.tcl places an NMOS row (dummy, MN1, MN2, M2A, M2B, M1, M2C, M2D, MN3, MN4,
+dummy), so that M1, the four M2 units and the IBP mirror share one centre, and a PMOS row (dummy,
+MP1, MP2, M3, M4, MP3, MP4, dummy). The start-up devices sit on the left and the res_high_po_0p69
+resistor, folded into a snake of four 14.36 um segments (extracted l = 58.01 against 58), beside the
+NMOS row. IBN, IBP, VDD and VSS and the inner nets VN, VP and VR are labelled on met2.
+
+### Sign-off of the drawn blocks
+
+Each drawn block has its own configuration of kind analog, which requires a clean DRC (the kit's
+KLayout deck and Magic's full rules) and an LVS match, and holds one locked row on the extracted block
+alone. jordac.toml gives each drawn block its layout key, so every testbench of the whole circuit and
+the model testbench simulate it extracted.
+
+| block | configuration | row | its testbench | area |
+|---|---|---|---|---|
+| jordac_array | signoff/jordac_array.toml | array_major_carry_dnl | array, the extracted array alone | 27,999 um2 |
+| jordac_ota | signoff/jordac_ota.toml | ota_block_phase_margin | loop, with only the OTA extracted | 44,428 um2 |
+| jordac_bias | signoff/jordac_bias.toml | bias_block_startup | bias, two extracted biases on 1 us and 100 us ramps | 1,653 um2 |
+
+tests/test_drawn.py, tests/test_drawn_ota.py and tests/test_drawn_bias.py trace VSS through each GDS
+on metal and vias alone and fail on a second net or a substrate tap that metal does not reach, and
+check that every port is labelled.
+
 ## Set-up
 
 The project needs the machine's tools: ngspice 45 with d_cosim and the Icarus link, Icarus Verilog
@@ -183,7 +279,7 @@ The project needs the machine's tools: ngspice 45 with d_cosim and the Icarus li
 Magic with the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with
 OpenROAD and Yosys), GNU make and `signoff`. `signoff` is the project's
 sign-off tool. It runs the testbenches at the corners of the specification, extracts the drawn
-array, checks its DRC and LVS, holds each figure to its limit and prints a verdict as its last
+blocks, checks their DRC and LVS, holds each figure to its limit and prints a verdict as its last
 line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`. Python 3.11 with the packages in `requirements.txt` (KLayout's Python module
 among them, to trace the drawn layout in the tests) runs the measurements and the tests.
@@ -191,23 +287,25 @@ among them, to trace the drawn layout in the tests) runs the measurements and th
 ```
 make tran       # whole circuit at tt; CORNER=ss VDD=1.62 TEMP=-20 selects another corner
 make test       # measurement, floorplan and drawn-layout tests
-make layout     # the drawn array with CF, build/layout/jordac_array.gds
-make extract    # its extracted netlist and parasitic figures
+make layout     # the drawn array with CF, the OTA and the bias, build/layout/*.gds
+make extract    # the array's extracted netlist and parasitic figures
 make model      # the model testbench at one corner (CORNER=ss or ff for the others)
 make logic      # the logic testbench and reset test
 make flow       # jordac_logic through the stock OpenROAD flow, timed at slow and fast
 make spectrum   # long model records at every corner, into doc/spectrum.md
+make multitone  # the multi-tone record on the model and the transistor core at tt, into doc/multitone.md
 make datasheet  # doc/datasheet.md and its plots from the last signoff run
 ```
 
 Other targets: `make dnl loop startup noise ota element clkgen array drift`, `make signoff` and
 `make crossings`. `signoff sim signoff/jordac.toml kick --corner tt --schematic` sweeps the output
-common mode and prints where the OTA's start-up path trips. tran and dnl simulate the extracted array, and `EXTRACTED=0` holds them to the
-schematic; `make dnl CORNER=ff EXTRACTED=1` is the specification's run. `make datasheet` reads
+common mode and prints where the OTA's start-up path trips; it reads device currents, so it needs
+the schematic. tran and dnl simulate the drawn blocks extracted, and `EXTRACTED=0` holds them to their
+schematics; `make dnl CORNER=ff EXTRACTED=1` is the specification's run. `make datasheet` reads
 build/signoff, so it follows a `make signoff` or a `.ci/run`, and runs `make drift` first.
 `.ci/run` installs the Python
-packages in `build/venv`, builds the logic for d_cosim and the layout, runs `make test` and `make
-extract`, then `signoff run` on each of the four configurations in `signoff/`, and prints the CPU
+packages in `build/venv`, builds the logic for d_cosim and the layouts, runs `make test` and `make
+extract`, then `signoff run` on each of the six configurations in `signoff/`, and prints the CPU
 time of every testbench run.
 
 ## Testbenches
@@ -221,12 +319,15 @@ time of every testbench run.
 | element | a one-unit and a sixteen-unit element through six switching events | overlap_ns, break_min_ns, settle16_ns |
 | array | the extracted array alone, each element stepped through 500 Ohm, charge into VG held at VCM, then both outputs stepped by 0.5 V | major_carry_dnl_lsb, lsb_section_lsb, thermo_spread_lsb, cfp_ff, cfn_ff |
 | noise | .noise of the running core, 100 Hz to 500 kHz (an estimate), and the noise of jordac_fb's reset resistor as a check that poly resistors make noise | out_noise_lsb |
-| model | command: the array alone for the charge weights and CF, the OTA's transfer from a slow sweep, its unity-gain frequency and slew with the array and CF as load; then the model in Icarus (a code ramp and 8,192 samples of a 409-cycle tone) and one transistor dnl record | sfdr_dbc, ideal_sfdr_dbc, error_spur_dbc, sndr_db, dnl_agreement_lsb, model_major_carry_dnl_lsb, ugf_mhz, slew_v_per_us, gain_mid_db, gain_edge_db, cf_pf |
-| ota (jordac_ota) | the loop testbench, with only the OTA listed in its configuration | dm_pm_deg |
-| bias (jordac_bias) | two biases, each feeding an OTA held in reset, on 1 us and 100 us ramps, read as in startup | bias_start_us |
+| model | command: the array alone for the charge weights and CF, the OTA's transfer from a slow sweep, its unity-gain frequency and slew with the array and CF as load; then the model in Icarus (a code ramp, 8,192 samples of a 409-cycle tone and the 256-code multi-tone record) and one transistor dnl record | sfdr_dbc, ideal_sfdr_dbc, error_spur_dbc, sndr_db, dnl_agreement_lsb, model_major_carry_dnl_lsb, multitone_spur_dbc, multitone_ideal_spur_dbc, multitone_gain_error_db, multitone_phase_error_deg, ugf_mhz, slew_v_per_us, gain_mid_db, gain_edge_db, cf_pf |
+| ota (jordac_ota) | the loop testbench, with only the OTA listed in its configuration, so the OTA is extracted and the blocks around it are schematics | dm_pm_deg |
+| bias (jordac_bias) | two extracted biases, each feeding an OTA held in reset, on 1 us and 100 us ramps, read as in startup | bias_start_us |
+| element (jordac_element) | the element testbench on the element's schematic | overlap_ns |
+| clkgen (jordac_clkgen) | the clock generator at 1 MHz into two logic buffers | gap_min_ns, gap_max_ns |
+| multitone | command, outside CI: the model's parameters and the multi-tone record on the model, then the same 256 codes on the transistor core in eight segments run side by side | the model's and the transistors' multi-tone figures, their error bin by bin |
 | logic | command: self-checking Icarus testbench of jordac_logic against its reference model, and the reset test | failures, unknown_outputs |
 | flow | command: jordac_logic through the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate, then OpenSTA one corner at a time | setup_slack_ns, hold_slack_ns, violations |
-| ota, kick, clkgen, drift | block testbenches, not run by `signoff run` | gain, GBW, slew, start-up; the kick's trip point; non-overlap gap; leakage into VG |
+| ota, kick, drift | block testbenches, not run by `signoff run` | gain, GBW, slew, start-up; the kick's trip point; leakage into VG |
 
 The real-number model is rtl/jordac_model.sv. It instantiates jordac_logic, so the registers and
 the switching order are the chip's, and computes each held output from the element charges over CF,
@@ -238,14 +339,16 @@ not, and the error spectrum fits gain and offset to the ideal codes before it ta
 Every testbench prints `run_s`, the CPU time of its one-thread run, and `.ci/run` prints them all
 and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
 runs. ngspice reports its elapsed time, which exceeds the CPU time on a loaded machine; the model
-testbench reports the CPU time of its children. In the run above the testbenches took 100.2
-minutes by that count: tran 3 runs of 469 to 479 s, dnl 23 runs of 98 to 121 s, startup 3 of 190
-to 213 s, model 3 of 130 to 133 s, flow 114 s, loop 3 of 36 to 48 s, noise 3 of 18 to 56 s, element
-3 of 18 to 20 s, the array 3 of 1 s, logic 2 s, the OTA's configuration 3 of 40 to 47 s and the bias's
-3 of 3 to 4 s, and the four faults' reruns 7.5 minutes. The whole `.ci/run` took 18 minutes on 8
-cores and 102.0 CPU minutes (user and system time of the script and its children), within the
-budget of 120. An earlier clean-clone run on 5a1a5d2 gave the same figures in
-105.4 and 106.9 CPU minutes.
+testbench reports the CPU time of its children. In the run above the testbenches took 145.4
+minutes by that count: tran 3 runs of 674 to 717 s, dnl 23 runs of 147 to 173 s, startup 3 of 296
+to 305 s, model 3 of 170 to 201 s, flow 183 s, loop 3 of 61 to 68 s, noise 3 of 27 to 89 s, the
+OTA's configuration 3 of 56 to 65 s, element 3 of 27 to 28 s, clkgen 3 of 8 to 13 s, the bias's
+3 of 6 to 7 s, the array 3 of 1 to 2 s, logic 2 s, and the four faults' reruns 12.6 minutes. The
+whole `.ci/run` took 27 minutes on 8 cores and 149.9 CPU minutes (user and system time of the
+script and its children), within the budget of 150 with no room to spare. Much of the rise from
+the 102 CPU minutes recorded before the OTA and bias were drawn is this machine: run side by side
+here, a dnl run at tt took 148.2 s on the design before them (576fffc) and 134.6 s on the drawn
+OTA and bias (1726d67), against 98 to 121 s in the earlier record.
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
 

@@ -12,7 +12,7 @@ top plates at virtual ground, so each output holds a code for a whole period and
 per sample follows the code change. The input register takes the code on PH1, the decoder turns the
 thermometer slots on in a common-centroid order, and the output register switches the array on PH2.
 
-Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of the four configurations in signoff/ on commit a6225cf, finished 2026-12-20 13:27 UTC, with verdicts PASS for jordac, PASS for jordac_array, OPEN for jordac_ota, OPEN for jordac_bias.
+Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of the six configurations in signoff/ on commit d5a272c, finished 2026-12-20 19:06 UTC, with verdicts PASS for jordac, PASS for jordac_array, PASS for jordac_ota, PASS for jordac_bias, OPEN for jordac_element, OPEN for jordac_clkgen.
 
 ## Pins
 
@@ -44,50 +44,53 @@ Each row of the specification at the three corners of the sign-off (tt at 1.8 V 
 1.62 V and -20 C with high resistors and capacitors, ff_hot at 1.98 V and 85 C with low ones). The
 mismatch rows run 20 fixed-seed samples of the kit's capacitor and transistor mismatch at tt.
 "extracted" means the transistor-level core with the extracted capacitor array and its feedback
-capacitors (capacitance only), and the other blocks as hand-written schematics with junction areas
-and estimated wire loads. The OTA and bias rows of their own configurations stay pending until those
-blocks are drawn, and are given here on their schematics.
+capacitors, OTA and bias (capacitance only), and the element cells, clock generator and reset paths
+as hand-written schematics with junction areas and estimated wire loads. The rows of the element
+cell and the clock generator stay pending in their own configurations until those blocks are drawn,
+and are given here on their schematics.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| supply_current | ≤ 470 uA | 226.1 |  |  | extracted |
-| fs_settling | ≤ 400 ns | 153.9 | 224.4 | 98.35 | extracted |
-| function_levels | ≤ 1 LSB | 0.1681 | 0.1403 | 0.2085 | extracted |
+| supply_current | ≤ 470 uA | 225.9 |  |  | extracted |
+| fs_settling | ≤ 400 ns | 165.7 | 236.2 | 107.8 | extracted |
+| function_levels | ≤ 1 LSB | 0.1686 | 0.1384 | 0.193 | extracted |
 | function_span | 1.52 to 1.68 V | 1.59 |  |  | extracted |
-| major_carry_dnl | ≤ 0.5 LSB | 0.194 | 0.1721 | 0.2299 | extracted |
-| mismatch_dnl | ≤ 0.8 LSB | 0.2709, worst of 20 samples (sample 11) |  |  | extracted |
-| midscale_offset | -20 to 20 mV | -12.49 to 9.671 (3sigma of 20 samples) |  |  | extracted |
-| ota_phase_margin | ≥ 55 deg | 81.59 | 88.27 | 76.51 | extracted |
-| cmfb_phase_margin | ≥ 55 deg | 79.97 | 82.89 | 77.31 | extracted |
-| bias_startup | ≤ 10 us | 0.3728 | 0.5172 | 0.3163 | extracted |
+| major_carry_dnl | ≤ 0.5 LSB | 0.195 | 0.1714 | 0.2286 | extracted |
+| mismatch_dnl | ≤ 0.8 LSB | 0.2529, worst of 20 samples (sample 9) |  |  | extracted |
+| midscale_offset | -20 to 20 mV | -10.81 to 12.93 (3sigma of 20 samples) |  |  | extracted |
+| ota_phase_margin | ≥ 55 deg | 80.81 | 87.53 | 75.9 | extracted |
+| cmfb_phase_margin | ≥ 55 deg | 72.96 | 76.17 | 70.14 | extracted |
+| bias_startup | ≤ 10 us | 0.4342 | 0.613 | 0.4045 | extracted |
 | model_sfdr | ≥ 60 dBc | 81.77 | 81.78 | 81.75 | model |
-| model_agreement | ≤ 0.15 LSB | 0.002961 | 0.004983 | 0.00898 | model against extracted |
+| model_agreement | ≤ 0.15 LSB | 0.006396 | 0.004465 | 0.007628 | model against extracted |
 | model_sfdr_stretch | ≥ 66 dBc, stretch | 81.77 | 81.78 | 81.75 | model |
-| output_noise | ≤ 0.25 LSB rms, stretch | 0.05259 | 0.0494 | 0.05611 | extracted, a .noise estimate |
+| output_noise | ≤ 0.25 LSB rms, stretch | 0.05217 | 0.04858 | 0.05596 | extracted, a .noise estimate |
 | logic_bench | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | ≥ 0 ns | 17.63 |  |  | routed logic |
 | flow_hold_slack | ≥ 0 ns | 0.285 |  |  | routed logic |
 | flow_violations | ≤ 0 count | 0 |  |  | routed logic |
-| element_break_before_make | ≤ 0 ns | 0 | 0 | 0 | element cells, schematic |
 | array_major_carry_dnl | ≤ 0.5 LSB | 0.1921 | 0.1679 | 0.2214 | extracted array alone |
-| ota_block_phase_margin | ≥ 55 deg | 82.43 | 89.11 | 77.37 | OTA schematic, not drawn yet |
-| bias_block_startup | ≤ 10 us | 0.3647 | 0.6714 | 0.3428 | bias schematic, not drawn yet |
+| ota_block_phase_margin | ≥ 55 deg | 81.66 | 88.36 | 76.66 | extracted OTA |
+| bias_block_startup | ≤ 10 us | 0.4364 | 0.7833 | 0.4008 | extracted bias |
+| element_break_before_make | ≤ 0 ns | 0 | 0 | 0 | element cells, schematic, not drawn yet |
+| clkgen_gap_min | ≥ 2 ns | 4.383 | 6.502 | 3.624 | clock generator, schematic, not drawn yet |
+| clkgen_gap_max | ≤ 10 ns | 4.395 | 6.536 | 3.627 | clock generator, schematic, not drawn yet |
 
 | further figure | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| settling up / down, ns | 154 / 154 | 224 / 224 | 98.4 / 98 | extracted |
-| worst INL (LSB) | 0.198 | 0.18 | 0.251 | extracted |
-| worst DNL, no mismatch (LSB) | 0.194 | 0.172 | 0.23 | extracted |
-| loop crossover (MHz) | 11.2 | 9.19 | 13.7 | extracted |
-| DC loop gain (dB) | 65.1 | 65.2 | 61.8 | extracted |
-| OTA gain at VCM and at VCM ± 0.4 V (dB) | 70.5 and 69.4 | 70.5 and 68.4 | 67.2 and 64 | schematic OTA, model testbench |
-| OTA slew rate, differential (V/us) | 41.4 | 21.8 | 69.3 | extracted array as load |
+| settling up / down, ns | 166 / 156 | 236 / 228 | 108 / 102 | extracted |
+| worst INL (LSB) | 0.203 | 0.179 | 0.249 | extracted |
+| worst DNL, no mismatch (LSB) | 0.195 | 0.171 | 0.229 | extracted |
+| loop crossover (MHz) | 10.7 | 8.82 | 13 | extracted |
+| DC loop gain (dB) | 65.2 | 65.5 | 61.4 | extracted |
+| OTA gain at VCM and at VCM ± 0.4 V (dB) | 70.7 and 69.6 | 70.9 and 69.4 | 66.7 and 63.9 | extracted OTA, model testbench |
+| OTA slew rate, differential (V/us) | 41.3 | 28.9 | 64.5 | extracted array as load |
 | model major-carry DNL (LSB) | 0.192 | 0.168 | 0.221 | model |
 | CF per side, wiring included (pF) | 2.25 | 2.58 | 1.94 | extracted array, array testbench |
-| start-up kick after PARK falls, peak (mV) | 109 | 67.3 | 120 | extracted, void above 200 mV |
-| break between gates, shortest (ns) | 0.376 | 0.441 | 0.306 | element cells, schematic |
-| bias at 95% on the 100 us ramp, from its start (us) | 80.4 (VDD 1.45 V) | 87.7 (VDD 1.42 V) | 75.4 (VDD 1.49 V) | extracted |
+| start-up kick after PARK falls, peak (mV) | 146 | 115 | 164 | extracted, void above 200 mV |
+| break between gates, shortest (ns) | not run | not run | not run | element cells, schematic |
+| bias at 95% on the 100 us ramp, from its start (us) | 80.3 (VDD 1.44 V) | 87.7 (VDD 1.42 V) | 75.3 (VDD 1.49 V) | extracted |
 
 ## DNL and INL of the extracted array
 
@@ -120,9 +123,9 @@ relative to the carrier.
 
 | corner | SFDR (dBc) | ideal codes' SFDR (dBc) | largest error bin (dBc, bin) | SNDR (dB) | model against transistors, major carries (LSB) |
 |---|---|---|---|---|---|
-| tt | 81.8 | 81.9 | -83.4, 818 | 60.9 | 0.00296 |
-| ss_cold | 81.8 | 81.9 | -84.6, 818 | 60.9 | 0.00498 |
-| ff_hot | 81.7 | 81.9 | -82.1, 818 | 60.8 | 0.00898 |
+| tt | 81.8 | 81.9 | -83.4, 818 | 60.9 | 0.0064 |
+| ss_cold | 81.8 | 81.9 | -84.6, 818 | 60.9 | 0.00447 |
+| ff_hot | 81.7 | 81.9 | -82.1, 818 | 60.8 | 0.00763 |
 
 The plot is the ff_hot record (model, SFDR 81.7 dBc). The SNDR is close to the
 10-bit quantisation limit of a 0.9 full-scale tone. Longer records from `make spectrum`, recorded in
@@ -136,6 +139,41 @@ doc/spectrum.md:
 
 ![model spectrum](datasheet_spectrum.png)
 
+## Multi-tone excitation
+
+For bioimpedance spectroscopy the DAC plays a multi-tone of 5 tones on the grid of a
+256-sample record at 1 MS/s, at 11.7, 27.3, 46.9, 97.7, 199.2 kHz (bins 3, 7, 12, 25, 51).
+No second- or third-order product of the tones, aliases included, lands on a tone. The phases are
+Schroeder's (crest factor 2.64), and the sum peaks at 0.9 full scale about midscale
+before it is rounded to 10-bit codes (benches/multitone_codes.txt).
+
+Ideal 10-bit codes of such a record already leave their worst bin off the tones little more than
+60 dB below the smallest tone, so that figure is given beside the model's. What the circuit adds
+is read from the error, the output minus the codes after a fit of gain and offset. Its worst bin
+at a product is given relative to the smallest tone, and each tone's gain and phase against the
+ideal zero-order hold as the worst of the five. No row of the specification holds these figures.
+
+The model testbench plays the record at every corner, in the `signoff run` of the six configurations in signoff/ on commit d5a272c, finished 2026-12-20 19:06 UTC, with verdicts PASS for jordac, PASS for jordac_array, PASS for jordac_ota, PASS for jordac_bias, OPEN for jordac_element, OPEN for jordac_clkgen:
+
+| figure | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|
+| worst error bin at a product (dBc, bin) | -77.1, 54 | -78.2, 54 | -75.8, 54 | model |
+| ideal codes' worst bin off the tones (dBc) | -63.5 | -63.5 | -63.5 | ideal codes |
+| worst tone gain error (dB) | 0.00092 | 0.0008 | 0.0011 | model |
+| worst tone phase error (deg) | 0.004 | 0.0035 | 0.0046 | model |
+
+`make multitone` plays the same codes on the transistor core, outside CI, and compares its error
+with the model's bin by bin (doc/multitone.md, run 2026-12-20 17:47 UTC on 1726d67 at
+tt):
+
+| figure | model | transistors (extracted jordac_array, jordac_ota, jordac_bias, schematic jordac_element, jordac_fb, jordac_clkgen) |
+|---|---|---|
+| multitone_spur_dbc (bin) | -77.1 (54) | -77.1 (54) |
+| multitone_ideal_spur_dbc | -63.5 | -63.5 |
+| multitone_gain_error_db | 0.0009 | 0.0009 |
+| multitone_phase_error_deg | 0.004 | 0.004 |
+| largest difference of the errors, dBc (bin) | | -103.5 (38) |
+
 ## Supply and reference currents
 
 Averages from the tran testbench (extracted) at 1 MS/s. The supply current is averaged over the
@@ -146,22 +184,24 @@ the source.
 
 | current (uA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDD, codes 508 to 515 | 226 | 164 | 323 |
+| VDD, codes 508 to 515 | 225 | 164 | 323 |
 | VDD, from the first code | 226 | 165 | 324 |
-| VREFP | 0.874 | 0.935 | 0.821 |
+| VREFP | 0.874 | 0.936 | 0.822 |
 | VREFN | -0.85 | -0.917 | -0.793 |
-| VCM | 0.00526 | 0.00416 | 0.00595 |
+| VCM | 0.00526 | 0.00416 | 0.00592 |
 
 ## Noise
 
 ngspice has no periodic noise analysis, so the output noise is an estimate from .noise of the
-running core with the array switches on, integrated from 100 Hz to 500 kHz: 0.053 LSB rms at tt, 0.049 LSB rms at ss_cold, 0.056 LSB rms at ff_hot (extracted). The sampled noise of the switches is not in it.
+running core with the array switches on, integrated from 100 Hz to 500 kHz: 0.052 LSB rms at tt, 0.049 LSB rms at ss_cold, 0.056 LSB rms at ff_hot (extracted). The sampled noise of the switches is not in it.
 
 ## Layout
 
-The capacitor array and its feedback capacitors are drawn (layout/jordac_array.tcl). Its own sign-off (signoff/jordac_array.toml, PASS) checks DRC (pass) and LVS (pass) on it, and its area is 27999 um². The OTA, bias, element cells and clock generator are not drawn yet. The OTA and bias have their own configurations, whose rows are held on their schematics until they are drawn.
+The capacitor array and its feedback capacitors are drawn (layout/jordac_array.tcl). Its own sign-off (signoff/jordac_array.toml, PASS) checks DRC (pass) and LVS (pass) on it, and its area is 27999 um². The OTA (layout/jordac_ota.tcl, PASS, 44428 um²) and the bias (layout/jordac_bias.tcl, PASS, 1653 um²) are drawn too, each with DRC, LVS and its own row in its configuration. The element cells and the clock generator are not drawn yet, and their configurations hold the project's own rows on their schematics.
 
 ![drawn array](array_layout.png)
+
+![drawn OTA](ota_layout.png)
 
 ## Drift and reset interval
 
@@ -170,8 +210,8 @@ feedback capacitors. Equal leakage on both sides is common mode and the CMFB rem
 difference between the sides moves the differential output. The kit has no leakage mismatch, so a
 symmetric schematic shows no drift, and the figures here are an analysis with a stated mismatch of
 10% between the sides. The drift testbench measures the leakage into one VG node
-held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 13:30 UTC, schematic blocks and
-extracted array). Nearly all of it comes from the n+ drain of the reset gate in the feedback
+held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 19:11 UTC, extracted array, OTA
+and bias). Nearly all of it comes from the n+ drain of the reset gate in the feedback
 network. A held full-scale code adds the difference between the two reset gates at their two output
 levels.
 
