@@ -423,11 +423,11 @@ signoff/jordac_ota.toml`, both on commit 54c999a, 2026-12-20):
 
 - **Start-up kick while running.** With the OTA and bias drawn, the kick's peak after PARK falls in
   tran rose from 109 mV to 146 mV at tt and from 120 mV to 164 mV at ff_hot (clean-clone CI runs of
-  a6225cf and d5a272c), 36 mV under the 200 mV at which tran and dnl void a run. The common-mode loop
-  lost 7 to 8 degrees to the extracted wiring and IBN came back to its design value, and both move
-  the dip of the output common mode in a full-scale step that the detector sees. Its trip point still
-  spreads across corners, which the detector's redesign must remove, and dnl's kick stays under
-  100 mV (95 mV at ff_hot).
+  a6225cf and d5a272c), 36 mV under the 200 mV at which tran and dnl void a run. We take the cause to
+  be the common-mode loop, which lost 7 to 8 degrees to the extracted wiring, so the output common
+  mode dips further in a full-scale step and the detector sees it. This was not run apart. The trip
+  point still spreads across corners, which the detector's redesign must remove, and dnl's kick
+  stays under 100 mV (95 mV at ff_hot).
 
 ## Drawn bias
 
