@@ -99,8 +99,11 @@ with the same second harmonic.
 
 Two budgets of the architecture are not met and stay in `signoff/pending` with their best figures
 and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance (9.96 fF against
-9 fF after five layouts), and the OTA's gain at the fs, 1.62 V, 85 C crossing. The rows that they
-protect are met.
+9 fF after five layouts), and the OTA's gain at the fs, 1.62 V, 85 C crossing (63.88 dB on the
+extracted OTA against 66 dB). The rows that they protect are met. A third item stands there too:
+fed from ideal 10 uA sources in the ota testbench, the OTA's open-loop copies stay in their dead
+state at ss_cold and at two slow crossings, where the start-up kick no longer turns on its
+pull-downs (design notes, Drawn OTA). Every testbench of the locked corners leaves the dead state.
 
 ## Multi-tone excitation
 
@@ -350,7 +353,10 @@ the 102 CPU minutes recorded before the OTA and bias were drawn is this machine:
 here, a dnl run at tt took 148.2 s on the design before them (576fffc) and 134.6 s on the drawn
 OTA and bias (1726d67), against 98 to 121 s in the earlier record.
 
-Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`).
+Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`). The ota and loop
+testbenches ran there once more with the drawn OTA and bias: the loop margins hold at all eight
+crossings (69.8 deg common mode at worst), and the ota testbench fails at fs_hot on gain and at four
+slow or low-supply crossings, where it did not finish.
 
 Design failures met on the way are in `doc/notes.md`, and the design review table is in
 `doc/design_review.rst`.

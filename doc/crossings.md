@@ -53,7 +53,57 @@ object id, as `git hash-object` prints it.
 | clkgen | gap12_ns, gap21_ns | 2 ns to 10 ns |
 | clkgen | idd_ua | at most 20 uA |
 
-## Results
+## Results with the drawn OTA and bias
+
+The OTA and bias are now drawn, and the ota and loop testbenches ran once more at every crossing
+with the extracted OTA (and in loop the extracted bias), on commit 4d80a33 with the deck of
+benches/ota.sp at 1863936 and of benches/loop.sp at 0a145df. The ota runs started at 19:11 and
+19:31 UTC and the loop runs at 19:23 to 19:28 UTC on 2026-12-20, up to six at a time, beside one
+another and nothing else. The element, clock generator and start-up testbenches were not run again.
+
+### Loop (loop testbench, extracted array, OTA and bias)
+
+| crossing | ota_phase_margin (deg) | cmfb_phase_margin (deg) | ugf_mhz | dc_gain_db | run_s | status |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 86.5 | 76.5 | 9.0 | 66.3 | 191.3 | met |
+| ff_low_vdd | 75.6 | 69.8 | 12.8 | 60.3 | 57.2 | met |
+| ss_rc_low | 79.1 | 70.1 | 14.0 | 65.6 | 67.6 | met |
+| ff_rc_high | 84.5 | 76.4 | 8.2 | 61.3 | 58.4 | met |
+| sf_cold | 83.6 | 74.3 | 10.9 | 65.2 | 77.1 | met |
+| sf_hot | 82.6 | 74.2 | 10.8 | 64.4 | 79.0 | met |
+| fs_cold | 79.5 | 71.4 | 10.2 | 64.6 | 59.6 | met |
+| fs_hot | 78.9 | 72.4 | 10.0 | 58.3 | 58.5 | met |
+
+Both margins hold at every crossing. The common-mode margin is 5 to 9 degrees below the schematic
+figures further down, as at the locked corners, because of the extracted wiring on SENSE and CMGATE.
+
+### OTA (ota testbench, extracted OTA)
+
+| crossing | dc_gain_db | gbw_mhz | pm_deg | slew_v_per_us | out_swing_ok | idd_ua | cm_pm_deg | cpu_s | status |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_high_vdd | | | | | | 35.1 | | 1802 | fail, did not finish |
+| ff_low_vdd | | | | | | 213.9 | | 1802 | fail, did not finish |
+| ss_rc_low | | | | | | 40.7 | | 1802 | fail, did not finish |
+| ff_rc_high | 66.44 | 18.5 | 72.5 | 13.5 | 1 | 214.1 | 80.6 | 148 | pass |
+| sf_cold | | | | | | | | 1804 | fail, did not finish |
+| sf_hot | 69.93 | 20.7 | 69.8 | 16.1 | 1 | 213.9 | 76.5 | 162 | pass |
+| fs_cold | 69.76 | 22.3 | 68.4 | 16.4 | 1 | 208.3 | 77.8 | 163 | pass |
+| fs_hot | **63.88** | 18.2 | 67.3 | 13.8 | **0** | 213.1 | 75.2 | 162 | fail |
+
+- **fs_hot.** The extracted OTA gives 63.88 dB, 0.47 dB under the schematic's 64.35 dB, and
+  57.69 dB with the outputs at VCM ± 0.4 V, 6.2 dB down, so the gain budget stays unmet there.
+- **Four runs did not finish.** At ss_high_vdd, ff_low_vdd, ss_rc_low and sf_cold, signoff stopped
+  ngspice after 30 minutes in the full-scale step transient of the ota testbench, whose whole run
+  took 2.5 to 2.7 minutes at the other crossings. At ss_high_vdd and ss_rc_low the open-loop copies
+  had already found the dead state at their operating point (35 uA and 41 uA of supply against
+  about 210 uA running), with KICK at 0.76 V at ss_high_vdd, too low to turn on the pull-downs. The
+  ota testbench feeds the OTA from ideal 10 uA sources. At ss_cold the same open-loop copy sits dead
+  too (KICK 0.56 V, 29.6 uA), on the extracted OTA and on its schematic alike, while with the bias
+  cell's own 7.4 uA the kick testbench puts KICK at 0.98 V from the dead state. The locked corners'
+  testbenches (loop, startup, tran, dnl, model) all leave the dead state. This is the start-up
+  detector's weakness that the design notes record, and the runs are listed in `signoff/pending`.
+
+## Results on the schematic OTA and bias
 
 All figures below come from the runs behind one `build/crossings/table.md` of 2026-12-20, made by
 the rules of `make crossings`. The loop runs started between 02:48 and 02:51 UTC, ota, element and
@@ -194,7 +244,9 @@ the table above.
 
 ## CPU time
 
-The 40 runs took 48.5 CPU minutes, measured by `/usr/bin/time` around each `signoff sim`.
+The 40 runs on the schematic OTA and bias took 48.5 CPU minutes, measured by `/usr/bin/time`
+around each `signoff sim`. The 16 ota and loop runs on the drawn OTA and bias took 142.8 CPU
+minutes, 120.2 of them in the four ota runs that did not finish.
 
 | testbench | runs | CPU s per run | CPU min in all |
 |---|---|---|---|

@@ -429,6 +429,17 @@ signoff/jordac_ota.toml`, both on commit 54c999a, 2026-12-20):
   point still spreads across corners, which the detector's redesign must remove, and dnl's kick
   stays under 100 mV (95 mV at ff_hot).
 
+- **Dead state in the ota testbench.** `make crossings` with the extracted OTA (ota and loop only,
+  2026-12-20, doc/crossings.md) found the ota testbench's open-loop copies dead at their operating
+  point at the ss_high_vdd and ss_rc_low crossings, and four of its runs did not finish in 30 minutes
+  (ss_high_vdd, ff_low_vdd, ss_rc_low, sf_cold). The same copy sits dead at ss_cold on the extracted
+  OTA and on its schematic (KICK 0.56 V, 29.6 uA of supply). That testbench feeds the OTA from ideal
+  10 uA sources, and with them KICK from the dead state no longer turns on the pull-downs, while
+  with the bias cell's 7.4 uA at ss_cold it reaches 0.98 V. On the schematic before the OTA was
+  drawn the copy landed half-started at ss_cold (KICK 0.46 V, output common mode 0.55 V), no better.
+  The locked corners' testbenches all leave the dead state and the loop crossings all pass. It stays
+  in `signoff/pending` (ota_dead_state) for the detector's redesign.
+
 ## Drawn bias
 
 layout/jordac_bias.tcl places an NMOS row (dummy, MN1, MN2, M2A, M2B, M1, M2C, M2D, MN3, MN4,
