@@ -160,7 +160,8 @@ work were read again by a reviewer with no part in them. The rows keep that revi
      - One core is measured running and then in reset, driven through the element cells; only the
        running configuration gets the transient, at a 5 ns step limit, and nodesets let every
        operating point converge without gmin stepping.
-     - ``loop`` prints ``run_s`` (42 to 46 s a corner); the CI total is in the README.
+     - ``loop`` prints ``run_s`` (61 to 68 s a corner with the extracted OTA and bias in the
+       clean-clone CI run of d5a272c); the CI total is in the README.
    * - 16
      - The example model faults (a halved slew rate, a change to the array's schematic) move no
        model figure.
@@ -231,7 +232,7 @@ README names.
      - moderate
      - startup powers a third core with the references rising 10 us after VDD, through the same
        source impedance, and fails unless its VG and outputs end within 50 mV of VCM.
-     - ``startup`` at every corner.
+     - ``startup`` at every corner, with the extracted OTA and bias since both were drawn.
    * - 23
      - The loop's reset configuration raised RSTA with the plates on the references.
      - minor
