@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .measure import CODES, MeasurementError
-from .spectrum import db, folded, one_sided_power, read_record
+from .spectrum import db, fit_gain_offset, folded, one_sided_power, read_record
 
 SAMPLES = 256
 SAMPLE_RATE = 1e6
@@ -248,9 +248,7 @@ def measure(codes, vod, bins):
     check_coherent(codes, bins, "codes")
     check_coherent(vod, bins, "outputs")
 
-    (gain, offset), *_ = np.linalg.lstsq(np.column_stack([codes, np.ones_like(codes)]), vod, rcond=None)
-    if not gain > 0:
-        raise MeasurementError(f"the output falls as the code rises (fitted gain {gain:.4g} V per code)")
+    gain, offset = fit_gain_offset(codes, vod)
 
     output = np.fft.rfft(vod) * 2 / SAMPLES
     ideal = np.fft.rfft(codes) * 2 / SAMPLES
@@ -258,7 +256,7 @@ def measure(codes, vod, bins):
     smallest = np.abs(output[bins]).min()
     ratio = output[bins] / (gain * ideal[bins])
 
-    product_bins = {frequency_bin: text for frequency_bin, text in products(bins).items()}
+    product_bins = products(bins)
     spur_bin = max(product_bins, key=lambda frequency_bin: abs(error[frequency_bin]))
     code_power = one_sided_power(codes)
     code_power[bins] = 0.0

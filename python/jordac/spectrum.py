@@ -175,6 +175,14 @@ def analyse(vod, cycles, harmonics=9, fs=None, spurs=SPURS):
     )
 
 
+def fit_gain_offset(codes, vod):
+    """Least-squares gain (V per code) and offset of the output against its codes."""
+    (gain, offset), *_ = np.linalg.lstsq(np.column_stack([codes, np.ones_like(codes)]), vod, rcond=None)
+    if not gain > 0:
+        raise MeasurementError(f"the output falls as the code rises (fitted gain {gain:.4g} V per code)")
+    return gain, offset
+
+
 def error_spectrum(vod, codes, cycles, harmonics=9, fs=None, spurs=SPURS):
     """Spectrum of the output less a least-squares line through its codes, over the output's carrier.
     The fit takes out the span's gain error and the offset, which would otherwise stand at the carrier
@@ -190,9 +198,7 @@ def error_spectrum(vod, codes, cycles, harmonics=9, fs=None, spurs=SPURS):
 
     vod = np.asarray(vod, float)
     codes = codes.astype(float)
-    (gain, offset), *_ = np.linalg.lstsq(np.column_stack([codes, np.ones_like(codes)]), vod, rcond=None)
-    if not gain > 0:
-        raise MeasurementError(f"the output falls as the code rises (fitted gain {gain:.4g} V per code)")
+    gain, offset = fit_gain_offset(codes, vod)
     power = one_sided_power(vod - (gain * codes + offset))
     carrier = 0.5 * result.carrier_v ** 2
     spur_bin = int(np.argmax(power))
