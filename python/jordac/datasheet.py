@@ -308,7 +308,7 @@ def write(signoff, drift_folder, out):
             f"{figure(c, 'model', 'gain_mid_db')} and {figure(c, 'model', 'gain_edge_db')}" for c in CORNERS)
         + " | extracted OTA, model testbench |",
         "| OTA slew rate, differential (V/us) | " + " | ".join(figure(c, "model", "slew_v_per_us") for c in CORNERS)
-        + " | extracted array as load |",
+        + " | extracted OTA, extracted array as load |",
         "| model major-carry DNL (LSB) | " + " | ".join(figure(c, "model", "model_major_carry_dnl_lsb")
                                                    for c in CORNERS) + " | model |",
         "| CF per side, wiring included (pF) | " + " | ".join(figure(c, "model", "cf_pf") for c in CORNERS)

@@ -85,7 +85,7 @@ and are given here on their schematics.
 | loop crossover (MHz) | 10.7 | 8.82 | 13 | extracted |
 | DC loop gain (dB) | 65.2 | 65.5 | 61.4 | extracted |
 | OTA gain at VCM and at VCM ± 0.4 V (dB) | 70.7 and 69.6 | 70.9 and 69.4 | 66.7 and 63.9 | extracted OTA, model testbench |
-| OTA slew rate, differential (V/us) | 41.3 | 28.9 | 64.5 | extracted array as load |
+| OTA slew rate, differential (V/us) | 41.3 | 28.9 | 64.5 | extracted OTA, extracted array as load |
 | model major-carry DNL (LSB) | 0.192 | 0.168 | 0.221 | model |
 | CF per side, wiring included (pF) | 2.25 | 2.58 | 1.94 | extracted array, array testbench |
 | start-up kick after PARK falls, peak (mV) | 146 | 115 | 164 | extracted, void above 200 mV |
