@@ -255,6 +255,12 @@ netlist (`signoff sim signoff/jordac_array.toml array`), all on 2026-12-20.
 
 ## Model
 
+- **Multi-tone record in Icarus.** Icarus 13 crashed (segmentation fault) on a queue of codes
+  declared inside the automatic task that plays the record, and waiting on the queue's `size()`
+  stopped vvp with "internal error: vvp_fun_anyedge_aa". The queue is now declared at module scope
+  and its size copied to a local int before the loop.
+- **Multi-tone segments.** The transistor record's segment decks take their stop time through
+  `.csparam`, so that the `.control` section of one deck serves every segment.
 - **DC sweep of the open-loop OTA.** A DC sweep of the input with the loop open needed gmin stepping
   at every point and ran for over 12 minutes. With the outputs fed back to the inputs through a
   swept source the sweep took 2.5 s on its own, but under the .spiceinit that signoff gives
