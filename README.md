@@ -351,7 +351,10 @@ whole `.ci/run` took 27 minutes on 8 cores and 149.9 CPU minutes (user and syste
 script and its children), within the budget of 150 with no room to spare. Much of the rise from
 the 102 CPU minutes recorded before the OTA and bias were drawn is this machine: run side by side
 here, a dnl run at tt took 148.2 s on the design before them (576fffc) and 134.6 s on the drawn
-OTA and bias (1726d67), against 98 to 121 s in the earlier record.
+OTA and bias (1726d67), against 98 to 121 s in the earlier record. A second clean-clone run on
+e34fbb4, after the gain and offset fit was moved into one function and documents changed, gave the
+same figures and verdicts in 23.5 minutes, with 123.0 CPU minutes of testbench run_s and 127.4 CPU
+minutes for the script, on a quieter machine.
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`). The ota and loop
 testbenches ran there once more with the drawn OTA and bias: the loop margins hold at all eight
