@@ -26,9 +26,9 @@ VARRAYP vghold vgp_array 0
 VARRAYN vghold vgn_array 0
 
 * OUTPUTS
-* The AC drive on OUTN reads CF of the P side through VFBP.
+* CF of the P side sits in the array, from VGP to OUTN, so an AC drive on OUTN reads it through VARRAYP.
 VOUTP outp 0 {vcm}
-VOUTN outn 0 dc {vcm} ac 1
+VOUTN outn 0 dc {vcm} ac 0
 
 * RESET CONTROLS
 * The array has its own RSTA, raised only to read the LSB-node reset switch's
@@ -40,19 +40,19 @@ VSSARRAY vss_array 0 0
 
 * PLATES
 * P plates on VREFP and N plates on VREFN, full scale. MIM units carry no DC
-* current, so the code sets only the AC drive: a thermometer unit on the P
-* side and LSB bit 0 on the N side, whose ratio is the bridge's share of charge
-* on the LSB node.
-VTHERMOMETER botp30 0 dc {vrefp} ac 1
-VLSB botn31 0 dc {vrefn} ac 1
+* current, so the code sets only the AC drives, a thermometer unit and LSB
+* bit 0, both on the P side. Their ratio is the bridge's share of charge on the
+* LSB node.
+VTHERMOMETER botp30 0 dc {vrefp} ac 0
+VLSB botp31 0 dc {vrefp} ac 0
 
 * CORE
 XOTA vgp_ota vgn_ota outp outn vcm ibn ibp vdd 0 jordac_ota
 XFB vgp_fb vgn_fb outp outn rsta rstab vdd 0 jordac_fb
 XARRAY
-+ vrefp vrefp vrefp vrefp vrefp botp30 vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp
++ vrefp vrefp vrefp vrefp botp31 botp30 vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp
 + vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp
-+ vrefn vrefn vrefn vrefn botn31 vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn
++ vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn
 + vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn
 + vgp_array vgn_array outp outn vcm rsta_array vss_array jordac_array
 
@@ -79,10 +79,23 @@ let level = v(vdd)
 set supply_keep = "$&level"
 
 * CAPACITANCES
+* One AC drive at a time, so that VARRAYP reads one capacitance in each run.
+alter @voutn[acmag] = 1
 ac lin 1 1k 1k
-let cf_pf = 1e12*mag(i(vfbp))/(2*pi*1e3)
+let cf_pf = 1e12*mag(i(varrayp))/(2*pi*1e3)
+set cf_keep = "$&cf_pf"
+alter @voutn[acmag] = 0
+alter @vthermometer[acmag] = 1
+ac lin 1 1k 1k
 let unit_ff = 1e15*mag(i(varrayp))/(2*pi*1e3)
-let bridge_share = mag(i(varrayn))/mag(i(varrayp))
+set unit_keep = "$&unit_ff"
+alter @vthermometer[acmag] = 0
+alter @vlsb[acmag] = 1
+ac lin 1 1k 1k
+let bridge_share = 1e15*mag(i(varrayp))/(2*pi*1e3)/$unit_keep
+alter @vlsb[acmag] = 0
+let cf_pf = $cf_keep
+let unit_ff = $unit_keep
 echo "cf_pf = $&cf_pf"
 echo "unit_ff = $&unit_ff"
 echo "bridge_share = $&bridge_share"

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import pytest
 
@@ -6,6 +7,7 @@ from jordac import drift
 from jordac.measure import MeasurementError
 
 LSB_V = 1.6 / 1024
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def run_log(folder, figures, header="Circuit: * run at ff, 1.98 v, 85 c, res low, cap low", extra=""):
@@ -17,9 +19,10 @@ def run_log(folder, figures, header="Circuit: * run at ff, 1.98 v, 85 c, res low
     return folder
 
 
-def bench_figures(leak_85=-0.5, low_85=-0.5, high_85=-0.5, leak_37=-0.004, cf_pf=2.0):
+def bench_figures(leak_85=-0.5, low_85=-0.5, high_85=-0.5, leak_37=-0.004, cf_pf=2.0, unit_ff=50.0):
     return {
         "cf_pf": cf_pf,
+        "unit_ff": unit_ff,
         "bridge_share": 0.031,
         "vg_leak_pa": leak_85,
         "vg_leak_37c_pa": leak_37,
@@ -113,7 +116,7 @@ def test_row_from_figures(tmp_path):
 @pytest.mark.parametrize("low, high", [(-0.6, -0.5), (-0.5, -0.6)])
 def test_worst_output_level_in_both_orders(low, high):
     # the mismatch takes the larger leakage and the full scale adds their 0.1 pA difference
-    figures = bench_figures(leak_85=-0.5, low_85=low, high_85=high, cf_pf=1.0)
+    figures = bench_figures(leak_85=-0.5, low_85=low, high_85=high, cf_pf=1.0, unit_ff=25.0)
     row = drift.analyse("tt", figures, "_85c")
     assert row["leakage_pa"] == pytest.approx(0.6)
     assert row["systematic_fa"] == pytest.approx(100)
@@ -160,6 +163,49 @@ def test_missing_figure_fails(tmp_path):
 def test_garbled_figure_fails(tmp_path, value):
     figures = bench_figures()
     figures["vg_leak_85c_pa"] = value
+    assert drift.main([str(run_log(tmp_path, figures))]) == 1
+
+
+# CF READ FROM THE ARRAY
+def test_record_with_cf_in_the_array():
+    # the drift testbench at ff_hot, CF 1.945 pF of 48.4 fF units
+    process, temperature, figures = drift.read_run(CASES / "drift_cf_in_array.log")
+    assert (process, temperature) == ("ff", 85.0)
+    row = drift.analyse(process, figures, "_85c")
+    assert row["cf_pf"] == pytest.approx(1.94452)
+    assert row["cf_units"] == pytest.approx(40.2, abs=0.05)
+    assert row["interval_s"] == pytest.approx(0.0303, rel=0.01)
+    assert drift.analyse(process, figures, "_37c")["interval_s"] == pytest.approx(3.69, rel=0.01)
+
+
+def test_record_with_cf_in_the_array_passes(capsys):
+    assert drift.main([str(CASES / "drift_cf_in_array.log")]) == 0
+    assert "| 85 | ff | 0.474 | 10% | 2.8 | 1.94 |" in capsys.readouterr().out
+
+
+def test_record_with_cf_off_the_reset_gate_fails(capsys):
+    # the testbench before it read CF in the array: the reset gate's 1.3e-7 pF, and a unit with CF in it
+    assert drift.main([str(CASES / "drift_cf_off_reset_gate.log")]) == 1
+    text = capsys.readouterr().out
+    assert text.startswith("ERROR: drift: CF of 1.29e-07 pF")
+    assert "outside 30 to 50" in text
+    assert drift.main(["--post", str(CASES / "drift_cf_off_reset_gate.log")]) == 1
+
+
+@pytest.mark.parametrize("cf_pf, unit_ff, units", [(1.5, 50, 30), (2.5, 50, 50), (2.2, 55, 40)])
+def test_cf_within_its_units_passes(cf_pf, unit_ff, units):
+    assert drift.feedback_units(cf_pf, unit_ff) == pytest.approx(units)
+
+
+@pytest.mark.parametrize("cf_pf, unit_ff", [(1.49, 50), (2.51, 50), (1.29e-7, 55), (2.2, 2300), (2.2, 0), (2.2, "x")])
+def test_cf_outside_its_units_fails(cf_pf, unit_ff):
+    with pytest.raises(MeasurementError):
+        drift.feedback_units(cf_pf, unit_ff)
+
+
+def test_missing_unit_fails(tmp_path):
+    figures = bench_figures()
+    del figures["unit_ff"]
     assert drift.main([str(run_log(tmp_path, figures))]) == 1
 
 

@@ -14,6 +14,7 @@ FULL_SCALE_V = 1.6             # differential span, peak to peak
 LSB_V = FULL_SCALE_V / CODES
 MISMATCH = 0.10                # leakage difference between the sides, a fraction of one side's
 BUDGET_LSB = 0.5               # differential drift allowed between resets
+CF_UNITS = (30, 50)            # plausible CF in thermometer units, 40 drawn
 TEMPERATURES = {"_37c": 37, "_85c": 85}
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -74,20 +75,34 @@ def read_run(path):
     figures = {}
     for line in text.splitlines():
         found = FIGURE.match(line)
-        if found and (found.group(1).startswith("vg_") or found.group(1) in ("cf_pf", "bridge_share")):
+        if found and (found.group(1).startswith("vg_") or found.group(1) in ("cf_pf", "unit_ff", "bridge_share")):
             figures[found.group(1)] = _number(found.group(2), f"{found.group(1)} in {path}")
     return header.group(1), float(header.group(2)), figures
+
+
+def feedback_units(cf_pf, unit_ff):
+    """CF in thermometer units. A figure outside CF_UNITS was read somewhere other than the array's CF,
+    such as the off reset gate that CF left when it was drawn in the array."""
+    cf_pf = _number(cf_pf, "CF", positive=True)
+    unit_ff = _number(unit_ff, "unit", positive=True)
+    units = 1e3 * cf_pf / unit_ff
+    low, high = CF_UNITS
+    if not low <= units <= high:
+        raise MeasurementError(f"CF of {cf_pf:.3g} pF is {units:.3g} units of {unit_ff:.3g} fF, outside {low} to "
+                               f"{high}: the testbench did not read the array's CF")
+    return units
 
 
 def analyse(process, figures, tag, mismatch=MISMATCH, budget_lsb=BUDGET_LSB):
     """One row of the analysis from the figures printed at one temperature. The mismatch applies to the
     largest leakage over the three output levels, and a full-scale code adds the difference between the
     sides' reset gates at their two output levels."""
-    names = [f"vg_leak{tag}_pa", f"vg_leak_low{tag}_pa", f"vg_leak_high{tag}_pa", "cf_pf"]
+    names = [f"vg_leak{tag}_pa", f"vg_leak_low{tag}_pa", f"vg_leak_high{tag}_pa", "cf_pf", "unit_ff"]
     missing = [name for name in names if name not in figures]
     if missing:
         raise MeasurementError(f"figures missing: {', '.join(missing)}")
-    middle, low, high, cf_pf = (figures[name] for name in names)
+    middle, low, high, cf_pf, unit_ff = (figures[name] for name in names)
+    cf_units = feedback_units(cf_pf, unit_ff)
     leakage_a = 1e-12 * max(abs(middle), abs(low), abs(high))
     systematic_a = 1e-12 * abs(low - high)
     rate = drift_rate(leakage_a, 1e-12 * cf_pf, mismatch, systematic_a)
@@ -97,6 +112,7 @@ def analyse(process, figures, tag, mismatch=MISMATCH, budget_lsb=BUDGET_LSB):
         "mismatch": mismatch,
         "systematic_fa": systematic_a * 1e15,
         "cf_pf": cf_pf,
+        "cf_units": cf_units,
         "drift_mv_s": rate * 1e3,
         "drift_lsb_s": rate / LSB_V,
         "interval_s": reset_interval(rate, budget_lsb * LSB_V),
@@ -129,6 +145,7 @@ def post(folder, mismatch=MISMATCH, budget_lsb=BUDGET_LSB):
         row = analyse(process, figures, tag, mismatch, budget_lsb)
         values[f"drift{tag}_mv_s"] = row["drift_mv_s"]
         values[f"reset_interval{tag}_s"] = row["interval_s"]
+    values["cf_units"] = row["cf_units"]
     values["run_s"] = run_seconds(pathlib.Path(folder) / "run.log")
     return values
 
@@ -141,6 +158,7 @@ def main(argv=None):
     parser.add_argument("--budget-lsb", type=float, default=BUDGET_LSB, help="drift allowed between resets, LSB")
     parser.add_argument("--leak-pa", type=float, help="leakage of one VG in pA, in place of runs")
     parser.add_argument("--cf-pf", type=float, default=2.2, help="CF in pF, with --leak-pa")
+    parser.add_argument("--unit-ff", type=float, default=55.0, help="thermometer unit in fF, with --leak-pa")
     parser.add_argument("--temp", type=float, default=85, help="temperature label, with --leak-pa")
     parser.add_argument("--process", default="given", help="process label, with --leak-pa")
     parser.add_argument("--post", action="store_true", help="print figures of the run in SIGNOFF_DIR, for signoff")
@@ -154,7 +172,7 @@ def main(argv=None):
         rows = []
         if options.leak_pa is not None:
             figures = {"vg_leak_pa": options.leak_pa, "vg_leak_low_pa": options.leak_pa,
-                       "vg_leak_high_pa": options.leak_pa, "cf_pf": options.cf_pf}
+                       "vg_leak_high_pa": options.leak_pa, "cf_pf": options.cf_pf, "unit_ff": options.unit_ff}
             rows.append((options.temp, analyse(options.process, figures, "", options.mismatch, options.budget_lsb)))
         for run in options.runs:
             process, _, figures = read_run(run)
