@@ -4,8 +4,8 @@ JORDAC array: charge weights of the extracted capacitor array
 
 * TIMING
 * RSTA falls at 0.1 us and leaves the LSB nodes at VCM. From 0.3 us each element steps in turn,
-* slots 0 to 30 and then LSB bits 0 to 4, one every 40 ns. At 1.74 us both outputs step up 0.5 V,
-* and the charge that follows into VG gives CF.
+* slots 0 to 30 and then LSB bits 0 to 4, one every 40 ns. At 1.74 us OUTP steps up 0.5 V and OUTN
+* down 0.5 V, and the charge that follows into VG gives CF as the differential circuit sees it.
 .param t_rsta=0.1u t_first=0.3u t_step=40n t_edge=1n r_plate=500
 .param t_output={t_first + 36*t_step} output_step=0.5 r_output=500
 
@@ -17,9 +17,11 @@ RRSTA rsta_source rsta 1k
 
 * OUTPUTS
 * Each output sits on VCM through 500 Ohm, as the OTA would hold it, and steps after the elements.
+* Anti-phase steps, as in the running circuit, let any coupling from VG to its own side's output
+* subtract from CF.
 VOUTP outp_source 0 PWL(0 {vcm} {t_output} {vcm} {t_output + t_edge} {vcm + output_step})
 ROUTP outp_source outp {r_output}
-VOUTN outn_source 0 PWL(0 {vcm} {t_output} {vcm} {t_output + t_edge} {vcm + output_step})
+VOUTN outn_source 0 PWL(0 {vcm} {t_output} {vcm} {t_output + t_edge} {vcm - output_step})
 ROUTN outn_source outn {r_output}
 
 * VIRTUAL GROUNDS

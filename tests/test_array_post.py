@@ -12,15 +12,20 @@ def ideal_weights():
     return np.concatenate([np.full(31, 32.0), 2.0 ** np.arange(5)])
 
 
-def record(weights_p, weights_n, cf_p=CF_P, cf_n=CF_N):
-    """Charge into VGP and VGN, each element stepping at its edge, P gaining and N losing charge, then
-    both outputs stepping up, which adds charge on both sides, in the bench's pC."""
+def record(weights_p, weights_n, cf_p=CF_P, cf_n=CF_N, own_p=0.0, own_n=0.0, together=False):
+    """Charge into VGP and VGN in the bench's pC, each element stepping at its edge, P gaining and N
+    losing charge. Then OUTP steps up and OUTN down, or both up when together is set. A rising node
+    pushes charge into either VG as a rising P plate does. CF of the P half runs to OUTN, and own_p is
+    a coupling from VGP to OUTP (own_n from VGN to OUTN)."""
     edges = array_post.FIRST_STEP + np.arange(len(weights_p)) * array_post.STEP
     output = array_post.OUTPUT_STEP_TIME
     time = np.sort(np.concatenate([[0.0], edges, edges + 1e-9, [output, output + 1e-9, output + array_post.STEP]]))
     done = time[:, None] >= edges[None, :] + 1e-9
     stepped = (time >= output + 1e-9) * array_post.OUTPUT_STEP / array_post.CHARGE_SCALE
-    return time, 0.3 + done @ weights_p * UNIT + stepped * cf_p, -0.2 - done @ weights_n * UNIT + stepped * cf_n
+    outp, outn = stepped, (stepped if together else -stepped)
+    charge_p = 0.3 + done @ weights_p * UNIT + outn * cf_p + outp * own_p
+    charge_n = -0.2 - done @ weights_n * UNIT + outp * cf_n + outn * own_n
+    return time, charge_p, charge_n
 
 
 def array_figures(weights_p, weights_n=None):
@@ -106,6 +111,19 @@ def test_feedback_capacitance_of_each_side(cf_p, cf_n):
 def test_feedback_capacitance_of_an_inverted_record():
     time, charge_p, charge_n = record(ideal_weights(), ideal_weights())
     assert array_post.feedback_capacitance(time, -charge_p, -charge_n) == pytest.approx((CF_P, CF_N), rel=1e-9)
+
+
+def test_coupling_to_the_own_side_output_subtracts():
+    # 20 fF from VGP to OUTP and 5 fF from VGN to OUTN, as the differential circuit sees them
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights(), own_p=20e-15, own_n=5e-15)
+    cf_p, cf_n = array_post.feedback_capacitance(time, charge_p, charge_n)
+    assert (cf_p, cf_n) == pytest.approx((CF_P - 20e-15, CF_N - 5e-15), rel=1e-9)
+
+
+def test_outputs_stepped_together_fail():
+    time, charge_p, charge_n = record(ideal_weights(), ideal_weights(), together=True)
+    with pytest.raises(MeasurementError):
+        array_post.feedback_capacitance(time, charge_p, charge_n)
 
 
 def test_output_step_the_wrong_way_fails():

@@ -12,8 +12,8 @@ FIRST_STEP = 0.3e-6
 STEP = 40e-9
 ELEMENTS = THERMO + LSB_BITS
 BEFORE_EDGE = 2e-9
-OUTPUT_STEP_TIME = FIRST_STEP + ELEMENTS * STEP  # both outputs step after the last element
-OUTPUT_STEP = 0.5                                 # V
+OUTPUT_STEP_TIME = FIRST_STEP + ELEMENTS * STEP  # the outputs step after the last element
+OUTPUT_STEP = 0.5                                 # V, OUTP up and OUTN down
 CHARGE_SCALE = 1e-12                              # C per volt of qp and qn
 
 
@@ -31,17 +31,17 @@ def charge_weights(time, charge_p, charge_n):
 
 def feedback_capacitance(time, charge_p, charge_n):
     """CF of each side in F, (VGP to OUTN, VGN to OUTP), wiring included, from the charge into VG when
-    both outputs step up by OUTPUT_STEP. A rising output pushes charge into VG the way that the P
-    plates rising do, so the element steps fix the sign."""
+    OUTP steps up and OUTN down by OUTPUT_STEP. Each half's feedback output then moves against its own
+    plates' step, so the charge into each VG takes the sign opposite to its element steps. Any coupling
+    from VG to the output on its own side subtracts, as it does in the differential circuit."""
     times = [FIRST_STEP - BEFORE_EDGE, OUTPUT_STEP_TIME - BEFORE_EDGE, OUTPUT_STEP_TIME + STEP - BEFORE_EDGE]
     start_p, before_p, after_p = sample(time, charge_p, times)
     start_n, before_n, after_n = sample(time, charge_n, times)
     elements_p, elements_n = before_p - start_p, before_n - start_n
     if not np.all(np.isfinite([elements_p, elements_n, after_p, after_n])) or elements_p * elements_n >= 0:
         raise MeasurementError("the element steps did not move the two VG charges apart")
-    direction = np.sign(elements_p)
-    cf_p = (after_p - before_p) * direction * CHARGE_SCALE / OUTPUT_STEP
-    cf_n = (after_n - before_n) * direction * CHARGE_SCALE / OUTPUT_STEP
+    cf_p = -(after_p - before_p) * np.sign(elements_p) * CHARGE_SCALE / OUTPUT_STEP
+    cf_n = -(after_n - before_n) * np.sign(elements_n) * CHARGE_SCALE / OUTPUT_STEP
     if not (cf_p > 0 and cf_n > 0):
         raise MeasurementError(f"the output step moved VG the wrong way or not at all (CF {cf_p:.4g}, {cf_n:.4g} F)")
     return cf_p, cf_n
