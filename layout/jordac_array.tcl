@@ -55,7 +55,8 @@ proc read_floorplan {path} {
     }
 
     # The guard dummy below the bridge is left out, so that the LSB node reaches the bridge on met4
-    # across the empty site. A met5 strap over that dummy carried about 2.3 fF.
+    # across the empty site. A met5 strap over that dummy carried about 2.3 fF. A grounded met3 strip
+    # on the empty site guards the bridge in its place.
     foreach key [array names ::site] {
         if {$::site($key) == $::BRIDGE} { lassign [split $key ,] bridge_column bridge_row }
     }
@@ -98,6 +99,11 @@ set tab_top 6.28
 set via4_low 5.1
 set via4_high 6.28
 set link_low 5.64                            ;# met4 links in a row gap, 0.3 um above the strips
+set skip_width 0.5                           ;# LSB tab across the empty site below the bridge
+set skip_entry 1.6                           ;# full tab width below the bridge's plate
+set guard_low 2.2                            ;# met3 strip on that site, 3.6 um from each capm
+set guard_high 3.2
+set guard_notch 0.6                          ;# from the full tab's edge
 set shield_low 7.24                          ;# grounded met4 in a column gap, 0.4 um from strip and pad
 set shield_high [expr {$pitch_x + $pad_low - 0.4}]
 
@@ -202,6 +208,24 @@ proc place_at {x y name mirrored} {
 
 proc place_unit {column row} {
     place_at [xleft $column] [ybottom $row] [format "C%s_%d_%d" $::half $column $row] [is_mirrored $column $row]
+}
+
+# A tab of the LSB node that runs from the unit at x, y through the empty site above into the next pad.
+# It is narrow over the empty site, where it adds only to Cp, and takes the full width from just below
+# the plate that it enters, so that its coupling to that plate matches a full tab's.
+proc draw_skip_tab {x y} {
+    set centre [expr {$x + 0.5 * ($::tab_low + $::tab_high)}]
+    set entry [expr {$y + 2 * $::pitch_y - $::skip_entry}]
+    rect m4 [expr {$centre - 0.5 * $::skip_width}] [expr {$y + $::tab_top - 0.1}] [expr {$centre + 0.5 * $::skip_width}] $entry
+    rect m4 [expr {$x + $::tab_low}] $entry [expr {$x + $::tab_high}] [expr {$y + 2 * $::pitch_y + $::pad_low + 0.5}]
+}
+
+# VG on met2 from the bridge's bottom plate up to top, returning the line's centre
+proc draw_bridge_vg {x y top} {
+    set vg_x [expr {$x + 0.5 * ($::via2_low + $::via2_high)}]
+    rect via2 [expr {$x + $::via2_low}] [expr {$y + 4.7}] [expr {$x + $::via2_high}] [expr {$y + 5.1}]
+    rect m2 [expr {$vg_x - 0.3}] [expr {$y + 4.6}] [expr {$vg_x + 0.3}] $top
+    return $vg_x
 }
 
 proc draw_tab {x y {strapped 1}} {
@@ -437,8 +461,7 @@ proc draw_half {half} {
             if {[is_lsb $column $row] && [is_lsb $column [expr {$row + 1}]]} {
                 rect m4 [expr {$x + $::tab_low}] [expr {$y + $::tab_top - 0.1}] [expr {$x + $::tab_high}] [expr {$y + $::pitch_y + $::pad_low + 0.5}]
             } elseif {[is_lsb $column $row] && [is_empty $column [expr {$row + 1}]]} {
-                # through an empty site into the pad of the unit above it
-                rect m4 [expr {$x + $::tab_low}] [expr {$y + $::tab_top - 0.1}] [expr {$x + $::tab_high}] [expr {$y + 2 * $::pitch_y + $::pad_low + 0.5}]
+                draw_skip_tab $x $y
                 if {[is_reset $column [expr {$row + 1}]]} { draw_reset $column [expr {$row + 1}] }
             }
         }
@@ -463,13 +486,19 @@ proc draw_half {half} {
     }
 
     # Bridge bottom plate: VG comes down on met2 under the ring dummy above it
-    set x [xleft $bridge_column]
-    set y [ybottom $bridge_row]
-    set vg_x [expr {$x + 0.5 * ($::via2_low + $::via2_high)}]
-    rect via2 [expr {$x + $::via2_low}] [expr {$y + 4.7}] [expr {$x + $::via2_high}] [expr {$y + 5.1}]
-    rect m2 [expr {$vg_x - 0.3}] [expr {$y + 4.6}] [expr {$vg_x + 0.3}] [expr {$vg_bus_high}]
+    set vg_x [draw_bridge_vg [xleft $bridge_column] [ybottom $bridge_row] $vg_bus_high]
     via_stack $vg_x [expr {$vg_bus_low + 0.8}] 2 5
     rect m5 [expr {$vg_x - 0.8}] $vg_bus_low $vg_bus_right $vg_bus_high
+
+    # Bridge guard: a met3 strip across the empty site below the bridge, which keeps VG's plate from
+    # the LSB feeds below. It stops short of the LSB tab, whose fringe onto it would add to Cp, and
+    # reaches VSS through a via3 and a met4 jumper into the pad of the dummy to its right.
+    set x [xleft $bridge_column]
+    set y [ybottom [expr {$bridge_row - 1}]]
+    set middle [expr {0.5 * ($::guard_low + $::guard_high)}]
+    rect m3 [expr {$x + $::tab_high + $::guard_notch}] [expr {$y + $::guard_low}] [expr {$x + $::plate_width}] [expr {$y + $::guard_high}]
+    rect via3 [expr {$x + 5.6}] [expr {$y + $middle - 0.3}] [expr {$x + 6.2}] [expr {$y + $middle + 0.3}]
+    rect m4 [expr {$x + 5.4}] [expr {$y + $middle - 0.7}] [expr {[xleft [expr {$bridge_column + 1}]] + $::pad_low + 0.1}] [expr {$y + $middle + 0.7}]
 
     # Feeds and their ports
     for {set bit 0} {$bit < 5} {incr bit} { set bus_y($bit) [expr {$::lsb_bus_top - $bit * $::bus_pitch}] }
@@ -646,8 +675,11 @@ proc draw_reset {column row} {
     }
 }
 
-# LONE UNIT
-# One thermometer unit as drawn in a column, with its tab, via4 and strap, for the own-plate figure
+# LONE UNITS
+# One thermometer unit as drawn in a column, with its tab, via4 and strap, and one unit drawn as the
+# bridge is, with its tab unstrapped, the LSB node's tab entering its pad from the empty site below
+# and VG's met2 on its bottom plate up to the next row. Each gives the own-plate figure of its kind.
+# They stand 30 um apart, beyond the extractor's coupling halo.
 proc draw_lone_unit {} {
     set ::half P
     place_unit 0 0
@@ -655,6 +687,14 @@ proc draw_lone_unit {} {
     rect m5 $::strap_low 0 $::strap_high $::pitch_y
     box values [grid $::strap_low] [grid 0] [grid $::strap_high] [grid 1.6]
     label TOP c m5
+
+    set x 30.0
+    place_at $x 0 CBRIDGE 0
+    draw_tab $x 0 0
+    draw_skip_tab $x [expr {-2 * $::pitch_y}]
+    draw_bridge_vg $x 0 $::pitch_y
+    box values [grid [expr {$x + $::tab_low}]] [grid -1.4] [grid [expr {$x + $::tab_high}]] [grid -0.6]
+    label BRIDGE c m4
 }
 
 # BUILD

@@ -7,6 +7,8 @@ from jordac.measure import MeasurementError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 OWN = 2.8e-15
+BRIDGE_OWN = 2.75e-15
+LONE_UNITS = CASES / "lone_units_own_plate.spice"
 MIM = "sky130_fd_pr__cap_mim_m3_1 l=5 w=5"
 RESET = "sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15"
 # Drain junction of that switch at 0.8 V, worked by hand from the kit's tt parameters:
@@ -16,9 +18,10 @@ JUNCTION_FF = 0.21599
 
 
 # KNOWN NETLISTS
-# Every unit carries OWN between its plates, as a drawn unit does, and the bridge carries it from
-# the LSB node to VG. The extras planted on top are the figures the measurement must return.
-def array_netlist(extras, units=None, switches=None):
+# Every unit carries OWN between its plates, as a drawn unit does, and the bridge carries BRIDGE_OWN
+# from the LSB node to VG, as the lone unit drawn like it does. The extras planted on top are the
+# figures the measurement must return.
+def array_netlist(extras, units=None, switches=None, bridge_own=BRIDGE_OWN):
     lines, count = ["* test array", ".subckt jordac_array"], 0
     for side, lsb, output in (("P", "lsbp", "OUTN"), ("N", "lsbn", "OUTP")):
         vg = f"VG{side}"
@@ -27,8 +30,9 @@ def array_netlist(extras, units=None, switches=None):
         plates.append((lsb, vg))
         plates += [(vg, output)] * 40
         for top, bottom in (units or {}).get(side, plates):
+            own = bridge_own if (top, bottom) == (lsb, vg) else OWN
             lines.append(f"X{count} {top} {bottom} {MIM}")
-            lines.append(f"Cw{count} {bottom} {top} {OWN:.6e}")
+            lines.append(f"Cw{count} {bottom} {top} {own:.6e}")
             count += 1
     default = [f"XR{side} VCM RSTA {lsb} VSS {RESET}" for side, lsb in (("p", "lsbp"), ("n", "lsbn"))]
     lines += default if switches is None else switches
@@ -44,8 +48,8 @@ def write(tmp_path, text, name="array.spice"):
     return path
 
 
-def figures(tmp_path, extras, units=None, switches=None):
-    return extraction.figures(write(tmp_path, array_netlist(extras, units, switches)), CASES / "unit_own_plate.spice")
+def figures(tmp_path, extras, units=None, switches=None, bridge_own=BRIDGE_OWN):
+    return extraction.figures(write(tmp_path, array_netlist(extras, units, switches, bridge_own)), LONE_UNITS)
 
 
 def p_units(lsb_top="lsbp", cf=40):
@@ -57,6 +61,32 @@ def p_units(lsb_top="lsbp", cf=40):
 
 def test_own_plate_of_the_lone_unit():
     assert extraction.own_plate(CASES / "unit_own_plate.spice") == pytest.approx(OWN, rel=1e-9)
+
+
+def test_own_plate_of_each_lone_unit():
+    assert extraction.own_plate(LONE_UNITS, "TOP") == pytest.approx(OWN, rel=1e-9)
+    assert extraction.own_plate(LONE_UNITS, "BRIDGE") == pytest.approx(BRIDGE_OWN, rel=1e-9)
+
+
+def test_cc_is_read_against_the_bridge_drawn_alone(tmp_path):
+    # A bridge that carries the strapped unit's figure reads the 0.05 fF between the two lone units as Cc,
+    # while the feeds are still read against the strapped unit.
+    values = figures(tmp_path, [("VGP", "BOTP7", "0.2f")], bridge_own=OWN)
+    assert values["lsb_cc_ff_p"] == pytest.approx(0.05, rel=1e-6)
+    assert values["thermo_feed_ff_p"] == pytest.approx(0.2, rel=1e-6)
+    assert values["own_plate_ff_p"] == pytest.approx(2.8)
+    assert values["bridge_own_plate_ff_p"] == pytest.approx(2.75)
+
+
+def test_bridge_lighter_than_its_lone_unit_reads_negative(tmp_path):
+    values = figures(tmp_path, [], bridge_own=2.7e-15)
+    assert values["lsb_cc_ff_n"] == pytest.approx(-0.05, rel=1e-6)
+    assert values["lsb_cc_ff"] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_unit_netlist_without_the_bridge_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        extraction.figures(write(tmp_path, array_netlist([])), CASES / "unit_own_plate.spice")
 
 
 def test_clean_array_reads_only_the_junction(tmp_path):
@@ -134,7 +164,7 @@ def test_light_thermometer_feed_counts_by_magnitude(tmp_path):
 # MISSING OR GARBLED INPUT
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        extraction.figures(tmp_path / "none.spice", CASES / "unit_own_plate.spice")
+        extraction.figures(tmp_path / "none.spice", LONE_UNITS)
 
 
 def test_unreadable_value_fails(tmp_path):
@@ -180,6 +210,14 @@ def test_reference_with_two_units_fails(tmp_path):
         extraction.own_plate(path)
 
 
+def test_command_line_prints_both_own_plate_figures(tmp_path, capsys):
+    assert extraction.main([str(write(tmp_path, array_netlist([]))), str(LONE_UNITS)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["own_plate_ff_p"]) == pytest.approx(2.8)
+    assert float(lines["bridge_own_plate_ff_n"]) == pytest.approx(2.75)
+    assert float(lines["lsb_cc_ff"]) == pytest.approx(0, abs=1e-9)
+
+
 def test_command_line_prints_error_on_garbled_input(tmp_path, capsys):
-    assert extraction.main([str(write(tmp_path, "garbage\n")), str(CASES / "unit_own_plate.spice")]) == 1
+    assert extraction.main([str(write(tmp_path, "garbage\n")), str(LONE_UNITS)]) == 1
     assert capsys.readouterr().out.startswith("ERROR:")

@@ -1,4 +1,4 @@
-"""Parasitic figures of the LSB node and the feeds, read from the extracted array and a lone drawn unit."""
+"""Parasitic figures of the LSB node and the feeds, read from the extracted array and lone drawn units."""
 
 import argparse
 import collections
@@ -26,6 +26,10 @@ JUNCTION = {"cj": 1.339749237e-3, "mj": 0.44, "pb": 0.729,            # bottom, 
             "cjsw": 3.67354204e-11, "mjsw": 0.0009, "pbsw": 0.2,     # field-edge sidewall, F/m
             "cjswg": 2.38232788e-10, "mjswg": 0.8, "pbswg": 0.95578}  # gate-edge sidewall, F/m
 NODE_VOLTAGE = 0.8
+
+# Top-plate labels of the lone units: a thermometer unit with its strap, and a unit drawn as the bridge is
+THERMO_UNIT = "TOP"
+BRIDGE_UNIT = "BRIDGE"
 
 BUDGETS = {"lsb_cp_ff": 9.0, "lsb_cc_ff": 0.15, "thermo_feed_ff": 0.15, "lsb_feeds_ff": 0.15, "out_lsb_ff": 0.15}
 
@@ -107,22 +111,25 @@ def coupling(wires, first, second):
     return wires.get(frozenset((first, second)), 0.0)
 
 
-def own_plate(path):
-    """Capacitance between the two plates of a lone drawn unit, beside its MIM device."""
+def own_plate(path, top=THERMO_UNIT):
+    """Capacitance between the two plates of the lone drawn unit whose top plate is labelled top, beside
+    its MIM device."""
     wires, units, _ = read_netlist(path)
-    if len(units) != 1:
-        raise MeasurementError(f"{path} should hold one unit, not {len(units)}")
-    top, bottom = units[0]
+    found = [unit for unit in units if unit[0] == top]
+    if len(found) != 1:
+        raise MeasurementError(f"{path} should hold one unit with its top plate on {top}, not {len(found)}")
+    bottom = found[0][1]
     value = coupling(wires, top, bottom)
     if value <= 0:
         raise MeasurementError(f"{path} has no capacitance between the unit's plates")
     return value
 
 
-def side_figures(wires, units, switches, side, own):
+def side_figures(wires, units, switches, side, own, bridge_own):
     """Figures of one half, in fF. Ports are BOT<side>k, VG<side> and the outputs; slots 0 to 30 are
     thermometer units and 31 to 35 LSB bits 0 to 4. The LSB node is found as the top plate of the LSB
-    units, and CF of the P half runs from VGP to OUTN."""
+    units, and CF of the P half runs from VGP to OUTN. A thermometer feed is read against the strapped
+    unit's own-plate figure (own), and Cc against that of a unit drawn as the bridge is (bridge_own)."""
     vg = f"VG{side}"
     outputs = ("OUTP", "OUTN")
     feedback = "OUTN" if side == "P" else "OUTP"
@@ -154,21 +161,23 @@ def side_figures(wires, units, switches, side, own):
         "lsb_cp_ff": (wiring + junction) * 1e15,
         "lsb_wiring_ff": wiring * 1e15,
         "lsb_junction_ff": junction * 1e15,
-        "lsb_cc_ff": (coupling(wires, lsb, vg) - own) * 1e15,
+        "lsb_cc_ff": (coupling(wires, lsb, vg) - bridge_own) * 1e15,
         "thermo_feed_ff": abs(feed_excess[worst]) * 1e15,
         "thermo_feed_slot": worst,
         "lsb_feeds_ff": sum(coupling(wires, vg, bottom) for bottom in bottoms[THERMO:]) * 1e15,
         "out_lsb_ff": sum(coupling(wires, lsb, output) for output in outputs) * 1e15,
         "own_plate_ff": own * 1e15,
+        "bridge_own_plate_ff": bridge_own * 1e15,
     }
 
 
 def figures(array_path, unit_path):
     wires, units, switches = read_netlist(array_path)
-    own = own_plate(unit_path)
+    own = own_plate(unit_path, THERMO_UNIT)
+    bridge_own = own_plate(unit_path, BRIDGE_UNIT)
     values = {}
     for side in "PN":
-        for name, value in side_figures(wires, units, switches, side, own).items():
+        for name, value in side_figures(wires, units, switches, side, own, bridge_own).items():
             values[f"{name}_{side.lower()}"] = value
     for name in ("lsb_cp_ff", "lsb_wiring_ff", "lsb_cc_ff", "thermo_feed_ff", "lsb_feeds_ff", "out_lsb_ff"):
         values[name] = max(abs(values[f"{name}_p"]), abs(values[f"{name}_n"]))
@@ -184,7 +193,7 @@ def verdicts(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("array", help="extracted netlist of jordac_array")
-    parser.add_argument("unit", help="extracted netlist of a lone drawn unit")
+    parser.add_argument("unit", help="extracted netlist of the lone drawn units, a thermometer unit and a bridge")
     args = parser.parse_args(argv)
     try:
         values = figures(args.array, args.unit)
