@@ -17,9 +17,9 @@ LCM vcm_r vcm 1n
 VTIA tia 0 0.9
 
 * FULL-SCALE STEP
-* Reset holds CF empty until 50 ns. Every plate starts at code 0 and moves to code 1023 at
-* 300 ns and back at 800 ns.
-.param t_up=300n t_down=800n t_edge=1n
+* Reset holds CF empty until 50 ns with the plates on VCM, as PARK holds them in the chip. The
+* plates move to code 0 at 100 ns, to code 1023 at 300 ns and back at 800 ns.
+.param t_code=100n t_up=300n t_down=800n t_edge=1n
 XBIASFS ibn_fs ibp_fs vdd_fs 0 jordac_bias
 VRSTFS rsta_fs 0 PWL(0 {vdd} 50n {vdd} 51n 0)
 VRSTBFS rstab_fs 0 PWL(0 0 50n 0 51n {vdd})
@@ -31,8 +31,8 @@ XARRAYFS
 + pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs
 + pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs pln_fs
 + vgp_fs vgn_fs outp_fs outn_fs vcm rsta_fs 0 jordac_array
-VPLP plpsrc_fs 0 PWL(0 {vrefn} {t_up} {vrefn} {t_up + t_edge} {vrefp} {t_down} {vrefp} {t_down + t_edge} {vrefn})
-VPLN plnsrc_fs 0 PWL(0 {vrefp} {t_up} {vrefp} {t_up + t_edge} {vrefn} {t_down} {vrefn} {t_down + t_edge} {vrefp})
+VPLP plpsrc_fs 0 PWL(0 {vcm} {t_code} {vcm} {t_code + t_edge} {vrefn} {t_up} {vrefn} {t_up + t_edge} {vrefp} {t_down} {vrefp} {t_down + t_edge} {vrefn})
+VPLN plnsrc_fs 0 PWL(0 {vcm} {t_code} {vcm} {t_code + t_edge} {vrefp} {t_up} {vrefp} {t_up + t_edge} {vrefn} {t_down} {vrefn} {t_down + t_edge} {vrefp})
 RPLP plpsrc_fs plp_fs 10
 RPLN plnsrc_fs pln_fs 10
 CINJPFS outp_fs tiap_fs 2p
@@ -59,7 +59,7 @@ CWOUTNFS outn_fs 0 20f
 .nodeset v(xotafs.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotafs.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
 .nodeset v(xotafs.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xotafs.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xotafs.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xotafs.sense)={vcm}
-.nodeset v(xotafs.tailp)=0.27 v(xotafs.tailn)=0.27 v(xotafs.vcasn)=0.99 v(xotafs.kick)=0.07
+.nodeset v(xotafs.tailp)=0.27 v(xotafs.tailn)=0.27 v(xotafs.vcasn)=0.99 v(xotafs.kick)=0
 
 * SOLVER
 .option klu

@@ -61,7 +61,7 @@ CWOUTNAC outn_ac 0 20f
 .nodeset v(xotaac.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotaac.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
 .nodeset v(xotaac.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xotaac.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xotaac.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xotaac.sense)={vcm}
-.nodeset v(xotaac.tailp)=0.27 v(xotaac.tailn)=0.27 v(xotaac.vcasn)=0.99 v(xotaac.kick)=0.07
+.nodeset v(xotaac.tailp)=0.27 v(xotaac.tailn)=0.27 v(xotaac.vcasn)=0.99 v(xotaac.kick)=0
 
 .control
 set num_threads=1
@@ -69,7 +69,13 @@ ac dec 50 1k 1G
 let gain = mag((v(outp_ac) - v(outn_ac))/(v(inp_ac) - v(inn_ac)))
 meas ac ugf when gain=1 fall=1
 let ugf_mhz = ugf/1e6
-print ugf_mhz
+
+* Input capacitance of each side at 1 MHz, where the closed loop settles, Miller share included
+let input_admittance = -i(vdrivep)/v(inp_ac)
+let input_capacitance = imag(input_admittance)/(2*pi*frequency)
+meas ac ota_cin FIND input_capacitance AT=1e6
+let ota_cin_pf = 1e12*ota_cin
+print ugf_mhz ota_cin_pf
 rusage all
 .endc
 

@@ -36,7 +36,7 @@ module jordac_model #(
   real weight_n [ELEMENTS];                      // charge into VGN, pC (negative)
   real cf_p;                                     // CF on VGP, pF
   real cf_n;
-  real c_vg;                                     // CF and the array's charge capacitance on one VG, pF
+  real c_vg;                                     // everything on one VG: CF, the array, wiring and the OTA's input, pF
   real vid_of_vod [TRANSFER_POINTS];             // OTA input needed for each output, V
   real vod_first;                                // output of the first transfer point, V
   real vod_step;

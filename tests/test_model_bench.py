@@ -243,12 +243,12 @@ def test_feedback_capacitance_of_one_side_fails(monkeypatch):
 
 
 def test_feedback_capacitance_from_the_array_bench_output_step():
-    # The array bench steps both outputs up 0.5 V at 1.74 us, after its 36 element steps, and a rising
-    # output pushes charge into VG as a rising P plate does.
+    # The array bench steps OUTP up and OUTN down 0.5 V at 1.74 us, after its 36 element steps. A rising
+    # output pushes charge into VG as a rising P plate does, so VGP, whose CF runs to OUTN, loses charge.
     time, charge_p, charge_n = array_record(element_weights(), -element_weights())
     time = np.concatenate([time, [1.74e-6, 1.741e-6, 1.8e-6]])
     stepped = time >= 1.741e-6
-    charge_p = np.concatenate([charge_p, np.full(3, charge_p[-1])]) + 0.5 * 2.12 * stepped
+    charge_p = np.concatenate([charge_p, np.full(3, charge_p[-1])]) - 0.5 * 2.12 * stepped
     charge_n = np.concatenate([charge_n, np.full(3, charge_n[-1])]) + 0.5 * 2.08 * stepped
     cf_p, cf_n = model_bench.feedback_capacitance(time, charge_p, charge_n)
     assert (cf_p, cf_n) == (pytest.approx(2.12, abs=1e-9), pytest.approx(2.08, abs=1e-9))
@@ -292,12 +292,16 @@ def write_block_runs(folder, weights_p, weights_n, rise, fall):
 def test_parameters_of_synthetic_block_runs(tmp_path, corner, rise, fall):
     weights = element_weights()
     write_block_runs(tmp_path, weights, -0.98 * weights, rise, fall)
-    values = model_bench.parameters(tmp_path, "ugf_mhz             =  1.510000e+01\n")
+    switched = 2.10 + 0.5 * 1.98 * weights.sum() / 1.2
+    values = model_bench.parameters(tmp_path, "ugf_mhz             =  1.510000e+01\nota_cin_pf = 0.16\n",
+                                    f"c_vg_array_pf = {switched + 0.05}\n")
     assert values["weight_p"] == pytest.approx(weights, abs=1e-12)
     assert values["weight_n"] == pytest.approx(-0.98 * weights, abs=1e-12)
     assert values["cf_p"] == pytest.approx(2.12, abs=1e-12)
     assert values["cf_n"] == pytest.approx(2.08, abs=1e-12)
-    assert values["c_vg"] == pytest.approx(2.10 + 0.5 * 1.98 * weights.sum() / 1.2, abs=1e-12)
+    assert values["c_vg"] == pytest.approx(switched + 0.05 + 0.16, abs=1e-9)
+    assert values["c_vg_quiet"] == pytest.approx(0.05, abs=1e-9)
+    assert values["ota_cin"] == pytest.approx(0.16)
     assert values["ugf_hz"] == pytest.approx(15.1e6)
     assert values["slew"] == pytest.approx(50e6, rel=1e-6)
     assert values["vod_first"] == pytest.approx(-0.9)
@@ -305,12 +309,26 @@ def test_parameters_of_synthetic_block_runs(tmp_path, corner, rise, fall):
     assert values["transfer"] == pytest.approx(vid_needed(np.linspace(-0.9, 0.9, 401)), abs=1e-8)
 
 
-@pytest.mark.parametrize("log", ["", "ugf_mhz = 15.1\nugf_mhz = 14.9\n", "ugf_mhz = failed\n"])
-def test_parameters_without_one_unity_gain_frequency_fail(tmp_path, corner, log):
+GOOD_CVG = "c_vg_array_pf = 500\n"
+GOOD_UGF = "ugf_mhz = 15.1\nota_cin_pf = 0.16\n"
+
+
+@pytest.mark.parametrize("log", ["", "ugf_mhz = 15.1\nugf_mhz = 14.9\nota_cin_pf = 0.16\n",
+                                 "ugf_mhz = failed\nota_cin_pf = 0.16\n", "ugf_mhz = 15.1\n",
+                                 "ugf_mhz = 15.1\nota_cin_pf = -0.2\n"])
+def test_parameters_without_one_unity_gain_frequency_or_input_capacitance_fail(tmp_path, corner, log):
     weights = element_weights()
     write_block_runs(tmp_path, weights, -weights, 50e6, 50e6)
     with pytest.raises(ValueError):
-        model_bench.parameters(tmp_path, log)
+        model_bench.parameters(tmp_path, log, GOOD_CVG)
+
+
+@pytest.mark.parametrize("log", ["", "c_vg_array_pf = 0.5\n", "c_vg_array_pf = 5\nc_vg_array_pf = 5\n"])
+def test_parameters_without_a_sound_vg_capacitance_fail(tmp_path, corner, log):
+    weights = element_weights()
+    write_block_runs(tmp_path, weights, -weights, 50e6, 50e6)
+    with pytest.raises(MeasurementError):
+        model_bench.parameters(tmp_path, GOOD_UGF, log)
 
 
 def test_parameters_without_the_step_record_fail(tmp_path, corner):
@@ -318,7 +336,7 @@ def test_parameters_without_the_step_record_fail(tmp_path, corner):
     write_block_runs(tmp_path, weights, -weights, 50e6, 50e6)
     (tmp_path / "model_step.dat").unlink()
     with pytest.raises(MeasurementError):
-        model_bench.parameters(tmp_path, "ugf_mhz = 15.1\n")
+        model_bench.parameters(tmp_path, GOOD_UGF, GOOD_CVG)
 
 
 def test_parameters_without_the_references_fail(tmp_path, corner, monkeypatch):
@@ -326,7 +344,7 @@ def test_parameters_without_the_references_fail(tmp_path, corner, monkeypatch):
     write_block_runs(tmp_path, weights, -weights, 50e6, 50e6)
     monkeypatch.delenv("SIGNOFF_VREFN")
     with pytest.raises(MeasurementError, match="SIGNOFF_VREFN"):
-        model_bench.parameters(tmp_path, "ugf_mhz = 15.1\n")
+        model_bench.parameters(tmp_path, GOOD_UGF, GOOD_CVG)
 
 
 # PARAMETER FILE

@@ -153,7 +153,18 @@ def reference_swing():
     return swing
 
 
-def parameters(folder, ugf_log):
+def logged(log, name, what):
+    """The one positive figure that a block run printed under name."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"the {what} bench printed {len(found)} values of {name}")
+    value = float(found[0])
+    if not value > 0:
+        raise MeasurementError(f"the {what} bench gave {name} = {value}")
+    return value
+
+
+def parameters(folder, ugf_log, cvg_log):
     time, charges = read_wrdata(folder / "array.dat", ["qp", "qn"])
     weight_p, weight_n = charge_weights(time, charges["qp"], charges["qn"])
     cf_p, cf_n = feedback_capacitance(time, charges["qp"], charges["qn"])
@@ -161,17 +172,24 @@ def parameters(folder, ugf_log):
     time, sweep = read_wrdata(folder / "model_transfer.dat", ["vid", "vod"])
     grid, vid_table = transfer_table(time, sweep["vid"], sweep["vod"])
 
-    found = re.findall(r"^ugf_mhz\s*=\s*(\S+)", ugf_log, re.M)
-    if len(found) != 1:
-        raise MeasurementError("the OTA bench printed no unity-gain frequency")
-    ugf_hz = float(found[0]) * 1e6
+    ugf_hz = logged(ugf_log, "ugf_mhz", "OTA") * 1e6
+    ota_cin = logged(ugf_log, "ota_cin_pf", "OTA")
 
     time, waves = read_wrdata(folder / "model_step.dat", ["vod"])
     slew = min(slew_rate(time, waves["vod"], STEP_UP, STEP_DOWN),
                slew_rate(time, -waves["vod"], STEP_DOWN, time[-1]))
-    c_vg = 0.5 * (cf_p + cf_n) + 0.5 * (weight_p.sum() - weight_n.sum()) / reference_swing()
+
+    # VG NODE
+    # The charge weights and CF miss what VG carries to ground and to quiet nets, which the ac run
+    # of the array gives, and the OTA's own input.
+    switched = 0.5 * (cf_p + cf_n) + 0.5 * (weight_p.sum() - weight_n.sum()) / reference_swing()
+    array_vg = logged(cvg_log, "c_vg_array_pf", "VG capacitance")
+    if array_vg < 0.98 * switched:
+        raise MeasurementError(f"VG carries {array_vg:.4g} pF in the ac run, less than the "
+                               f"{switched:.4g} pF of CF and the charge weights")
     return {
-        "weight_p": weight_p, "weight_n": weight_n, "cf_p": cf_p, "cf_n": cf_n, "c_vg": c_vg,
+        "weight_p": weight_p, "weight_n": weight_n, "cf_p": cf_p, "cf_n": cf_n,
+        "c_vg": array_vg + ota_cin, "c_vg_quiet": array_vg - switched, "ota_cin": ota_cin,
         "grid": grid, "vod_first": grid[0], "vod_step": grid[1] - grid[0], "transfer": vid_table,
         "ugf_hz": ugf_hz, "slew": slew,
     }
@@ -182,8 +200,9 @@ def block_runs(folder, header, netlist, corner):
     ngspice(prepare_deck(ROOT / "benches/array.sp", folder, header, netlist), folder)
     ngspice(prepare_deck(ROOT / "benches/model_transfer.sp", folder, header, netlist), folder)
     ugf_log = ngspice(prepare_deck(ROOT / "benches/model_ugf.sp", folder, header, netlist), folder)
+    cvg_log = ngspice(prepare_deck(ROOT / "benches/model_cvg.sp", folder, header, netlist), folder)
     ngspice(prepare_deck(ROOT / "benches/model_step.sp", folder, header, netlist), folder)
-    values = parameters(folder, ugf_log)
+    values = parameters(folder, ugf_log, cvg_log)
     write_parameters(folder / "jordac_model.par", values, corner)
     return values
 
@@ -286,6 +305,8 @@ def main(argv=None):
             "slew_v_per_us": values["slew"] / 1e6,
             "cf_pf": 0.5 * (values["cf_p"] + values["cf_n"]),
             "c_vg_pf": values["c_vg"],
+            "c_vg_quiet_pf": values["c_vg_quiet"],
+            "ota_cin_pf": values["ota_cin"],
             "gain_mid_db": gain_db(values["grid"], values["transfer"], 0.0),
             "gain_edge_db": min(gain_db(values["grid"], values["transfer"], edge) for edge in (-0.8, 0.8)),
         })
