@@ -96,6 +96,29 @@ def test_tran_figures_of_a_synthetic_run(tmp_path):
     assert values["fs_span_v"] == pytest.approx(1023 * LSB, rel=1e-4)
     assert values["level_error_lsb"] == pytest.approx(make_cases.LEVEL_ERROR_LSB, abs=0.01)
     assert values["hold_error_lsb"] == pytest.approx(make_cases.DROOP_LSB, abs=0.01)
+    assert values["glitch_up_mv"] == values["glitch_down_mv"] == values["glitch_carry_mv"] == 0
+
+
+def test_glitch_of_a_step_that_first_moves_the_wrong_way():
+    # a triangle 0.6 V deep and 40 ns wide below the old level, then an exponential rise to the new one
+    time = np.linspace(0, 1e-6, 100001)
+    old, new = -0.8, 0.8
+    triangle = np.clip(1 - np.abs(time - 20e-9) / 20e-9, 0, None) * 0.6
+    rise = np.where(time > 40e-9, (new - old) * (1 - np.exp(-(time - 40e-9) / 20e-9)), 0)
+    vod = old - triangle + rise
+    peak, area = tran_post.glitch(time, vod, 0, 1e-6, old, new)
+    assert peak == pytest.approx(0.6, rel=1e-3)
+    assert area == pytest.approx(0.5 * 0.6 * 40e-9, rel=1e-3)
+    peak, area = tran_post.glitch(time, -vod, 0, 1e-6, -old, -new)
+    assert peak == pytest.approx(0.6, rel=1e-3)
+
+
+def test_glitch_of_a_clean_step_is_zero_and_of_no_step_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    vod = 0.8 * (1 - np.exp(-time / 20e-9))
+    assert tran_post.glitch(time, vod, 0, 1e-6, 0.0, 0.8) == (0.0, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        tran_post.glitch(time, vod, 0, 1e-6, 0.5, 0.5)
 
 
 def test_tran_with_inverted_output_fails(tmp_path):

@@ -11,7 +11,20 @@ FIRST_PERIOD_US = 4.0          # PARK falls and the first code reaches the array
 PERIOD_CODES = [0, 1023, 1023, 0, 0, *range(508, 516)]
 STEP_UP, STEP_DOWN = 1, 3      # periods that open with a full-scale step
 RAMP = range(5, 13)
+CARRY = 9                      # period that opens with the midscale carry, 511 to 512
 LEVEL_BEFORE_EDGE = 10e-9
+
+
+def glitch(time, vod, start, end, before, after):
+    """Peak (V) and area (V s) of the output's excursion beyond its old level against the direction
+    of the step, from the edge that opens the period to the end of the period."""
+    if after == before:
+        raise MeasurementError("the step does not move the output")
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 3:
+        raise MeasurementError("the waveform has too few points after the step")
+    against = np.clip(-np.sign(after - before) * (vod[inside] - before), 0, None)
+    return against.max(), np.trapezoid(against, time[inside])
 
 
 def figures(time, vod, ph2, ph1):
@@ -41,6 +54,11 @@ def figures(time, vod, ph2, ph1):
     hold_error = np.abs(levels - levels_ph2)[list(RAMP)] / lsb
     settle_up = settling_time(time, vod, starts[STEP_UP], ends[STEP_UP], levels[STEP_UP + 1], lsb / 2)
     settle_down = settling_time(time, vod, starts[STEP_DOWN], ends[STEP_DOWN], levels[STEP_DOWN + 1], lsb / 2)
+    glitches = {}
+    for name, period in (("up", STEP_UP), ("down", STEP_DOWN), ("carry", CARRY)):
+        peak, area = glitch(time, vod, starts[period], ends[period], levels[period - 1], levels[period])
+        glitches[f"glitch_{name}_mv"] = peak * 1e3
+        glitches[f"glitch_{name}_pvs"] = area * 1e12
     return {
         "settle_ns": max(settle_up, settle_down) * 1e9,
         "settle_up_ns": settle_up * 1e9,
@@ -48,6 +66,7 @@ def figures(time, vod, ph2, ph1):
         "level_error_lsb": level_error.max(),
         "fs_span_v": span,
         "hold_error_lsb": hold_error.max(),
+        **glitches,
     }
 
 
