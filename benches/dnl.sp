@@ -130,7 +130,7 @@ CTIAN tian 0 2p
 .nodeset v(xdut.xota.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xdut.xota.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
 .nodeset v(xdut.xota.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xdut.xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xdut.xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xdut.xota.sense)={vcm}
-.nodeset v(xdut.xota.tailp)=0.27 v(xdut.xota.tailn)=0.27 v(xdut.xota.vcasn)=0.99 v(xdut.xota.kick)=0.07
+.nodeset v(xdut.xota.tailp)=0.27 v(xdut.xota.tailn)=0.27 v(xdut.xota.vcasn)=0.99 v(xdut.xota.kick)=0
 
 * SOLVER
 * KLU factors this matrix several times faster than Sparse 1.3. The 10 ns step limit only binds on

@@ -23,7 +23,7 @@ XOTA inp inn outp outn vcm ibn ibp vdd 0 jordac_ota
 .nodeset v(xota.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xota.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
 .nodeset v(xota.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xota.sense)={vcm}
-.nodeset v(xota.tailp)=0.27 v(xota.tailn)=0.27 v(xota.vcasn)=0.99 v(xota.kick)=0.07
+.nodeset v(xota.tailp)=0.27 v(xota.tailn)=0.27 v(xota.vcasn)=0.99 v(xota.kick)=0
 
 .control
 set num_threads=1

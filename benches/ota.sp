@@ -163,15 +163,15 @@ CWOUTNSU outn_su 0 20f
 .nodeset v(outp_ol)={vcm} v(outn_ol)={vcm}
 .nodeset v(xotaol.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotaol.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotaol.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xotaol.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xotaol.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xotaol.sense)={vcm}
-.nodeset v(xotaol.tailp)=0.27 v(xotaol.tailn)=0.27 v(xotaol.vcasn)=0.99 v(xotaol.kick)=0.07
+.nodeset v(xotaol.tailp)=0.27 v(xotaol.tailn)=0.27 v(xotaol.vcasn)=0.99 v(xotaol.kick)=0
 .nodeset v(outp_sw)={vcm} v(outn_sw)={vcm}
 .nodeset v(xotasw.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotasw.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotasw.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xotasw.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xotasw.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xotasw.sense)={vcm}
-.nodeset v(xotasw.tailp)=0.27 v(xotasw.tailn)=0.27 v(xotasw.vcasn)=0.99 v(xotasw.kick)=0.07
+.nodeset v(xotasw.tailp)=0.27 v(xotasw.tailn)=0.27 v(xotasw.vcasn)=0.99 v(xotasw.kick)=0
 .nodeset v(outp_fs)={vcm} v(outn_fs)={vcm}
 .nodeset v(xotafs.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotafs.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xotafs.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xotafs.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xotafs.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xotafs.sense)={vcm}
-.nodeset v(xotafs.tailp)=0.27 v(xotafs.tailn)=0.27 v(xotafs.vcasn)=0.99 v(xotafs.kick)=0.07
+.nodeset v(xotafs.tailp)=0.27 v(xotafs.tailn)=0.27 v(xotafs.vcasn)=0.99 v(xotafs.kick)=0
 
 .control
 set num_threads=1

@@ -95,14 +95,23 @@ XMCMREFDIODE CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 nf=1 ad=0
 
 * START-UP
 * With VG and the outputs near 0 V the input pair is off and the loads hold the
-* first stage at VDD, a stable dead state that the CMFB cannot leave. KICK rises
-* only while the reference side of the CMFB pair carries most of its tail, then
-* pulls both first-stage outputs low. Running, KICK sits below 0.1 V. The source
-* has the length of the CMREF diode that it copies, so the trip point (0.64 to
-* 0.83 of the tail in the kick testbench, 0.51 running) does not rest on a
-* ratio of unequal lengths.
-XMKICKSRC KICK CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode's length, 0.28 of CMREF
-XMKICKSINK KICK IBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.75 L=2 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 $ 2.4 uA, trips at 0.69 of the CMFB tail at tt
+* first stage at VDD, a stable dead state that the CMFB cannot leave. A comparator
+* of the output common mode (SENSE) against 0.7 VCM raises KICK, which pulls both
+* first-stage outputs low. The trip rests on a resistor ratio and a matched pair,
+* so it does not spread across corners, and a running core sits about 0.25 V of
+* common mode above it.
+* The sense side's drain lifts TRIP by about 0.2 V while it conducts, so the
+* comparator snaps and lets go only near VCM, where the input pair carries its
+* tail at every corner. A plain comparator let the kick hold the core half started
+* at ss_cold, with the pair starved and KICK part on.
+XMDETTAIL DETTAIL IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1.5 uA
+XMDETSENSE TRIP SENSE DETTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS pair in weak inversion, so the snap has a loop gain near 3
+XMDETREF DETMIR TRIP DETTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDETDIODE DETMIR DETMIR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKICKSINK KICK DETMIR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the reference side, so a running KICK sits near 0 V
+XMKICKSRC KICK IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.9 L=2 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ half the tail, KICK rises to VDD when dead
+XRTRIPTOP VCM TRIP VSS sky130_fd_pr__res_high_po W=0.35 L=500 $ 5 of 11 segments, 280 kohm seen from TRIP
+XRTRIPLOW TRIP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=600 $ 0.7 uA from VCM
 XMKICKP STAGEP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKICKN STAGEN KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

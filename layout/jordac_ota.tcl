@@ -15,7 +15,8 @@ set mirror_row [list \
     [list MTAIL $nfet 15 2 4 {TAILP rail TAILN rail TAILP} {IBN IBN IBN IBN}] \
     [list MLOADREF $nfet 10 2 1 {rail LOADREF} {IBN}] \
     [list MCMTAIL $nfet 10 2 2 {CMTAILS rail CMTAILR} {IBN IBN}] \
-    [list MKICKSINK $nfet 4.75 2 1 {rail KICK} {IBN}] \
+    [list MDETDIODE $nfet 1 2 1 {rail DETMIR} {DETMIR}] \
+    [list MKICKSINK $nfet 2 2 1 {KICK rail} {DETMIR}] \
     [list MSINK $nfet 20 2 16 {CASCP rail CASCN rail CASCP rail CASCN rail CASCP rail CASCN rail CASCP rail CASCN rail CASCP} \
         {IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN IBN}] \
     [list MCASDIODE $nfet 1 4 1 {rail VCASN} {VCASN}] \
@@ -46,7 +47,10 @@ set input_row [list \
 set pmos_row [list \
     [list MCMDIODE $plvt 1.5 1 1 {rail CMGATE} {CMGATE}] \
     [list MCMREFDIODE $plvt 1.5 1 1 {CMREF rail} {CMREF}] \
-    [list MKICKSRC $plvt 0.42 1 1 {rail KICK} {CMREF}] \
+    [list MDETTAIL $plvt 1.8 2 1 {rail DETTAIL} {IBP}] \
+    [list MDETSENSE $plvt 10 1 1 {TRIP DETTAIL} {SENSE}] \
+    [list MDETREF $plvt 10 1 1 {DETTAIL DETMIR} {TRIP}] \
+    [list MKICKSRC $plvt 0.9 2 1 {rail KICK} {IBP}] \
     [list MCMLOAD $plvt 2.25 1 2 {STAGEP rail STAGEN} {CMGATE CMGATE}] \
     [list MLOAD $plvt 4.8 2 4 {STAGEP rail STAGEN rail STAGEP} {LOADBIAS LOADBIAS LOADBIAS LOADBIAS}] \
     [list MOUT $plvt 27 1.2 4 {OUTP rail OUTN rail OUTP} {STAGEP STAGEN STAGEN STAGEP}] \
@@ -66,6 +70,8 @@ set resistor_row {
     {RCMDEGEN 1 25 {CMTAILS CMTAILR}}
     {RSP 10 100 {OUTP SENSE}}
     {RSN 10 100 {OUTN SENSE}}
+    {RTRIPTOP 5 100 {VCM TRIP}}
+    {RTRIPLOW 6 100 {TRIP VSS}}
 }
 set resistor_gap 1.6
 
@@ -80,7 +86,7 @@ set capacitor_row [list \
 
 # Labelled nets: the ports first, then the inner nets that testbenches read or set
 set ports {INP INN OUTP OUTN VCM IBN IBP VDD VSS}
-set inner {TAILP TAILN KICK STAGEP STAGEN LOADBIAS CMGATE CMREF SENSE VCASN}
+set inner {TAILP TAILN KICK STAGEP STAGEN LOADBIAS CMGATE CMREF SENSE VCASN TRIP}
 
 # ROUTING GRID
 # Met2 stubs run vertically from the devices into the channels between rows, met3 tracks run along
@@ -327,7 +333,7 @@ plan_capacitors [expr {$resistor_span + 2.0}] C3
 # columns follow one order in which the halves of a differential net never meet. Where a channel
 # carries nothing between them, a grounded track goes in.
 set net_order {VSS STAGEP IBN STAGEN VDD OUTP VCASN OUTN IBP CMGATE LOADBIAS CMREF LOADREF SENSE KICK
-               ZEROP TAILP ZERON TAILN CASCP INP CASCN INN CMTAILS VCM CMTAILR}
+               DETTAIL DETMIR TRIP ZEROP TAILP ZERON TAILN CASCP INP CASCN INN CMTAILS VCM CMTAILR}
 set partners {STAGEP STAGEN OUTP OUTN CMGATE CMREF ZEROP ZERON TAILP TAILN CASCP CASCN INP INN CMTAILS CMTAILR}
 
 proc by_rank {a b} { return [expr {[lsearch $::net_order $a] - [lsearch $::net_order $b]}] }
