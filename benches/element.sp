@@ -25,10 +25,14 @@ VTOP top 0 {vcm}
 
 * INPUT SEQUENCE
 * Events every 300 ns: PARK falls with D low, D rises, D falls, PARK rises, PARK falls as D
-* rises (the first code out of reset), PARK rises with D high, D falls while parked.
-VDIN d_in 0 PWL(0 0 600n 0 601n {vdd} 900n {vdd} 901n 0 1500n 0 1501n {vdd} 2100n {vdd} 2101n 0)
-VPARKIN park_in 0 PWL(0 {vdd} 300n {vdd} 301n 0 1200n 0 1201n {vdd} 1500n {vdd} 1501n 0 1800n 0 1801n {vdd})
-VPARKBIN parkb_in 0 PWL(0 0 300n 0 301n {vdd} 1200n {vdd} 1201n 0 1500n 0 1501n {vdd} 1800n {vdd} 1801n 0)
+* rises (the first code out of reset), PARK rises with D high, D falls while parked, PARK falls
+* as D rises again, and PARK rises as D falls at the same instant.
+VDIN d_in 0 PWL(0 0 600n 0 601n {vdd} 900n {vdd} 901n 0 1500n 0 1501n {vdd} 2100n {vdd} 2101n 0
++ 2400n 0 2401n {vdd} 2700n {vdd} 2701n 0)
+VPARKIN park_in 0 PWL(0 {vdd} 300n {vdd} 301n 0 1200n 0 1201n {vdd} 1500n {vdd} 1501n 0 1800n 0 1801n {vdd}
++ 2400n {vdd} 2401n 0 2700n 0 2701n {vdd})
+VPARKBIN parkb_in 0 PWL(0 0 300n 0 301n {vdd} 1200n {vdd} 1201n 0 1500n 0 1501n {vdd} 1800n {vdd} 1801n 0
++ 2400n 0 2401n {vdd} 2700n {vdd} 2701n 0)
 XBD d_in 0 0 vlogic vlogic d sky130_fd_sc_hd__buf_2
 XBPARK park_in 0 0 vlogic vlogic park sky130_fd_sc_hd__buf_2
 XBPARKB parkb_in 0 0 vlogic vlogic parkb sky130_fd_sc_hd__buf_2
@@ -73,6 +77,12 @@ XC16N13 top botn16 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XC16N14 top botn16 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XC16N15 top botn16 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
+* LONGEST PLATE ROUTE
+* A cell feeds mirror-image ports in the two halves of the array, so one of its plate routes
+* runs up to about 150 um further than the other. Both plates carry that estimate here.
+CROUTEP16 botp16 0 20f
+CROUTEN16 botn16 0 20f
+
 * The error tolerance is tightened because the plates are judged to 0.1 mV.
 .options reltol=1e-5 vntol=1e-7
 
@@ -82,7 +92,7 @@ save v(vdd) v(d) v(d_in) v(park_in) v(vrefp) v(vrefn) v(vcm) i(vdd)
 save v(botp1) v(botn1) v(botp16) v(botn16)
 save v(xe1.one_n) v(xe1.one_p) v(xe1.zero_n) v(xe1.zero_p) v(xe1.park_n) v(xe1.park_p)
 save v(xe16.one_n) v(xe16.one_p) v(xe16.zero_n) v(xe16.zero_p) v(xe16.park_n) v(xe16.park_p)
-tran 100p 2400n
+tran 100p 3000n
 
 let half = mean(v(vdd))/2
 
@@ -106,7 +116,7 @@ let overlap = overlap + (one16 gt 0)*(zero16 gt 0) + (one16 gt 0)*(park16 gt 0) 
 let break_min = 1
 let break_max = 0
 let failed = 0
-foreach event 300n 600n 900n 1200n 1500n 1800n
+foreach event 300n 600n 900n 1200n 1500n 1800n 2400n 2700n
   let window = $event + 30e-9
   foreach cell 1 16
     let open_at = -1
@@ -132,7 +142,7 @@ if failed > 0
 end
 let break_min_ns = break_min*1e9
 let break_max_ns = break_max*1e9
-meas tran overlap_time integ overlap from=10n to=2400n
+meas tran overlap_time integ overlap from=10n to=3000n
 let overlap_ns = overlap_time*1e9
 print break_min_ns break_max_ns overlap_ns
 
@@ -179,7 +189,7 @@ print settle16_ns reach16_ns
 * ERROR AT THE END OF EACH INTERVAL
 let worst = larger(larger(error_p1, error_n1), larger(error_p16, error_n16))
 let end_error = 0
-foreach event 300n 600n 900n 1200n 1500n 1800n 2100n 2400n
+foreach event 300n 600n 900n 1200n 1500n 1800n 2100n 2400n 2700n 3000n
   let sample_at = $event - 1e-9
   let end_value = 1
   meas tran end_value find worst at=$&sample_at
@@ -191,7 +201,7 @@ let end_error_mv = end_error*1e3
 print end_error_mv
 
 * SUPPLY CURRENT OF BOTH CELLS
-meas tran supply avg i(vdd) from=0 to=2400n
+meas tran supply avg i(vdd) from=0 to=3000n
 let idd_ua = abs(supply)*1e6
 print idd_ua
 rusage all

@@ -50,13 +50,4 @@ XKWZ park_n zero_n park_stack VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.5
 XKIN park_p park_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKIP park_p park_n VDD VDD sky130_fd_pr__pfet_01v8 W=4.2 L=0.25 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ fast, the zero and one stacks race it
 
-* WIRING
-CWONEP one_p VSS 1f $ wire estimate
-CWONEN one_n VSS 1f $ wire estimate
-CWZEROP zero_p VSS 1f $ wire estimate
-CWZERON zero_n VSS 1f $ wire estimate
-CWPARKP park_p VSS 1f $ wire estimate
-CWPARKN park_n VSS 1f $ wire estimate
-CWBOTP BOTP VSS 2f $ wire estimate
-CWBOTN BOTN VSS 2f $ wire estimate
 .ends
