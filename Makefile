@@ -21,7 +21,7 @@ COSIM := build/cosim/jordac_cosim.vvp build/cosim/tran_codes.vvp
 PDK_ROOT ?= /opt/pdk
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY_LAYOUT := build/layout/jordac_array.gds build/layout/jordac_unit.spice
-BLOCK_LAYOUTS := build/layout/jordac_ota.gds build/layout/jordac_bias.gds
+BLOCK_LAYOUTS := build/layout/jordac_ota.gds build/layout/jordac_bias.gds build/layout/jordac_clkgen.gds build/layout/jordac_element.gds
 LAYOUT := $(ARRAY_LAYOUT) $(BLOCK_LAYOUTS)
 VENV  := build/venv
 
@@ -29,7 +29,7 @@ VENV  := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim tran dnl loop startup noise ota element clkgen array test signoff \
-        layout extract spectrum model datasheet logic flow clean crossings drift multitone
+        layout extract spectrum model datasheet logic flow clean crossings drift multitone kick
 
 all: venv cosim layout
 
@@ -165,6 +165,17 @@ drift: venv $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) drift --corner tt --out build/sim/drift/tt
 	$(SIGNOFF) sim $(CONFIG) drift --corner ff_hot --out build/sim/drift/ff_hot
 	PYTHONPATH=python $(VENV)/bin/python -m jordac.drift build/sim/drift/tt/spec/drift/tt build/sim/drift/ff_hot/spec/drift/ff_hot
+
+# START-UP KICK
+# The kick testbench over 20 mismatch draws at three corners, on the schematic OTA and bias.
+KICK_CORNERS := tt ss_cold ff_hot
+kick: venv
+	@mkdir -p build/sim/kick
+	for corner in $(KICK_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) kick --corner $$corner --schematic --samples 20 --out build/sim/kick/$$corner -j $(JOBS) \
+	    > build/sim/kick/$$corner.log 2>&1 || { tail -20 build/sim/kick/$$corner.log; exit 1; }; \
+	done
+	PYTHONPATH=python $(VENV)/bin/python -m jordac.kick_summary $(foreach corner,$(KICK_CORNERS),build/sim/kick/$(corner))
 
 # DATASHEET
 # From the last signoff run of each configuration, doc/spectrum.md and the drift runs.

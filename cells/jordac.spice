@@ -72,4 +72,81 @@ CWVGP VGP VSS 10f $ wire estimate, array to OTA and reset path
 CWVGN VGN VSS 10f $ wire estimate
 CWOUTP OUTP VSS 20f $ wire estimate, OTA to CF, reset path and output pin
 CWOUTN OUTN VSS 20f $ wire estimate
+
+* PLATE ROUTES
+* Every plate carries the longest route's estimate, cell to unit under the array, since the routes
+* are not drawn yet. Each cell feeds mirror-image ports in the two halves, so one of its routes is
+* up to about 150 um longer than the other.
+CWBOTP0 BOTP0 VSS 20f $ wire estimate, the longest route
+CWBOTP1 BOTP1 VSS 20f $ wire estimate
+CWBOTP2 BOTP2 VSS 20f $ wire estimate
+CWBOTP3 BOTP3 VSS 20f $ wire estimate
+CWBOTP4 BOTP4 VSS 20f $ wire estimate
+CWBOTP5 BOTP5 VSS 20f $ wire estimate
+CWBOTP6 BOTP6 VSS 20f $ wire estimate
+CWBOTP7 BOTP7 VSS 20f $ wire estimate
+CWBOTP8 BOTP8 VSS 20f $ wire estimate
+CWBOTP9 BOTP9 VSS 20f $ wire estimate
+CWBOTP10 BOTP10 VSS 20f $ wire estimate
+CWBOTP11 BOTP11 VSS 20f $ wire estimate
+CWBOTP12 BOTP12 VSS 20f $ wire estimate
+CWBOTP13 BOTP13 VSS 20f $ wire estimate
+CWBOTP14 BOTP14 VSS 20f $ wire estimate
+CWBOTP15 BOTP15 VSS 20f $ wire estimate
+CWBOTP16 BOTP16 VSS 20f $ wire estimate
+CWBOTP17 BOTP17 VSS 20f $ wire estimate
+CWBOTP18 BOTP18 VSS 20f $ wire estimate
+CWBOTP19 BOTP19 VSS 20f $ wire estimate
+CWBOTP20 BOTP20 VSS 20f $ wire estimate
+CWBOTP21 BOTP21 VSS 20f $ wire estimate
+CWBOTP22 BOTP22 VSS 20f $ wire estimate
+CWBOTP23 BOTP23 VSS 20f $ wire estimate
+CWBOTP24 BOTP24 VSS 20f $ wire estimate
+CWBOTP25 BOTP25 VSS 20f $ wire estimate
+CWBOTP26 BOTP26 VSS 20f $ wire estimate
+CWBOTP27 BOTP27 VSS 20f $ wire estimate
+CWBOTP28 BOTP28 VSS 20f $ wire estimate
+CWBOTP29 BOTP29 VSS 20f $ wire estimate
+CWBOTP30 BOTP30 VSS 20f $ wire estimate
+CWBOTP31 BOTP31 VSS 20f $ wire estimate
+CWBOTP32 BOTP32 VSS 20f $ wire estimate
+CWBOTP33 BOTP33 VSS 20f $ wire estimate
+CWBOTP34 BOTP34 VSS 20f $ wire estimate
+CWBOTP35 BOTP35 VSS 20f $ wire estimate
+CWBOTN0 BOTN0 VSS 20f $ wire estimate
+CWBOTN1 BOTN1 VSS 20f $ wire estimate
+CWBOTN2 BOTN2 VSS 20f $ wire estimate
+CWBOTN3 BOTN3 VSS 20f $ wire estimate
+CWBOTN4 BOTN4 VSS 20f $ wire estimate
+CWBOTN5 BOTN5 VSS 20f $ wire estimate
+CWBOTN6 BOTN6 VSS 20f $ wire estimate
+CWBOTN7 BOTN7 VSS 20f $ wire estimate
+CWBOTN8 BOTN8 VSS 20f $ wire estimate
+CWBOTN9 BOTN9 VSS 20f $ wire estimate
+CWBOTN10 BOTN10 VSS 20f $ wire estimate
+CWBOTN11 BOTN11 VSS 20f $ wire estimate
+CWBOTN12 BOTN12 VSS 20f $ wire estimate
+CWBOTN13 BOTN13 VSS 20f $ wire estimate
+CWBOTN14 BOTN14 VSS 20f $ wire estimate
+CWBOTN15 BOTN15 VSS 20f $ wire estimate
+CWBOTN16 BOTN16 VSS 20f $ wire estimate
+CWBOTN17 BOTN17 VSS 20f $ wire estimate
+CWBOTN18 BOTN18 VSS 20f $ wire estimate
+CWBOTN19 BOTN19 VSS 20f $ wire estimate
+CWBOTN20 BOTN20 VSS 20f $ wire estimate
+CWBOTN21 BOTN21 VSS 20f $ wire estimate
+CWBOTN22 BOTN22 VSS 20f $ wire estimate
+CWBOTN23 BOTN23 VSS 20f $ wire estimate
+CWBOTN24 BOTN24 VSS 20f $ wire estimate
+CWBOTN25 BOTN25 VSS 20f $ wire estimate
+CWBOTN26 BOTN26 VSS 20f $ wire estimate
+CWBOTN27 BOTN27 VSS 20f $ wire estimate
+CWBOTN28 BOTN28 VSS 20f $ wire estimate
+CWBOTN29 BOTN29 VSS 20f $ wire estimate
+CWBOTN30 BOTN30 VSS 20f $ wire estimate
+CWBOTN31 BOTN31 VSS 20f $ wire estimate
+CWBOTN32 BOTN32 VSS 20f $ wire estimate
+CWBOTN33 BOTN33 VSS 20f $ wire estimate
+CWBOTN34 BOTN34 VSS 20f $ wire estimate
+CWBOTN35 BOTN35 VSS 20f $ wire estimate
 .ends jordac
