@@ -318,6 +318,109 @@ README names.
        capacitance.
      - ``benches/logic_tb.sv`` checks the release sequence cycle by cycle.
 
+Review of the repairs and of the element and clock generator plan
+------------------------------------------------------------------
+
+After the repairs and CF landed, the design was read again against its netlists, testbenches,
+layout, waveforms and datasheet (rows 32 to 38), and a reviewer read the plan to draw the element
+cell and the clock generator by hand calculation (rows 39 to 43).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The drift testbench read CF through jordac_fb's VG ammeter after CF had moved into the array,
+       so the datasheet gave CF as 1.29e-07 pF and a reset interval of 2.8e-07 s at 37 C, and CF
+       leaked into the unit and bridge-share figures.
+     - serious
+     - CF, the unit and the bridge share each have their own ac run through the array's VG ammeter,
+       and drift.py stops on a CF outside 30 to 50 units. The datasheet gives 3.7 s at 37 C and 30 ms
+       at 85 C (ff_hot).
+     - ``make drift``; ``tests/test_drift.py`` on a record with CF in the array and on the garbled one.
+   * - 33
+     - Over 20 draws at ff_hot the kick's trip came within 0.068 of the CMFB tail's running share,
+       with KICK at 121 mV while running.
+     - serious
+     - A new detector compares the output common mode with a tap of VCM on a PMOS pair whose sense
+       side lifts the tap, so it snaps with hysteresis. KICK sits at 19 to 36 mV while running, the
+       trip is 0.15 to 0.2 V of common mode under the running level, and KICK reaches VDD from the
+       dead state (design notes, Start-up detector).
+     - ``make kick`` (three corners, 20 draws each, recorded in the design notes); tran and dnl void
+       a run where KICK rises above 0.2 V after PARK falls.
+   * - 34
+     - A full-scale step first drives the output about 0.65 V differential the wrong way, and no
+       figure said so.
+     - moderate
+     - tran prints the peak and the area of the excursion against the step for both full-scale steps
+       and the midscale carry; the datasheet gives them with their cause.
+     - ``tran`` at every corner (glitch_up, glitch_down and glitch_carry, mV and pV s);
+       ``tests/test_measure.py``.
+   * - 35
+     - model_step.sp released reset with the plates at code 0, so code 1023 was a double full-scale
+       step and the model's slew came out about 4% low.
+     - moderate
+     - The plates sit on VCM through reset and move to code 0 before the step. The slew at tt moved
+       from 41.3 V/us to 42.6 V/us.
+     - ``model`` at every corner.
+   * - 36
+     - The bridge lost its strap and the guard below it, while Cc was still read against a strapped
+       unit's own-plate figure.
+     - moderate
+     - Cc is read against a lone unit drawn as the bridge is (2.801 fF), and a grounded met3 strip
+       guards the site below the bridge: Cc 0.0003 fF, Cp 9.935 fF, LSB feeds 0.022 fF.
+     - ``make extract`` and ``tests/test_extraction.py``.
+   * - 37
+     - The array testbench stepped both held outputs together when it read CF.
+     - minor
+     - OUTP steps up and OUTN down. CF is unchanged (0 fF of own-side coupling in this layout).
+     - ``array`` at every corner; ``tests/test_array_post.py`` fails a record with both outputs
+       stepping together.
+   * - 38
+     - c_vg left out the OTA's input capacitance and VG's capacitance to ground, so tau and the
+       finite-gain term were about 5% short.
+     - minor
+     - An ac run of the extracted array gives VG's whole capacitance with the plates and outputs
+       held, and the model's ac run of the extracted OTA its input capacitance at 1 MHz: 4.26 pF at
+       tt against 4.03 pF.
+     - ``model`` at every corner (c_vg_pf, c_vg_quiet_pf, ota_cin_pf); ``tests/test_model_bench.py``.
+   * - 39
+     - No row of the specification can see the element cell alone: a plate settles in a few ns of a
+       250 ns step whatever its wiring.
+     - serious
+     - The element's configuration holds the project's own rows on its own testbench at every corner,
+       on the extracted cell.
+     - ``signoff run signoff/jordac_element.toml``.
+   * - 40
+     - Resizing the old kick could not reach its margin at both ends: lifting the worst ff_hot draw
+       would push ss_cold past a share of 1.0.
+     - serious
+     - The detector senses the output common mode against a resistor ratio with a matched pair, so
+       its trip spreads by about 60 mV of common mode across corners.
+     - ``make kick``; startup_draws, three draws at ss_cold on the 100 us ramp, in jordac.
+   * - 41
+     - Fingers would add about 56 CPU minutes to CI.
+     - serious
+     - One finger a schematic device; the extracted cell keeps its 32 devices.
+     - Each testbench's printed run_s and the CI total in the README.
+   * - 42
+     - The model's circuit fault would vanish once the element is simulated extracted, and its gates
+       would not fit the cell.
+     - moderate
+     - The fault is a slip in the element's script and schematic alike, sized to fit the cell.
+     - The fault element_vrefp_gate_weak on model_agreement at every corner.
+   * - 43
+     - Equal plate routes are impossible: one route of an off-axis cell is about 150 um longer.
+     - minor
+     - Same metal, not the same length. Every plate in cells/jordac.spice carries the longest
+       route's estimate, 20 fF, and the element testbench loads its 16-unit plate with it.
+     - ``element`` at every corner (settle16_ns); the assembled core's extraction, when it is drawn.
+
 Repairs of the first cut
 ------------------------
 

@@ -42,9 +42,10 @@ VIEWS = {
     "model_agreement": "model against extracted", "array_major_carry_dnl": "extracted array alone",
     "logic_bench": "RTL in Icarus", "logic_reset": "RTL in Icarus",
     "flow_setup_slack": "routed logic", "flow_hold_slack": "routed logic", "flow_violations": "routed logic",
-    "element_break_before_make": "element cells, schematic, not drawn yet",
-    "clkgen_gap_min": "clock generator, schematic, not drawn yet",
-    "clkgen_gap_max": "clock generator, schematic, not drawn yet",
+    "element_break_before_make": "extracted element cell", "element_break_min": "extracted element cell",
+    "element_plate_settling": "extracted element cell",
+    "clkgen_gap_min": "extracted clock generator", "clkgen_gap_max": "extracted clock generator",
+    "startup_draws": "extracted, three mismatch draws",
     "ota_block_phase_margin": "extracted OTA", "bias_block_startup": "extracted bias",
 }
 BLOCK_CONFIGS = ["jordac_array", "jordac_ota", "jordac_bias", "jordac_element", "jordac_clkgen"]
@@ -240,7 +241,7 @@ def write(signoff, drift_folder, out):
     for name in BLOCK_CONFIGS:
         limits += limits_of(pathlib.Path(f"signoff/{name}.limits.toml")) + limits_of(pathlib.Path(f"signoff/{name}.toml"))
     runs = {corner: {bench: run_figures(spec / bench / corner) for bench in ("tran", "dnl", "loop", "noise", "model",
-                                                                            "startup", "element")}
+                                                                            "startup")}
             for corner in CORNERS}
     commit = commit_of(signoff)
     finished = report["finished"].strftime("%Y-%m-%d %H:%M UTC")
@@ -248,7 +249,8 @@ def write(signoff, drift_folder, out):
     dnl_plot(spec, out)
     step_plot(spec, out)
     plots.array_layout(pathlib.Path("build/layout/jordac_array.gds"), out)
-    plots.block_layout(pathlib.Path("build/layout/jordac_ota.gds"), out)
+    for block in ("ota", "element", "clkgen"):
+        plots.block_layout(pathlib.Path(f"build/layout/jordac_{block}.gds"), out)
     worst = min(CORNERS, key=lambda corner: runs[corner]["model"].get("sfdr_dbc", np.inf))
     spectrum = spectrum_plot(spec, worst, out)
 
@@ -286,10 +288,9 @@ def write(signoff, drift_folder, out):
         "1.62 V and -20 C with high resistors and capacitors, ff_hot at 1.98 V and 85 C with low ones). The",
         "mismatch rows run 20 fixed-seed samples of the kit's capacitor and transistor mismatch at tt.",
         "\"extracted\" means the transistor-level core with the extracted capacitor array and its feedback",
-        "capacitors, OTA and bias (capacitance only), and the element cells, clock generator and reset paths",
-        "as hand-written schematics with junction areas and estimated wire loads. The rows of the element",
-        "cell and the clock generator stay pending in their own configurations until those blocks are drawn,",
-        "and are given here on their schematics.",
+        "capacitors, OTA, bias, element cells and clock generator (capacitance only), the reset paths as",
+        "hand-written schematics with junction areas, and the routes between blocks as estimated wire loads",
+        "(each plate route as long as the longest, 20 fF).",
         "",
         row_table(limits, values),
         "",
@@ -315,8 +316,6 @@ def write(signoff, drift_folder, out):
         + " | extracted array, array testbench |",
         "| start-up kick after PARK falls, peak (mV) | " + " | ".join(figure(c, "tran", "kick_mv") for c in CORNERS)
         + " | extracted, void above 200 mV |",
-        "| break between gates, shortest (ns) | " + " | ".join(figure(c, "element", "break_min_ns") for c in CORNERS)
-        + " | element cells, schematic |",
         "| bias at 95% on the 100 us ramp, from its start (us) | " + " | ".join(
             f"{figure(c, 'startup', 'slow_start_us')} (VDD {figure(c, 'startup', 'slow_start_vdd')} V)" for c in CORNERS)
         + " | extracted |",
@@ -337,6 +336,24 @@ def write(signoff, drift_folder, out):
         "is 400 ns.",
         "",
         "![full-scale step, extracted](datasheet_step.png)",
+        "",
+        "## Glitch",
+        "",
+        "A step first moves the output the wrong way. When the plates switch, VG jumps by the share of the",
+        "plate step that the array, CF in series with the output load, and the OTA's input capacitance set,",
+        "and CF carries that jump to the output before the OTA answers. The TIA takes the excursion through",
+        "the injection capacitors. It is linear in the step to first order. The tran testbench gives its",
+        "peak and its area (the glitch impulse) beyond the old level, against the direction of the step, on",
+        "the differential output.",
+        "",
+        "| step | tt | ss_cold | ff_hot |",
+        "|---|---|---|---|",
+    ] + [f"| {label}, peak (mV) / area (pV s) | " + " | ".join(
+        f"{figure(c, 'tran', f'glitch_{name}_mv')} / {figure(c, 'tran', f'glitch_{name}_pvs')}" for c in CORNERS) + " |"
+        for name, label in (("up", "full scale up, 0 to 1023"), ("down", "full scale down, 1023 to 0"),
+                            ("carry", "midscale carry, 511 to 512"))] + [
+        "",
+        "All extracted, tran testbench.",
         "",
         "## Model spectrum",
         "",
@@ -395,16 +412,25 @@ def write(signoff, drift_folder, out):
         f" (signoff/jordac_array.toml, {array_report['verdict']}) checks DRC"
         f" ({array_report['checks']['drc']['status']}) and LVS ({array_report['checks']['lvs']['status']}) on"
         f" it, and its area is {array_report['figures'].get('jordac_array.area_um2', float('nan')):.0f} um². The"
-        f" OTA (layout/jordac_ota.tcl, {blocks['jordac_ota']['verdict']}, "
-        f"{blocks['jordac_ota']['figures'].get('jordac_ota.area_um2', float('nan')):.0f} um²) and the bias"
-        f" (layout/jordac_bias.tcl, {blocks['jordac_bias']['verdict']}, "
-        f"{blocks['jordac_bias']['figures'].get('jordac_bias.area_um2', float('nan')):.0f} um²) are drawn too,"
-        " each with DRC, LVS and its own row in its configuration. The element cells and the clock generator"
-        " are not drawn yet, and their configurations hold the project's own rows on their schematics.",
+        " OTA, the bias, the element cell and the clock generator are drawn too, each by its own script with"
+        " DRC, LVS and its own rows in its own configuration:",
+        "",
+        "| block | script | verdict | area (um²) |",
+        "|---|---|---|---|",
+    ] + [f"| {name} | layout/{name}.tcl | {blocks[name]['verdict']} | "
+         f"{blocks[name]['figures'].get(f'{name}.area_um2', float('nan')):.0f} |"
+         for name in ("jordac_ota", "jordac_bias", "jordac_element", "jordac_clkgen")] + [
+        "",
+        "The element cell is placed 36 times. The routes between blocks and the reset paths are not drawn,"
+        " and cells/jordac.spice carries their estimates.",
         "",
         "![drawn array](array_layout.png)",
         "",
         "![drawn OTA](ota_layout.png)",
+        "",
+        "![drawn element cell](element_layout.png)",
+        "",
+        "![drawn clock generator](clkgen_layout.png)",
         "",
         "## Drift and reset interval",
         "",
@@ -476,8 +502,9 @@ def drift_text(rows, interval, date):
         "difference between the sides moves the differential output. The kit has no leakage mismatch, so a",
         "symmetric schematic shows no drift, and the figures here are an analysis with a stated mismatch of",
         f"{drift.MISMATCH:.0%} between the sides. The drift testbench measures the leakage into one VG node",
-        f"held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run {date}, extracted array, OTA",
-        "and bias). Nearly all of it comes from the n+ drain of the reset gate in the feedback",
+        f"held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run {date}, extracted array and",
+        "OTA, the feedback network's reset gates on their schematic, ideal bias currents). Nearly all of it",
+        "comes from the n+ drain of the reset gate in the feedback",
         "network. A held full-scale code adds the difference between the two reset gates at their two output",
         "levels.",
         "",

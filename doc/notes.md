@@ -446,6 +446,58 @@ signoff/jordac_ota.toml`, both on commit 54c999a, 2026-12-20):
   The locked corners' testbenches all leave the dead state and the loop crossings all pass. It stays
   in `signoff/pending` (ota_dead_state) for the detector's redesign.
 
+## Start-up detector
+
+The old detector compared the split of the CMFB tail with a fixed current, so its trip spread from
+0.64 of the tail at ff_hot to 0.83 at ss_cold. The new one compares the output common mode (SENSE)
+with a tap of VCM on a PMOS pair, and the sense side's drain lifts the tap while it conducts, so the
+comparator snaps and has hysteresis. KICK rises to VDD in the dead state.
+
+- **Where the core starts by itself.** With VG and the outputs forced together and the kick
+  devices removed, the input pair takes the first stage away from its loads between 0.50 V and
+  0.55 V at tt, ss_cold and ff_hot (schematic, kick testbench's cells). The detector must hold the
+  kick until the common mode is above that, and trip well below the running 0.78 V to 0.80 V.
+- **NMOS comparator, first attempt.** An lvt NMOS pair compared SENSE with 0.7 VCM, and an NMOS
+  switch on KICK shorted part of the divider for hysteresis. The kick testbench passed at every
+  corner, with the bias cell's 7.4 uA at ss_cold. In the ota testbench, with ideal 10 uA sources,
+  the pair's tail had about 40 mV left under a 0.56 V gate, KICK reached only 0.77 V, too low to
+  close the switch, and the kick loop held the open-loop copy half started at 0.53 V of common mode
+  with the input pair starved (tail 0.02 V). A linear equilibrium of the kick loop below the point
+  where the core starts by itself is the failure to avoid.
+- **PMOS pair, second attempt.** A PMOS pair (W = 2 um) has headroom with SENSE at 0 V, and its sense
+  side's drain on the tap gives hysteresis without a switch. At 0.75 uA a side it sat in moderate
+  inversion, the loop gain of the snap stayed under one, and trip and release met at 0.646 V (tt).
+- **Wide pair, third attempt.** At W = 10 um the pair snaps, but with the tap at 0.7 VCM the positive
+  feedback moved the falling trip to 0.711 V at tt, 76 mV under the running common mode.
+- **Taken.** The tap is 6/11 of VCM (0.436 V) through 280 kOhm, the tail 1.5 uA. The kick testbench
+  without mismatch trips at 0.58 / 0.61 / 0.64 V and releases at 0.65 / 0.72 / 0.82 V of common
+  mode (ss_cold / tt / ff_hot, schematic), and a running KICK sits at 19 to 36 mV. The release at
+  ff_hot lies above VCM, which is harmless: a kick lifts the common mode past it, and the CMFB then
+  brings it back above the falling trip.
+- **Mismatch draws.** `make kick` on the design of commit d9b0b8f (2026-12-20, schematic OTA and
+  bias, 20 draws a corner, 2,226 CPU seconds in all):
+
+  | corner | KICK running, worst | running margin in KICK | running margin in output CM | trip (V of CM) | release (V of CM) | margin from the dead state | start from dead, slowest |
+  |---|---|---|---|---|---|---|---|
+  | tt | 28.7 mV | 0.271 V | 139 mV | 0.596 to 0.623 | 0.685 to 0.772 | 1.49 V | 1.32 us |
+  | ss_cold | 21.8 mV | 0.278 V | 156 mV | 0.571 to 0.600 | 0.617 to 0.687 | 1.32 V | 0.89 us |
+  | ff_hot | 39.1 mV | 0.261 V | 122 mV | 0.626 to 0.652 | 0.774 to 0.867 | 1.67 V | 0.62 us |
+
+  The trip is KICK at 0.3 V, so every draw keeps KICK at least 0.26 V under it while running, and
+  the lowest release (0.617 V at ss_cold) stays above the 0.55 V where the core starts by itself.
+  The old detector's worst draw tripped 64 mV under VCM.
+- **Other testbenches.** The ota testbench, whose open-loop copies sat dead at ss_cold, now runs
+  them at 206 uA with KICK at 21 mV (extracted OTA, ideal 10 uA sources). At the crossings it
+  finishes at ss_rc_low, ff_low_vdd and sf_cold, where it did not before, and still runs past 30
+  minutes at ss_high_vdd, in its transients after the open-loop copies have started. tran at ff_hot
+  gives a kick peak of 64 mV after PARK falls, against 164 mV with the old detector.
+- **Kick testbench.** The forced copy first ramped down from VCM, which lies inside the hysteresis at
+  ff_hot, so 11 of 20 draws started with the detector on and found no trip. The ramp now starts at
+  1.2 V.
+- **Start-up row.** startup_draws first read the largest distance of VG and the outputs from VCM,
+  which holds the OTA's offset in reset (11 to 30 mV over two draws at ss_cold). The row reads the
+  common modes, which a dead core leaves near 0 V.
+
 ## Drawn bias
 
 layout/jordac_bias.tcl places an NMOS row (dummy, MN1, MN2, M2A, M2B, M1, M2C, M2D, MN3, MN4,
@@ -471,3 +523,46 @@ the NMOS row.
   testbench (schematic / extracted, `signoff sim ... --schematic` and `signoff run
   signoff/jordac_bias.toml`, 2026-12-20): 0.363 / 0.435 us at tt, 0.669 / 0.756 us at ss_cold,
   0.337 / 0.398 us at ff_hot.
+
+## Drawn clock generator
+
+layout/jordac_clkgen.tcl puts the input buffer on the axis, phase 1 to its left and phase 2 as its
+mirror image, each in two tiers: the NAND gate, the driver and delay stages A to C run outward below,
+and stages D and E run back inward above, so each feedback net ends near the axis. Every device is
+one finger in its own tap ring.
+
+- **Wiring on the slow nodes.** The first layout, in one tier (92 x 10.5 um), passed DRC and LVS but
+  gave a gap of 7.44 ns at tt and 11.11 ns at ss_cold. The slow nodes D?B and D?D fall through long
+  gates into little more than the next gate, so their 3.3 fF of wiring each nearly doubled their
+  fall. Pulling the rows together (1.71 fF on those nodes) gave 9.39 ns, and folding into two tiers,
+  which cut the feedback wiring from 8.1 fF to 4.6 fF, gave 9.04 ns at ss_cold.
+- **Centring the gaps.** Against the 2 ns to 10 ns of the rows, 9.04 ns at ss_cold left 1 ns. The slow
+  delay gates went from L = 12 um to L = 10 um in the schematic and the script, which gives 4.03 ns
+  at ff_hot and 7.43 ns at ss_cold on the extracted cell.
+- **DRC on the way.** Unused gate contacts failed met1 minimum area, the p-tap met the n-well
+  (well gap from 0.31 to 0.36 um), and met1 and met2 notches at vias needed their tracks moved.
+
+## Review repairs of the drift, array and model testbenches
+
+- **Drift read the wrong CF.** The drift testbench read CF at jordac_fb's ammeter after CF had moved
+  into the array, so it read the off reset gate (1.29e-07 pF), and one ac run with three drives put CF
+  into the unit and bridge-share figures. Each figure now has its own ac run through the array's VG
+  ammeter, and drift.py stops on a CF outside 30 to 50 units. The reset interval is 30 ms at 85 C and
+  3.7 s at 37 C (ff_hot), against 2.8e-07 s published before.
+- **Guard below the bridge.** A full-plate met3 guard in the empty site below the bridge added
+  0.146 fF of Cp, because the capm edges of the bridge and of the LSB unit below fringe onto it. A
+  1 um strip in the middle of the site adds 0.004 to 0.028 fF.
+- **Narrowing the bridge's tab.** Narrowing the whole LSB tab over the empty site cut Cp by 0.048 fF
+  but also the bridge's coupling to VG by 0.029 fF, +0.017 LSB at ff_hot, because Cc weighs about 30
+  times more than Cp. The tab keeps its full width over its last 1.6 um.
+- **Shielding the stray feed.** The guard removes 0.045 fF from VG to the bit-4 feed, which had
+  masked part of the LSB section's lightness from Cp, so array_major_carry_dnl rose by about 0.03 LSB
+  at every corner (0.254 LSB at ff_hot). The coupling sat 7.8 um away, at the edge of the
+  extractor's 8 um coupling range, so it was not a figure to rely on, and the guard stays.
+- **Double step in the model.** model_step.sp released reset with the plates at code 0, so code 1023
+  was a double full-scale step. With the plates on VCM through reset the slew at tt moved from
+  41.3 V/us to 42.6 V/us (model testbench, extracted array, OTA and bias).
+- **VG capacitance.** c_vg now adds what VG carries to ground and to quiet nets (an ac run of the
+  extracted array with every plate and output held) and the OTA's input capacitance at 1 MHz (the
+  model's ac run of the extracted OTA): 0.096 pF and 0.129 pF at tt, 5.6% of the node.
+
