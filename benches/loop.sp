@@ -193,6 +193,7 @@ VTIA tia 0 0.9
 .nodeset v(xota.loadbias)={vdd - 0.72 + 0.55*(vdd - 1.8)}
 .nodeset v(xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xota.sense)={vcm}
 .nodeset v(xota.tailp)=0.27 v(xota.tailn)=0.27 v(xota.vcasn)=0.99 v(xota.kick)=0
+.nodeset v(xota.trip)={6*vcm/11}
 .nodeset v(xth5.one_p)={rst_level} v(xth6.one_p)={rst_level} v(xth8.one_p)={rst_level} v(xth9.one_p)={rst_level} v(xth10.one_p)={rst_level} v(xth12.one_p)={rst_level} v(xth14.one_p)={rst_level} v(xth15.one_p)={rst_level}
 .nodeset v(xth16.one_p)={rst_level} v(xth17.one_p)={rst_level} v(xth18.one_p)={rst_level} v(xth20.one_p)={rst_level} v(xth21.one_p)={rst_level} v(xth22.one_p)={rst_level} v(xth24.one_p)={rst_level} v(xth25.one_p)={rst_level}
 .nodeset v(xth0.one_p)={vdd} v(xth1.one_p)={vdd} v(xth2.one_p)={vdd} v(xth3.one_p)={vdd} v(xth4.one_p)={vdd} v(xth7.one_p)={vdd} v(xth11.one_p)={vdd} v(xth13.one_p)={vdd}

@@ -106,6 +106,14 @@ CTIAN tian 0 2p
 
 .options itl1=500 $ the operating point of the noise analysis needs more iterations than the default
 
+* The nodesets start the bias and OTA near their running solution, as in the loop testbench, with
+* the start-up detector off.
+.nodeset v(vgp)={vcm} v(vgn)={vcm} v(outp)={vcm} v(outn)={vcm}
+.nodeset v(ibn)=0.63 v(ibp)={vdd - 0.72 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.stagep)={vdd - 0.7 + 0.55*(vdd - 1.8)} v(xota.stagen)={vdd - 0.7 + 0.55*(vdd - 1.8)}
+.nodeset v(xota.cmgate)={vdd - 0.77 + 0.5*(vdd - 1.8)} v(xota.cmref)={vdd - 0.77 + 0.3*(vdd - 1.8)} v(xota.sense)={vcm}
+.nodeset v(xota.tailp)=0.27 v(xota.tailn)=0.27 v(xota.kick)=0 v(xota.trip)={6*vcm/11}
+
 .control
 set num_threads=1
 

@@ -141,13 +141,13 @@ below its own error floor.
 
 | block | file | what it contains | view in the testbenches |
 |---|---|---|---|
-| jordac_element | cells/jordac_element.spice | six transmission gates and a 20-device break-before-make driver, one per element | schematic, its own configuration set up |
+| jordac_element | cells/jordac_element.spice, layout/jordac_element.tcl | six transmission gates and a 20-device break-before-make driver, one per element | drawn and extracted, placed 36 times |
 | jordac_array | cells/jordac_array.spice, layout/jordac_array.tcl | 2 × 63 cap_mim_m3_1 units, the bridges, the LSB-node reset switches to VCM, and 2 × 40 feedback units CF | drawn and extracted |
 | jordac_fb | cells/jordac_fb.spice | the two reset paths across CF (res_high_po and an lvt gate) | schematic |
-| jordac_ota | cells/jordac_ota.spice, layout/jordac_ota.tcl | lvt input pair with split tail, lvt PMOS second stage, cascoded sink, CMFB, start-up path | drawn and extracted |
+| jordac_ota | cells/jordac_ota.spice, layout/jordac_ota.tcl | lvt input pair with split tail, lvt PMOS second stage, cascoded sink, CMFB, start-up detector | drawn and extracted |
 | jordac_bias | cells/jordac_bias.spice, layout/jordac_bias.tcl | beta multiplier on res_high_po with its start-up, 10 uA into each OTA termination | drawn and extracted |
-| jordac_clkgen | cells/jordac_clkgen.spice | cross-coupled NAND non-overlap generator with NMOS-delay feedback | schematic, its own configuration set up |
-| jordac | cells/jordac.spice | top level that the testbenches include, with the PARKB and RSTAB inverters and the wire estimates of the routes between blocks | schematic |
+| jordac_clkgen | cells/jordac_clkgen.spice, layout/jordac_clkgen.tcl | cross-coupled NAND non-overlap generator with NMOS-delay feedback | drawn and extracted |
+| jordac | cells/jordac.spice | top level that the testbenches include, with the PARKB and RSTAB inverters and the wire estimates of the routes between blocks (20 fF on every plate, the longest plate route) | schematic |
 | jordac_logic | rtl/jordac_logic.sv | code register, thermometer decoder in the array's switching order, output register, reset sequencer | RTL |
 | jordac_model | rtl/jordac_model.sv | real-number model of the core around jordac_logic, for the spectrum and the model rows | model |
 
@@ -158,11 +158,13 @@ decoder applies the order: after every pair of steps the switched units have the
 Each block has one sign-off configuration in signoff/. jordac (kind models) holds every row of the
 specification on the whole circuit. jordac_array, jordac_ota and jordac_bias (kind analog) each hold
 one locked row on that drawn block alone, with DRC and LVS. jordac_element and jordac_clkgen (kind
-analog) include their locked files, which give only the corners, and hold the project's own rows:
-no overlap between an element's gates (element_break_before_make, moved there from jordac) and the
-smaller and larger gap between PH1 and PH2, 2 ns to 10 ns. Those two blocks are not drawn yet, so
-their rows are held on their schematics and stay in `signoff/pending`. The testbenches read every
-drawn block only at its ports and named nets, which its layout labels on metal.
+analog) include their locked files, which give only the corners, because no row of the
+specification can see either block alone. They hold the project's own rows on their extracted
+cells: no overlap between an element's gates (element_break_before_make, moved there from jordac),
+the shortest break at least 0.2 ns, the 16-unit plate settled within 20 ns with the longest plate
+route's 20 fF, and the smaller and larger gap between PH1 and PH2 within 2 ns to 10 ns. The
+testbenches read every drawn block only at its ports and named nets, which its layout labels on
+metal.
 
 ## Drawn blocks
 
@@ -231,8 +233,8 @@ which the model takes. With drawn units on both sides of the ratio, function_spa
 layout/jordac_ota.tcl places the OTA in three transistor rows under a row of resistors and MIM
 units. Each net leaves its devices on met2 into the channel between two rows, runs along it on met3,
 and joins the other rows through one met4 column on the left. Every port and the inner nets that
-testbenches read or set (TAILP, TAILN, KICK, STAGEP, STAGEN, LOADBIAS, CMGATE, CMREF, SENSE and
-VCASN) are labelled on met4.
+testbenches read or set (TAILP, TAILN, KICK, STAGEP, STAGEN, LOADBIAS, CMGATE, CMREF, SENSE, VCASN
+and TRIP) are labelled on met4.
 
 ![drawn OTA, resistors and MIM units on top](doc/ota_layout.png)
 
@@ -249,6 +251,12 @@ VCASN) are labelled on met4.
   cap_mim_m3_1.
 - Extraction adds about 1.07 pF of wiring. It costs the differential loop about 1 degree and the
   common-mode loop 7 to 8 degrees at every corner (design notes).
+- The start-up detector compares the output common mode (SENSE) with 6/11 of VCM on a PMOS pair of
+  W = 10 um. The sense side's drain lifts the tap by about 0.3 V while it conducts, so the
+  comparator snaps with hysteresis, and KICK rises to VDD from the dead state. Over 20 mismatch
+  draws at each of tt, ss_cold and ff_hot it trips 122 mV to 156 mV of common mode under the running
+  level at worst, keeps KICK under 40 mV while running, and releases at 0.62 V or above, where the
+  core starts by itself (`make kick`, design notes, Start-up detector).
 
 ### Bias
 
@@ -257,6 +265,31 @@ dummy), so that M1, the four M2 units and the IBP mirror share one centre, and a
 MP1, MP2, M3, M4, MP3, MP4, dummy). The start-up devices sit on the left and the res_high_po_0p69
 resistor, folded into a snake of four 14.36 um segments (extracted l = 58.01 against 58), beside the
 NMOS row. IBN, IBP, VDD and VSS and the inner nets VN, VP and VR are labelled on met2.
+
+### Element cell
+
+layout/jordac_element.tcl draws the cell once, 11.0 x 34.0 um, and the top level places it 36
+times. Each reference has one row, its NMOS and PMOS side by side, with the P plate's column on the
+left and the N plate's column as its mirror, and the driver in two stacks between them. Every
+schematic device is one finger, so the extracted cell keeps its 32 devices: the element cells are
+about three quarters of the transistors in tran and dnl, and folded fingers would cost about 45 CPU
+minutes. VREFP, VREFN and VCM cross the cell on met4 wide enough for the 16-unit plate's charge, so
+cells abut along them, and VDD and VSS are full-width met1 rails. BOTP and BOTN leave through the top
+edge on met3. The ports and the six gate nets (one_p, one_n, zero_p, zero_n, park_p, park_n) are
+labelled on metal. Extraction adds 121 fF of wiring, 11 fF of it on each plate.
+
+![drawn element cell](doc/element_layout.png)
+
+### Clock generator
+
+layout/jordac_clkgen.tcl puts the input buffer on the axis, phase 1 to its left and phase 2 as its
+mirror image, so that the two gaps match to 14 ps on the extracted cell. Each half runs in two
+tiers, the NAND gate, driver and first three delay stages outward below and the last two back
+inward above, so each feedback net ends near the axis. Wiring on the slow delay nodes lengthens the
+gap by about 40%, so the slow delay gates are L = 10 um, which centres the extracted gaps at 4.0 ns
+to 7.4 ns.
+
+![drawn clock generator](doc/clkgen_layout.png)
 
 ### Sign-off of the drawn blocks
 
@@ -270,10 +303,13 @@ the model testbench simulate it extracted.
 | jordac_array | signoff/jordac_array.toml | array_major_carry_dnl | array, the extracted array alone | 27,999 um2 |
 | jordac_ota | signoff/jordac_ota.toml | ota_block_phase_margin | loop, with only the OTA extracted | 44,428 um2 |
 | jordac_bias | signoff/jordac_bias.toml | bias_block_startup | bias, two extracted biases on 1 us and 100 us ramps | 1,653 um2 |
+| jordac_element | signoff/jordac_element.toml | element_break_before_make, element_break_min, element_plate_settling (the project's own) | element, on the extracted cell | 383 um2 |
+| jordac_clkgen | signoff/jordac_clkgen.toml | clkgen_gap_min, clkgen_gap_max (the project's own) | clkgen, on the extracted cell | 626 um2 |
 
-tests/test_drawn.py, tests/test_drawn_ota.py and tests/test_drawn_bias.py trace VSS through each GDS
-on metal and vias alone and fail on a second net or a substrate tap that metal does not reach, and
-check that every port is labelled.
+tests/test_drawn.py and the tests of the OTA, bias, element cell and clock generator trace VSS
+through each GDS on metal and vias alone and fail on a second net or a substrate tap that metal does
+not reach, and check that every port is labelled. The element's test also checks the six gate
+labels and the 11 um width, and the clock generator's that its two halves mirror device by device.
 
 ## Set-up
 
@@ -290,7 +326,8 @@ among them, to trace the drawn layout in the tests) runs the measurements and th
 ```
 make tran       # whole circuit at tt; CORNER=ss VDD=1.62 TEMP=-20 selects another corner
 make test       # measurement, floorplan and drawn-layout tests
-make layout     # the drawn array with CF, the OTA and the bias, build/layout/*.gds
+make layout     # every drawn block, build/layout/*.gds
+make kick       # the start-up detector over 20 mismatch draws at tt, ss_cold and ff_hot
 make extract    # the array's extracted netlist and parasitic figures
 make model      # the model testbench at one corner (CORNER=ss or ff for the others)
 make logic      # the logic testbench and reset test
@@ -301,9 +338,7 @@ make datasheet  # doc/datasheet.md and its plots from the last signoff run
 ```
 
 Other targets: `make dnl loop startup noise ota element clkgen array drift`, `make signoff` and
-`make crossings`. `signoff sim signoff/jordac.toml kick --corner tt --schematic` sweeps the output
-common mode and prints where the OTA's start-up path trips; it reads device currents, so it needs
-the schematic. tran and dnl simulate the drawn blocks extracted, and `EXTRACTED=0` holds them to their
+`make crossings`. tran and dnl simulate the drawn blocks extracted, and `EXTRACTED=0` holds them to their
 schematics; `make dnl CORNER=ff EXTRACTED=1` is the specification's run. `make datasheet` reads
 build/signoff, so it follows a `make signoff` or a `.ci/run`, and runs `make drift` first.
 `.ci/run` installs the Python
@@ -315,22 +350,22 @@ time of every testbench run.
 
 | bench | what it runs | figures |
 |---|---|---|
-| tran | whole circuit, logic in d_cosim, a clock-buffer input on each phase: reset, full-scale step up and down held two periods each, codes 508 to 515; void if the OTA's start-up kick rises above 0.2 V after PARK falls | settle_ns, level_error_lsb, fs_span_v, idd_ua (the larger of idd_codes_ua and idd_full_ua), hold_error_lsb, kick_mv |
+| tran | whole circuit, logic in d_cosim, a clock-buffer input on each phase: reset, full-scale step up and down held two periods each, codes 508 to 515; void if the OTA's start-up kick rises above 0.2 V after PARK falls | settle_ns, level_error_lsb, fs_span_v, idd_ua (the larger of idd_codes_ua and idd_full_ua), hold_error_lsb, kick_mv, and the peak (mV) and area (pV s) of the wrong-way glitch of both full-scale steps and the 511 to 512 carry |
 | dnl | core without logic: 500 ns baseline after PARK falls, then each element switched on, 250 ns a step; the same kick check in every sample | major_carry_dnl_lsb, worst_dnl_lsb, worst_inl_lsb, offset_mv, step_residual_lsb, kick_mv |
 | loop | OTA, array and feedback paths, element cells at code 512, running and then in reset with PARK and RSTA high, double injection; the OTA and bias on their own supplies; void unless VG sits at VCM, the tail nets sit above 100 mV and the OTA draws 80% of its design share | dm_pm_deg, cm_pm_deg, ugf_mhz, dc_gain_db, step_overshoot_pct |
 | startup | three whole cores in reset: on 1 us and 100 us ramps, and on a 1 us ramp with the references 10 us behind; the bias read at the IBN and IBP nets through a replica of one termination behind a unity VCVS | bias_start_us, slow_start_us, half_slow_us, core_error_mv |
-| element | a one-unit and a sixteen-unit element through six switching events | overlap_ns, break_min_ns, settle16_ns |
-| array | the extracted array alone, each element stepped through 500 Ohm, charge into VG held at VCM, then both outputs stepped by 0.5 V | major_carry_dnl_lsb, lsb_section_lsb, thermo_spread_lsb, cfp_ff, cfn_ff |
+| startup_draws | one whole core in reset on the 100 us ramp, three mismatch draws at ss_cold | cm_error_mv (the output and VG common modes against VCM), alive_us |
+| array | the extracted array alone, each element stepped through 500 Ohm, charge into VG held at VCM, then OUTP stepped up and OUTN down by 0.5 V | major_carry_dnl_lsb, lsb_section_lsb, thermo_spread_lsb, cfp_ff, cfn_ff |
 | noise | .noise of the running core, 100 Hz to 500 kHz (an estimate), and the noise of jordac_fb's reset resistor as a check that poly resistors make noise | out_noise_lsb |
-| model | command: the array alone for the charge weights and CF, the OTA's transfer from a slow sweep, its unity-gain frequency and slew with the array and CF as load; then the model in Icarus (a code ramp, 8,192 samples of a 409-cycle tone and the 256-code multi-tone record) and one transistor dnl record | sfdr_dbc, ideal_sfdr_dbc, error_spur_dbc, sndr_db, dnl_agreement_lsb, model_major_carry_dnl_lsb, multitone_spur_dbc, multitone_ideal_spur_dbc, multitone_gain_error_db, multitone_phase_error_deg, ugf_mhz, slew_v_per_us, gain_mid_db, gain_edge_db, cf_pf |
+| model | command: the array alone for the charge weights and CF, the OTA's transfer from a slow sweep, its unity-gain frequency, input capacitance and slew with the array and CF as load, VG's whole capacitance from an ac run of the array; then the model in Icarus (a code ramp, 8,192 samples of a 409-cycle tone and the 256-code multi-tone record) and one transistor dnl record | sfdr_dbc, ideal_sfdr_dbc, error_spur_dbc, sndr_db, dnl_agreement_lsb, model_major_carry_dnl_lsb, multitone_spur_dbc, multitone_ideal_spur_dbc, multitone_gain_error_db, multitone_phase_error_deg, ugf_mhz, slew_v_per_us, gain_mid_db, gain_edge_db, cf_pf, c_vg_pf, ota_cin_pf |
 | ota (jordac_ota) | the loop testbench, with only the OTA listed in its configuration, so the OTA is extracted and the blocks around it are schematics | dm_pm_deg |
 | bias (jordac_bias) | two extracted biases, each feeding an OTA held in reset, on 1 us and 100 us ramps, read as in startup | bias_start_us |
-| element (jordac_element) | the element testbench on the element's schematic | overlap_ns |
+| element (jordac_element) | the extracted cell: a one-unit and a sixteen-unit element through eight switching events, PARK rising as D falls among them, each 16-unit plate loaded with the longest route's 20 fF | overlap_ns, break_min_ns, settle16_ns |
 | clkgen (jordac_clkgen) | the clock generator at 1 MHz into two logic buffers | gap_min_ns, gap_max_ns |
 | multitone | command, outside CI: the model's parameters and the multi-tone record on the model, then the same 256 codes on the transistor core in eight segments run side by side | the model's and the transistors' multi-tone figures, their error bin by bin |
 | logic | command: self-checking Icarus testbench of jordac_logic against its reference model, and the reset test | failures, unknown_outputs |
 | flow | command: jordac_logic through the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate, then OpenSTA one corner at a time | setup_slack_ns, hold_slack_ns, violations |
-| ota, kick, drift | block testbenches, not run by `signoff run` | gain, GBW, slew, start-up; the kick's trip point; leakage into VG |
+| ota, kick, drift | block testbenches, not run by `signoff run` | gain, GBW, slew, start-up; the start-up detector from the dead state, running, and its trip and release in volts of common mode (`make kick`); leakage into VG |
 
 The real-number model is rtl/jordac_model.sv. It instantiates jordac_logic, so the registers and
 the switching order are the chip's, and computes each held output from the element charges over CF,
