@@ -314,6 +314,8 @@ def write(signoff, drift_folder, out):
                                                    for c in CORNERS) + " | model |",
         "| CF per side, wiring included (pF) | " + " | ".join(figure(c, "model", "cf_pf") for c in CORNERS)
         + " | extracted array, array testbench |",
+        "| VG node, all of it: CF, array, wiring and the OTA's input (pF) | " + " | ".join(
+            figure(c, "model", "c_vg_pf") for c in CORNERS) + " | extracted array and OTA, model testbench |",
         "| start-up kick after PARK falls, peak (mV) | " + " | ".join(figure(c, "tran", "kick_mv") for c in CORNERS)
         + " | extracted, void above 200 mV |",
         "| bias at 95% on the 100 us ramp, from its start (us) | " + " | ".join(
@@ -349,7 +351,7 @@ def write(signoff, drift_folder, out):
         "| step | tt | ss_cold | ff_hot |",
         "|---|---|---|---|",
     ] + [f"| {label}, peak (mV) / area (pV s) | " + " | ".join(
-        f"{figure(c, 'tran', f'glitch_{name}_mv')} / {figure(c, 'tran', f'glitch_{name}_pvs')}" for c in CORNERS) + " |"
+        f"{figure(c, 'tran', f'glitch_{name}_mv')} / {figure(c, 'tran', f'glitch_{name}_pvs', 4)}" for c in CORNERS) + " |"
         for name, label in (("up", "full scale up, 0 to 1023"), ("down", "full scale down, 1023 to 0"),
                             ("carry", "midscale carry, 511 to 512"))] + [
         "",
