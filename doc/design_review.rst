@@ -348,9 +348,11 @@ cell and the clock generator by hand calculation (rows 39 to 43).
        with KICK at 121 mV while running.
      - serious
      - A new detector compares the output common mode with a tap of VCM on a PMOS pair whose sense
-       side lifts the tap, so it snaps with hysteresis. KICK sits at 19 to 36 mV while running, the
-       trip is 0.15 to 0.2 V of common mode under the running level, and KICK reaches VDD from the
-       dead state (design notes, Start-up detector).
+       side lifts the tap, so it snaps with hysteresis. Over 20 draws at each of tt, ss_cold and
+       ff_hot KICK stays under 40 mV while running (0.26 V under its trip at worst), the trip lies at
+       least 122 mV of common mode under the running level, and KICK reaches VDD from the dead state
+       (design notes, Start-up detector). In tran KICK peaks at 64 mV after PARK falls at ff_hot,
+       against 164 mV before.
      - ``make kick`` (three corners, 20 draws each, recorded in the design notes); tran and dnl void
        a run where KICK rises above 0.2 V after PARK falls.
    * - 34
@@ -401,7 +403,7 @@ cell and the clock generator by hand calculation (rows 39 to 43).
        would push ss_cold past a share of 1.0.
      - serious
      - The detector senses the output common mode against a resistor ratio with a matched pair, so
-       its trip spreads by about 60 mV of common mode across corners.
+       its trip spreads over 0.57 V to 0.65 V of common mode across corners and 20 draws each.
      - ``make kick``; startup_draws, three draws at ss_cold on the 100 us ramp, in jordac.
    * - 41
      - Fingers would add about 56 CPU minutes to CI.

@@ -24,70 +24,93 @@ ground.
 
 ## Results
 
-All figures below come from the clean clone's `.ci/run` on commit d5a272c (2026-12-20), which runs
-`signoff run` on the six configurations in signoff/. jordac, jordac_array, jordac_ota and
-jordac_bias ended SIGNOFF PASS, jordac_element and jordac_clkgen SIGNOFF OPEN with only their
-undrawn layouts pending. The capacitor array with its feedback capacitors, the OTA and the bias are
-drawn and simulated from their extracted netlists (capacitance only) in every testbench. The element
-cells, the clock generator and the reset paths are hand-written transistor netlists with junction
-areas and estimated wire loads. signoff labels the rows of the models configuration "on the
-schematic" because some blocks around the drawn ones are not drawn; the column "view" below says
+All figures below come from the clean clone's `.ci/run` on commit cd497c6 (2026-12-20), which runs
+`signoff run` on the six configurations in signoff/. All six ended SIGNOFF PASS. The capacitor
+array with its feedback capacitors, the OTA, the bias, the element cell and the clock generator are
+drawn and simulated from their extracted netlists (capacitance only) in every testbench. The reset
+paths and the top level are hand-written transistor netlists with junction areas, and the routes
+between blocks are wire estimates. signoff labels the rows of the models configuration "on the
+schematic" because the reset paths and the logic's cells are not drawn; the column "view" below says
 what was simulated. The worst corner is given; tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C,
 ff_hot 1.98 V and 85 C. The [datasheet](doc/datasheet.md) gives every row at every corner, with its
 plots.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| supply_current (tran.idd_ua) | ≤ 470 uA | 225.9 uA | tt | extracted array, OTA and bias | met |
-| fs_settling (tran.settle_ns) | ≤ 400 ns | 236.2 ns | ss_cold | extracted array, OTA and bias | met |
-| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.193 LSB | ff_hot | extracted array, OTA and bias | met |
-| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.590 V | tt | extracted array, OTA and bias | met |
-| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.229 LSB | ff_hot | extracted array, OTA and bias | met |
-| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.253 LSB | tt, sample 9 of 20 | extracted, kit mismatch on every device | met |
-| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 12.9 mV | tt, 20 samples | extracted, kit mismatch on every device | met |
-| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 75.9 deg | ff_hot | extracted array, OTA and bias | met |
-| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 70.1 deg | ff_hot | extracted array, OTA and bias | met |
-| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.61 us | ss_cold, 1 us ramp | extracted array, OTA and bias | met |
+| supply_current (tran.idd_ua) | ≤ 470 uA | 227.6 uA | tt | extracted blocks | met |
+| fs_settling (tran.settle_ns) | ≤ 400 ns | 237.6 ns | ss_cold | extracted blocks | met |
+| function_levels (tran.level_error_lsb) | ≤ 1 LSB | 0.227 LSB | ff_hot | extracted blocks | met |
+| function_span (tran.fs_span_v) | 1.52 V to 1.68 V | 1.590 V | tt | extracted blocks | met |
+| major_carry_dnl (dnl.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.262 LSB | ff_hot | extracted blocks | met |
+| mismatch_dnl (dnl.worst_dnl_lsb) | ≤ 0.8 LSB | 0.292 LSB | tt, sample 18 of 20 | extracted, kit mismatch on every device | met |
+| midscale_offset (dnl.offset_mv) | \|mean\| + 3 sigma ≤ 20 mV | 14.2 mV | tt, 20 samples | extracted, kit mismatch on every device | met |
+| ota_phase_margin (loop.dm_pm_deg) | ≥ 55 deg | 75.7 deg | ff_hot | extracted blocks | met |
+| cmfb_phase_margin (loop.cm_pm_deg) | ≥ 55 deg | 68.8 deg | ff_hot | extracted blocks | met |
+| bias_startup (startup.bias_start_us) | ≤ 10 us | 0.60 us | ss_cold, 1 us ramp | extracted blocks | met |
 | model_sfdr (model.sfdr_dbc) | ≥ 60 dBc | 81.7 dBc (ideal codes 81.9 dBc) | ff_hot | model, parameters from the extracted blocks | met |
 | model_sfdr_stretch (model.sfdr_dbc) | ≥ 66 dBc | 81.7 dBc | ff_hot | model | met |
-| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.0076 LSB | ff_hot | model against extracted | met |
-| output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted array, OTA and bias | met |
+| model_agreement (model.dnl_agreement_lsb) | ≤ 0.15 LSB | 0.0087 LSB | ff_hot | model against extracted | met |
+| output_noise, stretch (noise.out_noise_lsb) | ≤ 0.25 LSB rms | 0.056 LSB rms, a .noise estimate | ff_hot | extracted blocks | met |
 | logic_bench (logic.failures) | 0 | 0 | once | RTL in Icarus | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | once | RTL in Icarus | met |
 | flow_setup_slack (flow.setup_slack_ns) | ≥ 0 ns | 17.63 ns | slow corner | routed logic, sky130hd | met |
 | flow_hold_slack (flow.hold_slack_ns) | ≥ 0 ns | 0.285 ns | fast corner | routed logic, sky130hd | met |
 | flow_violations (flow.violations) | 0 | 0 | once | routed logic, sky130hd | met |
-| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.221 LSB | ff_hot | extracted array alone | met |
-| ota_block_phase_margin (ota.dm_pm_deg) | ≥ 55 deg | 76.7 deg | ff_hot | extracted OTA, schematic blocks around it | met |
-| bias_block_startup (bias.bias_start_us) | ≤ 10 us | 0.78 us | ss_cold, 1 us ramp | extracted bias | met |
-| element_break_before_make (element.overlap_ns), the project's own | 0 ns | 0 ns | every corner | element schematic | pending until the element is drawn |
-| clkgen_gap_min (clkgen.gap_min_ns), the project's own | ≥ 2 ns | 3.62 ns | ff_hot | clock generator schematic | pending until it is drawn |
-| clkgen_gap_max (clkgen.gap_max_ns), the project's own | ≤ 10 ns | 6.54 ns | ss_cold | clock generator schematic | pending until it is drawn |
+| startup_draws (startup_draws.cm_error_mv), the project's own | ≤ 100 mV | 28.2 mV | ss_cold, 3 draws | extracted blocks, kit mismatch | met |
+| array_major_carry_dnl (array.major_carry_dnl_lsb) | ≤ 0.5 LSB | 0.254 LSB | ff_hot | extracted array alone | met |
+| ota_block_phase_margin (ota.dm_pm_deg) | ≥ 55 deg | 76.4 deg | ff_hot | extracted OTA, schematic blocks around it | met |
+| bias_block_startup (bias.bias_start_us) | ≤ 10 us | 0.55 us | ss_cold, 1 us ramp | extracted bias | met |
+| element_break_before_make (element.overlap_ns), the project's own | 0 ns | 0 ns | every corner | extracted element cell | met |
+| element_break_min (element.break_min_ns), the project's own | ≥ 0.2 ns | 0.518 ns | ff_hot | extracted element cell | met |
+| element_plate_settling (element.settle16_ns), the project's own | ≤ 20 ns | 10.84 ns | ss_cold | extracted element cell, 20 fF route | met |
+| clkgen_gap_min (clkgen.gap_min_ns), the project's own | ≥ 2 ns | 4.03 ns | ff_hot | extracted clock generator | met |
+| clkgen_gap_max (clkgen.gap_max_ns), the project's own | ≤ 10 ns | 7.43 ns | ss_cold | extracted clock generator | met |
 
-supply_current holds the larger of two averages, over the codes 508 to 515 (225.4 uA) and over the
-whole sequence from the first code with both full-scale steps (225.9 uA). bias_startup times both
-supply ramps from VDD first reaching 1.62 V and takes the worse. The bias on the 100 us ramp is up
-before that point at every corner, so the row rests on the 1 us ramp, and the slow ramp's own
-figures are timed from its start: 95% of the bias current at 80.3 us (VDD 1.44 V) at tt and 87.7 us
-(1.42 V) at ss_cold, well before the supply stops rising at 100 us.
+"Extracted blocks" means the array with CF, the OTA, the bias, the 36 element cells and the clock
+generator, each from its own extracted netlist. supply_current holds the larger of two averages,
+over the codes 508 to 515 (226.7 uA) and over the whole sequence from the first code with both
+full-scale steps (227.6 uA). bias_startup times both supply ramps from VDD first reaching 1.62 V
+and takes the worse. The bias on the 100 us ramp is up before that point at every corner, so the row
+rests on the 1 us ramp, and the slow ramp's own figures are timed from its start: 95% of the bias
+current at 80.3 us (VDD 1.44 V) at tt and 87.7 us (1.42 V) at ss_cold, well before the supply stops
+rising at 100 us.
 
 Four planted faults are caught in the same run, each a patch that signoff applies to a copy: the
 Miller capacitors drawn at unit size in the OTA's schematic and layout script alike, which still
-pass LVS (ota_block_phase_margin 12.1 to 14.1 deg in the OTA's configuration), both halves of the
-element cell's VREFP gates cut to minimum width and a long channel (model_agreement fails at every
-corner, 20.7 LSB at ss_cold, because the 16-unit plate has not settled 250 ns after it switches
-while the array alone does not see it), a decoder that skips the last slot of the order
-(logic_bench), and a met5 bus across the LSB block in the layout (array_major_carry_dnl 0.555 LSB at
-ff_hot, caught there only).
+pass LVS (ota_block_phase_margin 12.1 to 14.1 deg in the OTA's configuration), the four VREFP gates of the
+element cell cut to W = 0.42 um and L = 4 um in its schematic and layout script alike, drawn in a
+band above the cell because they no longer fit its columns (model_agreement fails at every corner,
+0.77 LSB at ff_hot to 2.05 LSB at tt, because the 16-unit plate has not settled 250 ns after it switches while the array alone
+does not see it), a decoder that skips the last slot of the order (logic_bench), and a met5 bus
+across the LSB block in the layout (array_major_carry_dnl 0.588 LSB at ff_hot and 0.511 LSB at tt,
+though 0.447 LSB at ss_cold).
 
-The same run gives, at tt: settling of 166 ns (108 ns at ff_hot), major-carry DNL of 0.195 LSB with
-no mismatch, CF of 2.25 pF a side with its wiring (array testbench), and an OTA unity-gain frequency
-of 21.2 MHz with the array and CF as load (model testbench). The OTA's start-up kick peaks at 146 mV
-after PARK falls (164 mV at ff_hot, 115 mV at ss_cold), where a run is void above 200 mV. That is
-37 mV (tt) and 44 mV (ff_hot) more than before the OTA and bias were drawn, so the margin at ff_hot is
-now 36 mV (see the design notes). Most of the major-carry error is the LSB section coming out about 0.2 LSB light,
-the effect of the 9.96 fF of parasitic capacitance on each LSB node (see Drawn blocks). The model
-follows the transistors to 0.008 LSB at every major carry.
+The same run gives, at tt: settling of 166 ns (107 ns at ff_hot), major-carry DNL of 0.221 LSB with
+no mismatch, CF of 2.25 pF a side with its wiring (array testbench), VG's whole capacitance of
+4.26 pF with the OTA's input (model testbench), and an OTA unity-gain frequency of 21.1 MHz with the
+array and CF as load. Most of the major-carry error is the LSB section coming out about 0.2 LSB
+light, the effect of the 9.94 fF of parasitic capacitance on each LSB node (see Drawn blocks). The
+model follows the transistors to 0.009 LSB at every major carry.
+
+A step first moves the output the wrong way: the plates' jump on VG passes through CF before the
+OTA answers. tran gives the peak and the area of that excursion beyond the old level, on the
+differential output (extracted blocks):
+
+| step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full scale up, 0 to 1023 | 583 mV, 2312 pV s | 619 mV, 3376 pV s | 540 mV, 1800 pV s |
+| full scale down, 1023 to 0 | 601 mV, 2366 pV s | 640 mV, 3454 pV s | 549 mV, 1841 pV s |
+| midscale carry, 511 to 512 | 16.1 mV, 7.5 pV s | 21.7 mV, 23.3 pV s | 8.1 mV, 2.1 pV s |
+
+The OTA's start-up detector trips on the output common mode against a tap of VCM (see Drawn
+blocks). KICK peaks at 56 mV after PARK falls (64 mV at ff_hot, 49 mV at ss_cold), where a run is
+void above 200 mV, against 164 mV at ff_hot with the old detector. `make kick` runs it over 20
+mismatch draws at each of the three corners (design notes, Start-up detector).
+
+VG has no DC path while running, so junction leakage with a 10% mismatch between the sides drifts
+the differential output. The corrected drift testbench (`make drift`) gives a reset interval of
+3.7 s at 37 C and 30 ms at 85 C at ff_hot (datasheet, Drift and reset interval), so reset belongs
+in the receiver's idle time.
 
 A coherent tone quantised to 10 bits has spurs near -82 dBc even from a perfect DAC, so the model's
 SFDR (81.7 to 81.8 dBc) sits at the ideal codes' 81.9 dBc and says little about the circuit. What the
@@ -98,12 +121,11 @@ run before the OTA and bias were drawn) give 82.1 to 83.0 dBc against the ideal 
 with the same second harmonic.
 
 Two budgets of the architecture are not met and stay in `signoff/pending` with their best figures
-and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance (9.96 fF against
+and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance (9.94 fF against
 9 fF after five layouts), and the OTA's gain at the fs, 1.62 V, 85 C crossing (63.88 dB on the
 extracted OTA against 66 dB). The rows that they protect are met. A third item stands there too:
-fed from ideal 10 uA sources in the ota testbench, the OTA's open-loop copies stay in their dead
-state at ss_cold and at two slow crossings, where the start-up kick no longer turns on its
-pull-downs (design notes, Drawn OTA). Every testbench of the locked corners leaves the dead state.
+the ota testbench still runs past 30 minutes at the ss_high_vdd crossing, in its transients, though
+the new detector brought its open-loop copies out of the dead state there and at ss_cold.
 
 ## Multi-tone excitation
 
@@ -121,12 +143,12 @@ gain and offset, at the product bins, and each tone's gain and phase against the
 hold. The model testbench prints these figures at every corner. They are the project's own and gate
 nothing yet.
 
-| figure (model, parameters from the extracted blocks, CI run of d5a272c) | tt | ss_cold | ff_hot |
+| figure (model, parameters from the extracted blocks, CI run of cd497c6) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst error product over the smallest tone, multitone_spur_dbc (bin 54) | -77.1 dBc | -78.2 dBc | -75.8 dBc |
+| worst error product over the smallest tone, multitone_spur_dbc (bin 54) | -76.2 dBc | -77.4 dBc | -74.9 dBc |
 | ideal codes' worst bin off the tones, multitone_ideal_spur_dbc | -63.5 dBc | -63.5 dBc | -63.5 dBc |
-| worst tone gain error, multitone_gain_error_db | 0.0009 dB | 0.0008 dB | 0.0011 dB |
-| worst tone phase error, multitone_phase_error_deg | 0.0040 deg | 0.0035 deg | 0.0046 deg |
+| worst tone gain error, multitone_gain_error_db | 0.0011 dB | 0.0010 dB | 0.0013 dB |
+| worst tone phase error, multitone_phase_error_deg | 0.0057 deg | 0.0050 deg | 0.0065 deg |
 
 `make multitone` plays the same 256 codes on the transistor core at tt, outside CI, with the
 extracted array, OTA and bias, and compares its error with the model's at every tone and product
@@ -136,6 +158,9 @@ of commit 1726d67 (doc/multitone.md, 1,607 CPU seconds) gives -77.1 dBc at bin 5
 as on the model, tone errors of 0.0009 dB and 0.004 degrees on both, and a largest difference
 between the two errors of -103.5 dBc (bin 38), so the model carries the core's static error to well
 below its own error floor.
+Since that record, c_vg took in the OTA's input and VG's capacitance to quiet nets, and the bridge
+gained its guard, and the model's worst product moved by about 1 dB at every corner (table above).
+The transistor record has not been run again.
 
 ## Blocks
 
@@ -188,8 +213,9 @@ mirrors the P half into the N half and labels every port on metal in the top cel
 - The bridge sits above the block behind a row of dummies and is ringed by dummies. VG reaches its
   bottom plate on met2 under the ring dummy above it.
 - The LSB units join on met4 alone: each unit's tab runs on into the pad of the unit above it, and
-  one link in a row gap joins the columns. The guard site below the bridge is left empty, and a met4
-  tab crosses it to the bridge, so no met5 runs on the LSB node. Its reset switch lies under an empty
+  one link in a row gap joins the columns. The site below the bridge holds no unit but a grounded
+  met3 strip 3.6 um from both capm edges, and a met4 tab, narrowed to 0.5 um until its last 1.6 um,
+  crosses it to the bridge, so no met5 runs on the LSB node. Its reset switch lies under an empty
   site inside the block, so the node never leaves it.
 - Thermometer top plates reach VG through met5 straps over their columns to a bus above the ring.
   The right column of each pair is drawn mirrored, so that the two bottom-plate strips face each
@@ -206,24 +232,27 @@ mirrors the P half into the N half and labels every port on metal in the top cel
   tests/test_drawn.py traces VSS through the GDS on metal and vias alone and fails on a second net.
 
 `make extract` extracts the array through signoff (capacitance only) and prints the LSB node, feed
-and output figures, each read against the own-plate capacitance of a lone drawn unit (2.81 fF),
-which the layout script extracts in the same flat way. The LSB node's capacitance is the whole node,
-wiring and the reset transistor's drain junction. The table gives what `make extract` printed in
-the CI run above (extracted layout, commit a6225cf).
+and output figures. The feeds are read against the own-plate capacitance of a lone strapped unit
+(2.81 fF), and Cc against a lone unit drawn as the bridge is (2.80 fF), both of which the layout
+script extracts in the same flat way. The LSB node's capacitance is the whole node, wiring and the
+reset transistor's drain junction. The table gives what `make extract` printed in the CI run above
+(extracted layout).
 
 | figure (per side, worse side) | budget | extracted |
 |---|---|---|
-| Cp of the LSB node, wiring and junction (lsb_cp_ff) | ≤ 9 fF | 9.96 fF (9.75 fF wiring, 0.22 fF junction), unmet |
-| Cc from the LSB node to VG beyond a unit's own plates (lsb_cc_ff) | ≤ 0.15 fF | 0.006 fF |
+| Cp of the LSB node, wiring and junction (lsb_cp_ff) | ≤ 9 fF | 9.94 fF (9.72 fF wiring, 0.22 fF junction), unmet |
+| Cc from the LSB node to VG beyond the bridge's own plates (lsb_cc_ff) | ≤ 0.15 fF | 0.0003 fF |
 | worst thermometer feed to VG outside its own unit (thermo_feed_ff) | ≤ 0.15 fF | 0.105 fF |
-| five LSB feeds to VG, summed (lsb_feeds_ff) | ≤ 0.15 fF | 0.067 fF |
+| five LSB feeds to VG, summed (lsb_feeds_ff) | ≤ 0.15 fF | 0.022 fF |
 | output to the LSB node (out_lsb_ff) | ≤ 0.15 fF | 0 fF, beyond Magic's coupling range |
 
 The unmet budget is in `signoff/pending`; the rows that it protects, major_carry_dnl and
-array_major_carry_dnl, are met. The array's own configuration (signoff/jordac_array.toml, kind
+array_major_carry_dnl, are met. The guard below the bridge took the LSB feeds from 0.067 fF to
+0.022 fF and raised array_major_carry_dnl by about 0.03 LSB at every corner, because the coupling
+it removed had offset part of the LSB section's lightness (design notes). The array's own configuration (signoff/jordac_array.toml, kind
 analog) requires a clean DRC and an LVS match, and holds array_major_carry_dnl on the array alone:
 the array testbench steps each element's plates through 500 Ohm with VG held at VCM and both outputs
-held at VCM through 500 Ohm, and reads the charge into VG. It then steps both outputs by 0.5 V and
+held at VCM through 500 Ohm, and reads the charge into VG. It then steps OUTP up and OUTN down by 0.5 V and
 reads CF from the charge (2.25 pF at tt, 2.58 pF at ss_cold, 1.94 pF at ff_hot, wiring included),
 which the model takes. With drawn units on both sides of the ratio, function_span moved from
 1.600 V to 1.590 V at tt against the earlier CF estimate in jordac_fb.
@@ -377,24 +406,27 @@ not, and the error spectrum fits gain and offset to the ideal codes before it ta
 Every testbench prints `run_s`, the CPU time of its one-thread run, and `.ci/run` prints them all
 and their total. tran, dnl and startup solve with KLU; see the design notes for the side-by-side
 runs. ngspice reports its elapsed time, which exceeds the CPU time on a loaded machine; the model
-testbench reports the CPU time of its children. In the run above the testbenches took 145.4
-minutes by that count: tran 3 runs of 674 to 717 s, dnl 23 runs of 147 to 173 s, startup 3 of 296
-to 305 s, model 3 of 170 to 201 s, flow 183 s, loop 3 of 61 to 68 s, noise 3 of 27 to 89 s, the
-OTA's configuration 3 of 56 to 65 s, element 3 of 27 to 28 s, clkgen 3 of 8 to 13 s, the bias's
-3 of 6 to 7 s, the array 3 of 1 to 2 s, logic 2 s, and the four faults' reruns 12.6 minutes. The
-whole `.ci/run` took 27 minutes on 8 cores and 149.9 CPU minutes (user and system time of the
-script and its children), within the budget of 150 with no room to spare. Much of the rise from
-the 102 CPU minutes recorded before the OTA and bias were drawn is this machine: run side by side
-here, a dnl run at tt took 148.2 s on the design before them (576fffc) and 134.6 s on the drawn
-OTA and bias (1726d67), against 98 to 121 s in the earlier record. A second clean-clone run on
-e34fbb4, after the gain and offset fit was moved into one function and documents changed, gave the
-same figures and verdicts in 23.5 minutes, with 123.0 CPU minutes of testbench run_s and 127.4 CPU
-minutes for the script, on a quieter machine.
+testbench reports the CPU time of its children. In the run above the testbenches took 168.5
+minutes by that count: tran 3 runs of 684 to 755 s, dnl 23 runs of 150 to 172 s, startup 3 of 405
+to 486 s, model 3 of 174 to 205 s, flow 176 s, noise 3 of 20 to 186 s, loop 3 of 59 to 162 s,
+startup_draws 3 of about 53 s, the OTA's configuration 3 of 54 to 157 s, element 3 of 44 to 48 s,
+clkgen 3 of 11 to 14 s, the bias's 3 of about 8 s, the array 3 of about 2 s, logic 2 s, and the four
+faults' reruns 14.8 minutes. The whole `.ci/run` took about 35 minutes on 8 cores and 173.6 CPU
+minutes (user and system time of the script and its children). That is over the budget of 160 CPU
+minutes with the element cell and clock generator drawn, and stands in `signoff/pending`
+(ci_cpu_budget). The element cells and clock generator drawn cost little (tran and dnl took within
+4% of their earlier times). Most of the rise from the 145.4 minutes of the run before them (d5a272c,
+on a machine in the same state) is the new start-up detector: its snapping comparator costs the
+startup testbench about 45% more Newton iterations, and the operating points of loop, noise and the
+OTA's configuration need source stepping at tt and ff_hot (design notes, Start-up detector).  Between two
+clean-clone runs, the detector's tap as a nodeset in loop and noise took noise, loop and the OTA's
+configuration from 28.9 to 19.9 minutes, and a 100 ns step cap took startup_draws from 4.7 to 2.7.
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`). The ota and loop
 testbenches ran there once more with the drawn OTA and bias: the loop margins hold at all eight
-crossings (69.8 deg common mode at worst), and the ota testbench fails at fs_hot on gain and at four
-slow or low-supply crossings, where it did not finish.
+crossings (69.8 deg common mode at worst), and the ota testbench fails at fs_hot on gain. With the
+new start-up detector it now finishes at ss_rc_low, ff_low_vdd and sf_cold, and still runs past 30
+minutes at ss_high_vdd (design notes, Start-up detector).
 
 Design failures met on the way are in `doc/notes.md`, and the design review table is in
 `doc/design_review.rst`.

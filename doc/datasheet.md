@@ -12,7 +12,7 @@ top plates at virtual ground, so each output holds a code for a whole period and
 per sample follows the code change. The input register takes the code on PH1, the decoder turns the
 thermometer slots on in a common-centroid order, and the output register switches the array on PH2.
 
-Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of the six configurations in signoff/ on commit d5a272c, finished 2026-12-20 19:06 UTC, with verdicts PASS for jordac, PASS for jordac_array, PASS for jordac_ota, PASS for jordac_bias, OPEN for jordac_element, OPEN for jordac_clkgen.
+Every figure below names its view. Unless a line says otherwise it comes from the `signoff run` of the six configurations in signoff/ on commit cd497c6, finished 2026-12-20 23:26 UTC, with verdicts PASS for jordac, PASS for jordac_array, PASS for jordac_ota, PASS for jordac_bias, PASS for jordac_element, PASS for jordac_clkgen.
 
 ## Pins
 
@@ -44,52 +44,54 @@ Each row of the specification at the three corners of the sign-off (tt at 1.8 V 
 1.62 V and -20 C with high resistors and capacitors, ff_hot at 1.98 V and 85 C with low ones). The
 mismatch rows run 20 fixed-seed samples of the kit's capacitor and transistor mismatch at tt.
 "extracted" means the transistor-level core with the extracted capacitor array and its feedback
-capacitors, OTA and bias (capacitance only), and the element cells, clock generator and reset paths
-as hand-written schematics with junction areas and estimated wire loads. The rows of the element
-cell and the clock generator stay pending in their own configurations until those blocks are drawn,
-and are given here on their schematics.
+capacitors, OTA, bias, element cells and clock generator (capacitance only), the reset paths as
+hand-written schematics with junction areas, and the routes between blocks as estimated wire loads
+(each plate route as long as the longest, 20 fF).
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| supply_current | ≤ 470 uA | 225.9 |  |  | extracted |
-| fs_settling | ≤ 400 ns | 165.7 | 236.2 | 107.8 | extracted |
-| function_levels | ≤ 1 LSB | 0.1686 | 0.1384 | 0.193 | extracted |
+| supply_current | ≤ 470 uA | 227.6 |  |  | extracted |
+| fs_settling | ≤ 400 ns | 165.9 | 237.6 | 107.2 | extracted |
+| function_levels | ≤ 1 LSB | 0.1822 | 0.1545 | 0.2272 | extracted |
 | function_span | 1.52 to 1.68 V | 1.59 |  |  | extracted |
-| major_carry_dnl | ≤ 0.5 LSB | 0.195 | 0.1714 | 0.2286 | extracted |
-| mismatch_dnl | ≤ 0.8 LSB | 0.2529, worst of 20 samples (sample 9) |  |  | extracted |
-| midscale_offset | -20 to 20 mV | -10.81 to 12.93 (3sigma of 20 samples) |  |  | extracted |
-| ota_phase_margin | ≥ 55 deg | 80.81 | 87.53 | 75.9 | extracted |
-| cmfb_phase_margin | ≥ 55 deg | 72.96 | 76.17 | 70.14 | extracted |
-| bias_startup | ≤ 10 us | 0.4342 | 0.613 | 0.4045 | extracted |
-| model_sfdr | ≥ 60 dBc | 81.77 | 81.78 | 81.75 | model |
-| model_agreement | ≤ 0.15 LSB | 0.006396 | 0.004465 | 0.007628 | model against extracted |
-| model_sfdr_stretch | ≥ 66 dBc, stretch | 81.77 | 81.78 | 81.75 | model |
-| output_noise | ≤ 0.25 LSB rms, stretch | 0.05217 | 0.04858 | 0.05596 | extracted, a .noise estimate |
+| major_carry_dnl | ≤ 0.5 LSB | 0.2212 | 0.1959 | 0.2618 | extracted |
+| mismatch_dnl | ≤ 0.8 LSB | 0.2921, worst of 20 samples (sample 18) |  |  | extracted |
+| midscale_offset | -20 to 20 mV | -13.91 to 14.16 (3sigma of 20 samples) |  |  | extracted |
+| ota_phase_margin | ≥ 55 deg | 80.59 | 87.35 | 75.68 | extracted |
+| cmfb_phase_margin | ≥ 55 deg | 71.72 | 75.03 | 68.77 | extracted |
+| bias_startup | ≤ 10 us | 0.4319 | 0.5977 | 0.3663 | extracted |
+| model_sfdr | ≥ 60 dBc | 81.75 | 81.77 | 81.73 | model |
+| model_agreement | ≤ 0.15 LSB | 0.006232 | 0.004277 | 0.00875 | model against extracted |
+| model_sfdr_stretch | ≥ 66 dBc, stretch | 81.75 | 81.77 | 81.73 | model |
+| output_noise | ≤ 0.25 LSB rms, stretch | 0.05216 | 0.04858 | 0.05597 | extracted, a .noise estimate |
 | logic_bench | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 count | 0 |  |  | RTL in Icarus |
 | flow_setup_slack | ≥ 0 ns | 17.63 |  |  | routed logic |
 | flow_hold_slack | ≥ 0 ns | 0.285 |  |  | routed logic |
 | flow_violations | ≤ 0 count | 0 |  |  | routed logic |
-| array_major_carry_dnl | ≤ 0.5 LSB | 0.1921 | 0.1679 | 0.2214 | extracted array alone |
-| ota_block_phase_margin | ≥ 55 deg | 81.66 | 88.36 | 76.66 | extracted OTA |
-| bias_block_startup | ≤ 10 us | 0.4364 | 0.7833 | 0.4008 | extracted bias |
-| element_break_before_make | ≤ 0 ns | 0 | 0 | 0 | element cells, schematic, not drawn yet |
-| clkgen_gap_min | ≥ 2 ns | 4.383 | 6.502 | 3.624 | clock generator, schematic, not drawn yet |
-| clkgen_gap_max | ≤ 10 ns | 4.395 | 6.536 | 3.627 | clock generator, schematic, not drawn yet |
+| startup_draws | ≤ 100 mV |  | 28.21, worst of 3 samples (sample 2) |  | extracted, three mismatch draws |
+| array_major_carry_dnl | ≤ 0.5 LSB | 0.2203 | 0.1924 | 0.254 | extracted array alone |
+| ota_block_phase_margin | ≥ 55 deg | 81.43 | 88.18 | 76.44 | extracted OTA |
+| bias_block_startup | ≤ 10 us | 0.4274 | 0.549 | 0.3578 | extracted bias |
+| element_break_before_make | ≤ 0 ns | 0 | 0 | 0 | extracted element cell |
+| element_break_min | ≥ 0.2 ns | 0.6756 | 0.845 | 0.518 | extracted element cell |
+| element_plate_settling | ≤ 20 ns | 6.938 | 10.84 | 5.068 | extracted element cell |
+| clkgen_gap_min | ≥ 2 ns | 4.989 | 7.413 | 4.028 | extracted clock generator |
+| clkgen_gap_max | ≤ 10 ns | 4.992 | 7.427 | 4.03 | extracted clock generator |
 
 | further figure | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| settling up / down, ns | 166 / 156 | 236 / 228 | 108 / 102 | extracted |
-| worst INL (LSB) | 0.203 | 0.179 | 0.249 | extracted |
-| worst DNL, no mismatch (LSB) | 0.195 | 0.171 | 0.229 | extracted |
+| settling up / down, ns | 166 / 158 | 238 / 229 | 107 / 103 | extracted |
+| worst INL (LSB) | 0.228 | 0.2 | 0.271 | extracted |
+| worst DNL, no mismatch (LSB) | 0.221 | 0.196 | 0.262 | extracted |
 | loop crossover (MHz) | 10.7 | 8.82 | 13 | extracted |
-| DC loop gain (dB) | 65.2 | 65.5 | 61.4 | extracted |
+| DC loop gain (dB) | 65.3 | 65.5 | 61.4 | extracted |
 | OTA gain at VCM and at VCM ± 0.4 V (dB) | 70.7 and 69.6 | 70.9 and 69.4 | 66.7 and 63.9 | extracted OTA, model testbench |
-| OTA slew rate, differential (V/us) | 41.3 | 28.9 | 64.5 | extracted OTA, extracted array as load |
-| model major-carry DNL (LSB) | 0.192 | 0.168 | 0.221 | model |
+| OTA slew rate, differential (V/us) | 42.9 | 29.6 | 69 | extracted OTA, extracted array as load |
+| model major-carry DNL (LSB) | 0.22 | 0.192 | 0.254 | model |
 | CF per side, wiring included (pF) | 2.25 | 2.58 | 1.94 | extracted array, array testbench |
-| start-up kick after PARK falls, peak (mV) | 146 | 115 | 164 | extracted, void above 200 mV |
-| break between gates, shortest (ns) | not run | not run | not run | element cells, schematic |
+| VG node, all of it: CF, array, wiring and the OTA's input (pF) | 4.26 | 4.86 | 3.71 | extracted array and OTA, model testbench |
+| start-up kick after PARK falls, peak (mV) | 56.3 | 48.8 | 63.9 | extracted, void above 200 mV |
 | bias at 95% on the 100 us ramp, from its start (us) | 80.3 (VDD 1.44 V) | 87.7 (VDD 1.42 V) | 75.3 (VDD 1.49 V) | extracted |
 
 ## DNL and INL of the extracted array
@@ -109,6 +111,23 @@ is 400 ns.
 
 ![full-scale step, extracted](datasheet_step.png)
 
+## Glitch
+
+A step first moves the output the wrong way. When the plates switch, VG jumps by the share of the
+plate step that the array, CF in series with the output load, and the OTA's input capacitance set,
+and CF carries that jump to the output before the OTA answers. The TIA takes the excursion through
+the injection capacitors. It is linear in the step to first order. The tran testbench gives its
+peak and its area (the glitch impulse) beyond the old level, against the direction of the step, on
+the differential output.
+
+| step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full scale up, 0 to 1023, peak (mV) / area (pV s) | 583 / 2312 | 619 / 3376 | 540 / 1800 |
+| full scale down, 1023 to 0, peak (mV) / area (pV s) | 601 / 2366 | 640 / 3454 | 549 / 1841 |
+| midscale carry, 511 to 512, peak (mV) / area (pV s) | 16.1 / 7.519 | 21.7 / 23.31 | 8.09 / 2.14 |
+
+All extracted, tran testbench.
+
 ## Model spectrum
 
 The real-number model (rtl/jordac_model.sv) runs the chip's own logic with 36 element weights a
@@ -123,9 +142,9 @@ relative to the carrier.
 
 | corner | SFDR (dBc) | ideal codes' SFDR (dBc) | largest error bin (dBc, bin) | SNDR (dB) | model against transistors, major carries (LSB) |
 |---|---|---|---|---|---|
-| tt | 81.8 | 81.9 | -83.4, 818 | 60.9 | 0.0064 |
-| ss_cold | 81.8 | 81.9 | -84.6, 818 | 60.9 | 0.00447 |
-| ff_hot | 81.7 | 81.9 | -82.1, 818 | 60.8 | 0.00763 |
+| tt | 81.8 | 81.9 | -83.4, 818 | 60.8 | 0.00623 |
+| ss_cold | 81.8 | 81.9 | -84.6, 818 | 60.8 | 0.00428 |
+| ff_hot | 81.7 | 81.9 | -82.1, 818 | 60.7 | 0.00875 |
 
 The plot is the ff_hot record (model, SFDR 81.7 dBc). The SNDR is close to the
 10-bit quantisation limit of a 0.9 full-scale tone. Longer records from `make spectrum`, recorded in
@@ -153,14 +172,14 @@ is read from the error, the output minus the codes after a fit of gain and offse
 at a product is given relative to the smallest tone, and each tone's gain and phase against the
 ideal zero-order hold as the worst of the five. No row of the specification holds these figures.
 
-The model testbench plays the record at every corner, in the `signoff run` of the six configurations in signoff/ on commit d5a272c, finished 2026-12-20 19:06 UTC, with verdicts PASS for jordac, PASS for jordac_array, PASS for jordac_ota, PASS for jordac_bias, OPEN for jordac_element, OPEN for jordac_clkgen:
+The model testbench plays the record at every corner, in the `signoff run` of the six configurations in signoff/ on commit cd497c6, finished 2026-12-20 23:26 UTC, with verdicts PASS for jordac, PASS for jordac_array, PASS for jordac_ota, PASS for jordac_bias, PASS for jordac_element, PASS for jordac_clkgen:
 
 | figure | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| worst error bin at a product (dBc, bin) | -77.1, 54 | -78.2, 54 | -75.8, 54 | model |
+| worst error bin at a product (dBc, bin) | -76.2, 54 | -77.4, 54 | -74.9, 54 | model |
 | ideal codes' worst bin off the tones (dBc) | -63.5 | -63.5 | -63.5 | ideal codes |
-| worst tone gain error (dB) | 0.00092 | 0.0008 | 0.0011 | model |
-| worst tone phase error (deg) | 0.004 | 0.0035 | 0.0046 | model |
+| worst tone gain error (dB) | 0.0011 | 0.00097 | 0.0013 | model |
+| worst tone phase error (deg) | 0.0057 | 0.005 | 0.0065 | model |
 
 `make multitone` plays the same codes on the transistor core, outside CI, and compares its error
 with the model's bin by bin (doc/multitone.md, run 2026-12-20 17:47 UTC on 1726d67 at
@@ -184,11 +203,11 @@ the source.
 
 | current (uA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDD, codes 508 to 515 | 225 | 164 | 323 |
-| VDD, from the first code | 226 | 165 | 324 |
-| VREFP | 0.874 | 0.936 | 0.822 |
-| VREFN | -0.85 | -0.917 | -0.793 |
-| VCM | 0.00526 | 0.00416 | 0.00592 |
+| VDD, codes 508 to 515 | 227 | 165 | 325 |
+| VDD, from the first code | 228 | 166 | 326 |
+| VREFP | 1.15 | 1.22 | 1.1 |
+| VREFN | -1.13 | -1.2 | -1.07 |
+| VCM | 0.733 | 0.678 | 0.804 |
 
 ## Noise
 
@@ -197,11 +216,24 @@ running core with the array switches on, integrated from 100 Hz to 500 kHz: 0.05
 
 ## Layout
 
-The capacitor array and its feedback capacitors are drawn (layout/jordac_array.tcl). Its own sign-off (signoff/jordac_array.toml, PASS) checks DRC (pass) and LVS (pass) on it, and its area is 27999 um². The OTA (layout/jordac_ota.tcl, PASS, 44428 um²) and the bias (layout/jordac_bias.tcl, PASS, 1653 um²) are drawn too, each with DRC, LVS and its own row in its configuration. The element cells and the clock generator are not drawn yet, and their configurations hold the project's own rows on their schematics.
+The capacitor array and its feedback capacitors are drawn (layout/jordac_array.tcl). Its own sign-off (signoff/jordac_array.toml, PASS) checks DRC (pass) and LVS (pass) on it, and its area is 27999 um². The OTA, the bias, the element cell and the clock generator are drawn too, each by its own script with DRC, LVS and its own rows in its own configuration:
+
+| block | script | verdict | area (um²) |
+|---|---|---|---|
+| jordac_ota | layout/jordac_ota.tcl | PASS | 50073 |
+| jordac_bias | layout/jordac_bias.tcl | PASS | 1653 |
+| jordac_element | layout/jordac_element.tcl | PASS | 383 |
+| jordac_clkgen | layout/jordac_clkgen.tcl | PASS | 626 |
+
+The element cell is placed 36 times. The routes between blocks and the reset paths are not drawn, and cells/jordac.spice carries their estimates.
 
 ![drawn array](array_layout.png)
 
 ![drawn OTA](ota_layout.png)
+
+![drawn element cell](element_layout.png)
+
+![drawn clock generator](clkgen_layout.png)
 
 ## Drift and reset interval
 
@@ -210,20 +242,21 @@ feedback capacitors. Equal leakage on both sides is common mode and the CMFB rem
 difference between the sides moves the differential output. The kit has no leakage mismatch, so a
 symmetric schematic shows no drift, and the figures here are an analysis with a stated mismatch of
 10% between the sides. The drift testbench measures the leakage into one VG node
-held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 19:11 UTC, extracted array, OTA
-and bias). Nearly all of it comes from the n+ drain of the reset gate in the feedback
+held at VCM at tt and ff_hot, each at 37 C and 85 C (`make drift`, run 2026-12-20 23:46 UTC, extracted array and
+OTA, the feedback network's reset gates on their schematic, ideal bias currents). Nearly all of it
+comes from the n+ drain of the reset gate in the feedback
 network. A held full-scale code adds the difference between the two reset gates at their two output
 levels.
 
 | temperature (C) | process | leakage per VG (pA) | mismatch | full-scale term (fA) | CF (pF) | drift (mV/s) | drift (LSB/s) | reset interval (s) |
 |---|---|---|---|---|---|---|---|---|
-| 37 | ff | 0.0036 | 10% | 0.045 | 1.63e-06 | 2.49e+05 | 1.59e+05 | 3.14e-06 |
-| 37 | tt | 0.00356 | 10% | 0.0069 | 1.29e-07 | 2.8e+06 | 1.79e+06 | 2.79e-07 |
-| 85 | ff | 0.465 | 10% | 2.8 | 1.63e-06 | 3.03e+07 | 1.94e+07 | 2.58e-08 |
-| 85 | tt | 0.463 | 10% | 0.94 | 1.29e-07 | 3.65e+08 | 2.34e+08 | 2.14e-09 |
+| 37 | ff | 0.00366 | 10% | 0.045 | 1.94 | 0.212 | 0.135 | 3.69 |
+| 37 | tt | 0.00362 | 10% | 0.0069 | 2.25 | 0.164 | 0.105 | 4.76 |
+| 85 | ff | 0.474 | 10% | 2.8 | 1.94 | 25.8 | 16.5 | 0.0303 |
+| 85 | tt | 0.471 | 10% | 0.94 | 2.25 | 21.4 | 13.7 | 0.0365 |
 
 We hold the drift within 0.5 LSB, the bar of the static linearity, because the same
 array will also drive the excitation, where the output's DC level matters. The reset interval is
-therefore 2.8e-07 s at 37 C and 2.1e-06 ms at 85 C, set by the fast corner.
+therefore 3.7 s at 37 C and 30 ms at 85 C, set by the fast corner.
 Each reset moves each output by up to 0.4 V and interrupts the carrier for the reset and three to four
 clock periods, so reset belongs in the receiver's idle time.

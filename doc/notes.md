@@ -486,6 +486,18 @@ comparator snaps and has hysteresis. KICK rises to VDD in the dead state.
   The trip is KICK at 0.3 V, so every draw keeps KICK at least 0.26 V under it while running, and
   the lowest release (0.617 V at ss_cold) stays above the 0.55 V where the core starts by itself.
   The old detector's worst draw tripped 64 mV under VCM.
+- **Run time.** The clean clone's CI on cd497c6 took 168.5 CPU minutes of testbench run_s, against
+  145.4 before the element cell, clock generator and new detector. tran and dnl moved by under 4%,
+  so drawing the element cell and clock generator cost little. The startup testbench rose from about
+  300 s to 405 to 486 s a corner: at tt its deck needed 10,798 Newton iterations with the extracted
+  OTA, and 7,338 with the old OTA's schematic put in its place. With the new OTA's schematic in its
+  place the same deck had not finished after 13 CPU minutes and held 4 GB, so some core of that
+  deck (the 1 us ramp or the late references) drives the comparator through many fast transitions.
+  The cores still reach VCM (core_error_mv 3 to 19 mV), and the 100 us ramp alone needs the same
+  iterations with either detector. The operating points of loop, noise and the OTA's configuration
+  needed source stepping at tt and ff_hot, and a nodeset on the tap took noise, loop and the OTA's
+  configuration from 28.9 to 19.9 minutes. The rest stands over the 160 minute budget as
+  ci_cpu_budget in `signoff/pending`.
 - **Other testbenches.** The ota testbench, whose open-loop copies sat dead at ss_cold, now runs
   them at 206 uA with KICK at 21 mV (extracted OTA, ideal 10 uA sources). At the crossings it
   finishes at ss_rc_low, ff_low_vdd and sf_cold, where it did not before, and still runs past 30
