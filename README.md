@@ -126,6 +126,10 @@ and the attempts recorded in doc/notes.md: the LSB node's parasitic capacitance 
 extracted OTA against 66 dB). The rows that they protect are met. A third item stands there too:
 the ota testbench still runs past 30 minutes at the ss_high_vdd crossing, in its transients, though
 the new detector brought its open-loop copies out of the dead state there and at ss_cold.
+A fourth item is a fault of the new detector: while the references lag the supply, VCM and the
+detector's tap sit at 0 V, and the detector relaxes, swinging the outputs between 0 V and 1.33 V
+until the references arrive (design notes, Start-up detector). The cores then reach VCM. The fix, a
+detector biased from VCM, is not built. A fifth is the CPU budget, below.
 
 ## Multi-tone excitation
 

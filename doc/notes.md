@@ -492,12 +492,23 @@ comparator snaps and has hysteresis. KICK rises to VDD in the dead state.
   300 s to 405 to 486 s a corner: at tt its deck needed 10,798 Newton iterations with the extracted
   OTA, and 7,338 with the old OTA's schematic put in its place. With the new OTA's schematic in its
   place the same deck had not finished after 13 CPU minutes and held 4 GB, so some core of that
-  deck (the 1 us ramp or the late references) drives the comparator through many fast transitions.
+  deck drives the comparator through many fast transitions: the core with the late references
+  (next item).
   The cores still reach VCM (core_error_mv 3 to 19 mV), and the 100 us ramp alone needs the same
   iterations with either detector. The operating points of loop, noise and the OTA's configuration
   needed source stepping at tt and ff_hot, and a nodeset on the tap took noise, loop and the OTA's
   configuration from 28.9 to 19.9 minutes. The rest stands over the 160 minute budget as
   ci_cpu_budget in `signoff/pending`.
+- **References behind the supply.** With VCM at 0 V the tap is at 0 V too, and the sense side's
+  current lifts it above a SENSE near 0 V, so the comparator snaps on, the kick lifts the outputs
+  past the release and the CMFB, aiming at a VCM of 0 V, pulls them back: a relaxation until the
+  references arrive. One core of the start-up draws' deck at tt, on a 1 us ramp with the references
+  10 us behind (new OTA's schematic), toggles KICK 142 times in those 10 us and swings the outputs
+  between 0 V and 1.33 V, then reaches VCM within 2 us of the references. That costs the startup
+  testbench's late core its Newton iterations (20,182 for 20 us of one core). The old detector read
+  the CMFB pair, whose reference side is off without VCM, and stayed quiet. The fix is to bias the
+  detector's tail and KICK's source from VCM, so that the detector is off until the references
+  arrive. It is not built and stands in `signoff/pending` (detector_without_references).
 - **Other testbenches.** The ota testbench, whose open-loop copies sat dead at ss_cold, now runs
   them at 206 uA with KICK at 21 mV (extracted OTA, ideal 10 uA sources). At the crossings it
   finishes at ss_rc_low, ff_low_vdd and sf_cold, where it did not before, and still runs past 30
