@@ -128,8 +128,9 @@ the ota testbench still runs past 30 minutes at the ss_high_vdd crossing, in its
 the new detector brought its open-loop copies out of the dead state there and at ss_cold.
 A fourth item is a fault of the new detector: while the references lag the supply, VCM and the
 detector's tap sit at 0 V, and the detector relaxes, swinging the outputs between 0 V and 1.33 V
-until the references arrive (design notes, Start-up detector). The cores then reach VCM. The fix, a
-detector biased from VCM, is not built. A fifth is the CPU budget, below.
+until the references arrive (design notes, Start-up detector). The cores then reach VCM. A gate that
+holds KICK low without VCM removed the relaxation, but its CI run failed bias_block_startup at
+ss_cold with a cause not yet found, so it was not taken. A fifth is the CPU budget, below.
 
 ## Multi-tone excitation
 

@@ -509,6 +509,16 @@ comparator snaps and has hysteresis. KICK rises to VDD in the dead state.
   the CMFB pair, whose reference side is off without VCM, and stayed quiet. The fix is to bias the
   detector's tail and KICK's source from VCM, so that the detector is off until the references
   arrive. It is not built and stands in `signoff/pending` (detector_without_references).
+- **Gate on VCM, first attempt.** A skewed inverter on VCM (a W = 0.42 um, L = 8 um lvt PMOS against
+  a W = 1 um NMOS) drove an NMOS that held KICK low until VCM passed about an NMOS threshold. The core
+  with the late references then sat at 0 V until they arrived, started within 1 us of them and needed
+  1,818 iterations instead of 20,182, and the kick testbench with VCM present gave the same figures
+  as before. In the clean-clone CI of that change (df0360e, 2026-12-21) the bias's own configuration
+  failed: bias_block_startup read 99.0 us at ss_cold, so the last crossing of the fast ramp's bias
+  current through its 5% band came 99 us after its supply crossing, near the end of the other OTA's
+  100 us ramp in that testbench, which shares its VCM source. The cause was not found in the time
+  left, so the change was not taken. The run also showed the startup testbench at 381 to 387 s a corner (7,326
+  iterations at tt), against 405 to 486 s without the gate.
 - **Other testbenches.** The ota testbench, whose open-loop copies sat dead at ss_cold, now runs
   them at 206 uA with KICK at 21 mV (extracted OTA, ideal 10 uA sources). At the crossings it
   finishes at ss_rc_low, ff_low_vdd and sf_cold, where it did not before, and still runs past 30
