@@ -516,8 +516,11 @@ comparator snaps and has hysteresis. KICK rises to VDD in the dead state.
   as before. In the clean-clone CI of that change (df0360e, 2026-12-21) the bias's own configuration
   failed: bias_block_startup read 99.0 us at ss_cold, so the last crossing of the fast ramp's bias
   current through its 5% band came 99 us after its supply crossing, near the end of the other OTA's
-  100 us ramp in that testbench, which shares its VCM source. The cause was not found in the time
-  left, so the change was not taken. The run also showed the startup testbench at 381 to 387 s a corner (7,326
+  100 us ramp in that testbench, which shares its VCM source. With `signoff sim` the fast core's
+  IBN current reads 6.60 uA (10% low) from 3 us until the other core's supply stops rising at
+  100 us, and 7.37 uA after it, while the OTAs' KICK stays near 19 mV. The same deck run by ngspice
+  outside signoff gives 0.487 us. The coupling was not found in the time left, so the change was not
+  taken. The run also showed the startup testbench at 381 to 387 s a corner (7,326
   iterations at tt), against 405 to 486 s without the gate.
 - **Other testbenches.** The ota testbench, whose open-loop copies sat dead at ss_cold, now runs
   them at 206 uA with KICK at 21 mV (extracted OTA, ideal 10 uA sources). At the crossings it
