@@ -425,7 +425,9 @@ on a machine in the same state) is the new start-up detector: its snapping compa
 startup testbench about 45% more Newton iterations, and the operating points of loop, noise and the
 OTA's configuration need source stepping at tt and ff_hot (design notes, Start-up detector).  Between two
 clean-clone runs, the detector's tap as a nodeset in loop and noise took noise, loop and the OTA's
-configuration from 28.9 to 19.9 minutes, and a 100 ns step cap took startup_draws from 4.7 to 2.7.
+configuration from 28.9 to 19.9 minutes, and a 100 ns step cap took startup_draws from 4.7 to 2.7. A
+last clean-clone run on 254726b, whose circuits and testbenches are those of cd497c6, gave the same
+six SIGNOFF PASS verdicts with 170.1 CPU minutes of testbench run_s and 164.7 for the script.
 
 Crossed corners, outside CI, are in `doc/crossings.md` (`make crossings`). The ota and loop
 testbenches ran there once more with the drawn OTA and bias: the loop margins hold at all eight
