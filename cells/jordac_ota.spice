@@ -96,12 +96,12 @@ XMCMREFDIODE CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 nf=1 ad=0
 * START-UP
 * With VG and the outputs near 0 V the input pair is off and the loads hold the
 * first stage at VDD, a stable dead state that the CMFB cannot leave. A comparator
-* of the output common mode (SENSE) against 0.7 VCM raises KICK, which pulls both
-* first-stage outputs low. The trip rests on a resistor ratio and a matched pair,
-* so it does not spread across corners, and a running core sits about 0.25 V of
-* common mode above it.
-* The sense side's drain lifts TRIP by about 0.2 V while it conducts, so the
-* comparator snaps and lets go only near VCM, where the input pair carries its
+* of the output common mode (SENSE) against 6/11 of VCM raises KICK, which pulls
+* both first-stage outputs low. The trip rests on a resistor ratio and a matched
+* pair, so it does not spread across corners, and a running core sits 0.12 V to
+* 0.16 V of common mode above it.
+* The sense side's drain lifts TRIP by up to about 0.4 V while it conducts, so the
+* comparator snaps and lets go only above 0.6 V, where the input pair carries its
 * tail at every corner. A plain comparator let the kick hold the core half started
 * at ss_cold, with the pair starved and KICK part on.
 XMDETTAIL DETTAIL IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.8 L=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1.5 uA

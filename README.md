@@ -286,7 +286,7 @@ and TRIP) are labelled on met4.
 - Extraction adds about 1.07 pF of wiring. It costs the differential loop about 1 degree and the
   common-mode loop 7 to 8 degrees at every corner (design notes).
 - The start-up detector compares the output common mode (SENSE) with 6/11 of VCM on a PMOS pair of
-  W = 10 um. The sense side's drain lifts the tap by about 0.3 V while it conducts, so the
+  W = 10 um. The sense side's drain lifts the tap by up to about 0.4 V while it conducts, so the
   comparator snaps with hysteresis, and KICK rises to VDD from the dead state. Over 20 mismatch
   draws at each of tt, ss_cold and ff_hot it trips 122 mV to 156 mV of common mode under the running
   level at worst, keeps KICK under 40 mV while running, and releases at 0.62 V or above, where the
